@@ -1,0 +1,42 @@
+# Robin-Hold: build, simulate and test.
+#   make sim      the whole IP at the typical corner (tah: power-up, self-trim, track and hold)
+#   make test     install what the tests need, build, run pytest (what .ci/run calls)
+#   make signoff  the project's sign-off, every configuration in signoff/ (minutes; see README)
+#   make tables   sweep the gm/ID tables in sizing/tables/ again from the kit's models
+#   make sizing   print the OTA's first-cut sizing table that ip/rh_ota.sp cites
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all rtl sim test deps signoff tables sizing clean
+
+all: rtl
+
+build/rtl/rh_cal: rtl/rh_cal.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+rtl: build/rtl/rh_cal
+
+sim: rtl
+	$(SIGNOFF) sim signoff/robin_hold.toml tah --corner tt
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: deps rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for c in $(CONFIGS); do echo "== $$c"; $(SIGNOFF) run $$c || exit 1; done
+
+tables:
+	$(PYTHON) -m sizing.sweep
+
+sizing:
+	$(PYTHON) -m sizing.ota
+
+clean:
+	rm -rf build

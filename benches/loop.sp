@@ -1,0 +1,75 @@
+loop: Robin-Hold's loop gain in unity gain, probed inside the closed loop (Tian's method)
+* rh_top in track mode (trk = 1, cal = 0, code 32), vin = vcm through 1 kOhm, the CDAC's 2 pF cap_cmim
+* on out behind its 3.3 V transmission gate (on). The loop out -> fb -> Sfb -> (-) is broken between
+* out and fb by the probe: Vi (+ at fb) in series and Ii into fb; two AC runs (Vi = 1, then Ii = 1),
+* T = -1/(1 - 1/(2 (i1 vx2 - vx1 i2) + vx1 + i2)), vx = v(fb), i = i(Vi).
+* Prints gain_db (T at 1 Hz), ugf_mhz, pm_deg (180 + phase of T at |T| = 1) and vplus_v, the (+)
+* operating point (the hold node), with vplus_err_mv = |vplus_v - vcm| (R7).
+
+.include ../ip/rh_top.sp
+.param vdd=3.3 dvdd=1.2 vcm=1.9
+
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Vsig vin_src 0 {vcm}
+Rsig vin_src vin 1k
+Vref vref_src 0 1.9
+Rref vref_src vref 100
+
+* Mode inputs through kit buffers: track (trk = 1), trim off, code 32.
+Vhi hi 0 {dvdd}
+Vlo lo 0 0
+Xbtrk trk hi dvdd 0 sg13g2_buf_2
+Xbtrr trk_r lo dvdd 0 sg13g2_buf_2
+Xbcal cal lo dvdd 0 sg13g2_buf_1
+Xbt5 t5 hi dvdd 0 sg13g2_buf_1
+Xbt4 t4 lo dvdd 0 sg13g2_buf_1
+Xbt3 t3 lo dvdd 0 sg13g2_buf_1
+Xbt2 t2 lo dvdd 0 sg13g2_buf_1
+Xbt1 t1 lo dvdd 0 sg13g2_buf_1
+Xbt0 t0 lo dvdd 0 sg13g2_buf_1
+
+Xdut avdd dvdd 0 vin vref out fb trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok rh_top
+XCcmp cmp 0 cparasitic C=5f
+XCok bias_ok 0 cparasitic C=5f
+
+* Tian probe.
+Vi fb out DC 0 AC 1
+Ii 0 fb DC 0 AC 0
+
+* The CDAC: 2 pF behind its transmission gate, held on.
+Vcon con 0 {vdd}
+XMcn out con cdac 0 sg13_hv_nmos w=40u l=0.45u ng=8 as=3.4p ad=3.4p ps=50u pd=50u
+XMcp out 0 cdac avdd sg13_hv_pmos w=80u l=0.45u ng=16 as=6.8p ad=6.8p ps=100u pd=100u
+XCdac cdac 0 cap_cmim w=36.5u l=36.5u
+
+.csparam vcmv={vcm}
+
+.control
+save v(fb) v(out) i(vi) v(xdut.hold)
+op
+let vplus_v = v(xdut.hold)
+let vplus_err_mv = abs(vplus_v - vcmv)*1e3
+print vplus_v
+print vplus_err_mv
+ac dec 20 1 2g
+alter @ii[acmag]=1
+alter @vi[acmag]=0
+ac dec 20 1 2g
+let vx1 = ac1.v(fb)
+let ii1 = ac1.i(vi)
+let vx2 = ac2.v(fb)
+let ii2 = ac2.i(vi)
+let tl = -1/(1-1/(2*(ii1*vx2 - vx1*ii2) + vx1 + ii2))
+let tmag = db(tl)
+let tph = cph(tl)*180/pi
+let gain_db = tmag[0]
+print gain_db
+meas ac ugf when tmag=0
+meas ac ph_ugf find tph when tmag=0
+let ugf_mhz = ugf/1e6
+let pm_deg = 180 + ph_ugf
+print ugf_mhz
+print pm_deg
+.endc
+.end

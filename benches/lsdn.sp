@@ -1,0 +1,51 @@
+* rh_lsdn bench: OTA output in comparator mode through 50 kOhm, +-0.15 V about the trip point
+* (50 uV of input overdrive x A0 of 3000), approached slowly from each side; and avdd absent.
+* Prints trip_v (mean of the two switching points), hyst_v, out_hi_v, out_lo_v, out_noavdd_v.
+.include ../ip/rh_bias.sp
+.include ../ip/rh_lsdn.sp
+
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+
+* bias with its ok_h shifter, as in the IP
+Xb   avdd 0 nb ok_h rh_bias
+Xok  avdd dvdd 0 nb ok_h bias_ok rh_lsdn
+* the shifter under test: OTA output source (PWL, set per run below) through 50 kOhm
+Vota ota 0 pwl(0 1.0 1u 1.0)
+Rota ota in 50k
+Xdut avdd dvdd 0 nb in out rh_lsdn
+* next stage: a flip-flop D input and its wire (about 5 fF)
+Cff out 0 5f
+* avdd absent, dvdd up: its avdd-side input sits at 0 (the OTA is unpowered)
+Vav0 avdd0 0 0
+Xoff avdd0 dvdd 0 nb0 in0 out0 rh_lsdn
+Rnb0 nb0 0 1meg
+Rin0 in0 0 50k
+Cff0 out0 0 5f
+
+.control
+set num_threads=1
+* 1: the trip points, from a slow triangle 1.0 -> 3.0 -> 1.0 V (2 ms: quasi-static)
+alter @vota[pwl] = [ 0 1.0 20u 1.0 1.02m 3.0 2.02m 1.0 ]
+tran 0.5u 2.02m
+let hv = v(dvdd)[0] / 2
+meas tran trip_up_v find v(in) when v(out)=hv rise=1
+meas tran trip_dn_v find v(in) when v(out)=hv fall=1
+let trip = (trip_up_v + trip_dn_v) / 2
+let hys = trip_up_v - trip_dn_v
+echo "trip_v = $&trip"
+echo "hyst_v = $&hys"
+* 2: settle 0.15 V above the trip from below, then 0.15 V below it from above (100 us slopes)
+let lo0 = trip - 0.5
+let hi1 = trip + 0.15
+let hi0 = trip + 0.5
+let lo1 = trip - 0.15
+alter @vota[pwl] = [ 0 $&lo0 20u $&lo0 120u $&hi1 220u $&hi1 240u $&hi0 340u $&lo1 440u $&lo1 ]
+tran 0.1u 440u
+meas tran out_hi_v find v(out) at=219u
+meas tran out_lo_v find v(out) at=439u
+meas tran out_noavdd_v max v(out0) from=1u to=439u
+let okv = v(bias_ok)[length(v(bias_ok))-1]
+echo "bias_ok_v = $&okv"
+.endc
+.end

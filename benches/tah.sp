@@ -1,0 +1,137 @@
+tah: Robin-Hold powers up, trims itself with rh_cal acting (d_cosim, Icarus), then tracks and holds
+* The whole IP on transistors (rh_top) with the trim logic rh_cal co-simulated beside it.
+* Order (R1): dvdd and the clock first, rst_n released at 0.25 us, avdd absent until 1.5 us and then
+* ramping 0 -> vdd in 1 us. bias_ok and ready must stay low while avdd is absent (0.5..1.5 us).
+* Then WAIT (code 32, normal mode: offset_raw_mv), the trim, and the loop closed again (ready).
+* vin = vref = 1.9 V until 10 us (offset_mv at the end of the last hold phase before 10 us), then eight
+* conversions with 1 V steps both ways: held 2.4 V with the CDAC reset to 1.4 V, then held 1.4 V with
+* it reset to 2.4 V, and so on. err_max_mv = worst |out 55 ns after the hold edge - vin at the hold
+* edge|, the hold edge being clk's falling edge at the port.
+* Sources and loads: vin through 1 kOhm, vref through 100 Ohm, clk and rst_n through kit buffers,
+* rh_cal's outputs through kit buffers on dvdd, the CDAC a 2 pF cap_cmim behind a 3.3 V transmission
+* gate with its reset gate, connected t_nov = 4 ns after the hold edge until the next track phase.
+
+.include ../ip/rh_top.sp
+.param vdd=3.3 dvdd=1.2
+
+* ---- Supplies: the IP's (avdd, dvdd: power_mw) and the bench's own logic supply for its drivers.
+Vavdd avdd 0 PWL(0 0 1.5u 0 2.5u {vdd})
+Vdvdd dvdd 0 PWL(0 0 50n {dvdd})
+Vdig vdig 0 PWL(0 0 50n {dvdd})
+
+* ---- Clock 8 MHz (track while 1) and reset, through kit buffers with real edges.
+Vclk clk_src 0 PULSE(0 {dvdd} 0 0.2n 0.2n 62.3n 125n)
+Xbclk clk clk_src vdig 0 sg13g2_buf_4
+Vrst rst_src 0 PWL(0 0 250n 0 251n {dvdd})
+Xbrst rst_n rst_src vdig 0 sg13g2_buf_1
+
+* ---- Signal and reference sources.
+Vsig vin_src 0 PWL(0 0 1.5u 0 2.5u 1.9 10.0005u 1.9 10.0015u 2.4 10.1255u 2.4 10.1265u 1.4 10.2505u 1.4 10.2515u 2.4
++ 10.3755u 2.4 10.3765u 1.4 10.5005u 1.4 10.5015u 2.4 10.6255u 2.4 10.6265u 1.4 10.7505u 1.4 10.7515u 2.4
++ 10.8755u 2.4 10.8765u 1.4 11.2u 1.4)
+Rsig vin_src vin 1k
+Vref vref_src 0 PWL(0 0 1.5u 0 2.5u 1.9)
+Rref vref_src vref 100
+
+* ---- The IP. fb is tied to out at the CDAC.
+Xdut avdd dvdd 0 vin vref out out trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok rh_top
+
+* ---- The trim logic: bridges with stated thresholds into rh_cal, and its outputs out through kit buffers.
+* clk: one threshold at 0.55 V (a band would give Icarus two rising edges, 0 -> x -> 1).
+* rst_n, cmp, bias_ok: 0 below 0.45 V, 1 above 0.65 V, unknown between (dvdd 1.08..1.32 V), so a
+* mid-level decision reaches rh_cal as x.
+abclk [clk] [clk_d] bclk
+.model bclk adc_bridge in_low=0.55 in_high=0.55 rise_delay=10p fall_delay=10p
+abin [rst_n cmp bias_ok] [rst_d cmp_d ok_d] bin
+.model bin adc_bridge in_low=0.45 in_high=0.65 rise_delay=10p fall_delay=10p
+acal [clk_d rst_d cmp_d ok_d] [trk_d trkr_d cal_d t5_d t4_d t3_d t2_d t1_d t0_d rdy_d] rhcal
+.model rhcal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rh_cal"]
+about [trk_d trkr_d cal_d t5_d t4_d t3_d t2_d t1_d t0_d rdy_d] [trk_a trkr_a cal_a t5_a t4_a t3_a t2_a t1_a t0_a rdy_a] bout
+.model bout dac_bridge out_low=0 out_high=1.0 out_undef=0.5 t_rise=0.1n t_fall=0.1n
+Xbtrk trk trk_a dvdd 0 sg13g2_buf_2
+Xbtrr trk_r trkr_a dvdd 0 sg13g2_buf_2
+Xbcal cal cal_a dvdd 0 sg13g2_buf_1
+Xbt5 t5 t5_a dvdd 0 sg13g2_buf_1
+Xbt4 t4 t4_a dvdd 0 sg13g2_buf_1
+Xbt3 t3 t3_a dvdd 0 sg13g2_buf_1
+Xbt2 t2 t2_a dvdd 0 sg13g2_buf_1
+Xbt1 t1 t1_a dvdd 0 sg13g2_buf_1
+Xbt0 t0 t0_a dvdd 0 sg13g2_buf_1
+Xbrdy ready rdy_a dvdd 0 sg13g2_buf_1
+XCrdy ready 0 cparasitic C=10f
+
+* ---- The CDAC (the ADC's, the buffer's load): 2 pF cap_cmim behind a 3.3 V transmission gate
+* (about 100 Ohm), reset during the track phase to vrst, 1 V from the value that is held next.
+* Connected from 4 ns after the hold edge (t_nov) to 0.5 ns before the next track phase.
+* The ADC starts converting at 3 us, once avdd is up; the signal and reference sources rise with avdd.
+Vcon con 0 PULSE(0 {vdd} 3.0665u 0.3n 0.3n 57.7n 125n)
+Vconb conb 0 PULSE({vdd} 0 3.0665u 0.3n 0.3n 57.7n 125n)
+Vrs rs 0 PULSE(0 {vdd} 3.001u 0.3n 0.3n 63n 125n)
+Vrsb rsb 0 PULSE({vdd} 0 3.001u 0.3n 0.3n 63n 125n)
+Vrl vrst 0 PWL(0 0 1.5u 0 2.5u 1.9 10.0005u 1.9 10.0015u 1.4 10.1255u 1.4 10.1265u 2.4 10.2505u 2.4 10.2515u 1.4
++ 10.3755u 1.4 10.3765u 2.4 10.5005u 2.4 10.5015u 1.4 10.6255u 1.4 10.6265u 2.4 10.7505u 2.4 10.7515u 1.4
++ 10.8755u 1.4 10.8765u 2.4 11.2u 2.4)
+XMcn out con cdac 0 sg13_hv_nmos w=40u l=0.45u ng=8 as=3.4p ad=3.4p ps=50u pd=50u
+XMcp out conb cdac avdd sg13_hv_pmos w=80u l=0.45u ng=16 as=6.8p ad=6.8p ps=100u pd=100u
+XMrn vrst rs cdac 0 sg13_hv_nmos w=40u l=0.45u ng=8 as=3.4p ad=3.4p ps=50u pd=50u
+XMrp vrst rsb cdac avdd sg13_hv_pmos w=80u l=0.45u ng=16 as=6.8p ad=6.8p ps=100u pd=100u
+XCdac cdac 0 cap_cmim w=36.5u l=36.5u
+
+.csparam vddv={vdd}
+.csparam dvddv={dvdd}
+
+.control
+save v(out) v(vin) v(clk) v(cal) v(ready) v(bias_ok) v(cmp) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vavdd) i(vdvdd)
+tran 1n 11.01u
+let half = dvddv/2
+* Before avdd: nothing may claim a bias or a trim.
+meas tran bias_ok_pre_v max v(bias_ok) from=0.5u to=1.5u
+meas tran ready_pre_v max v(ready) from=0.5u to=1.5u
+* Ready after the end of the avdd ramp (2.5 us).
+meas tran t_rdy when v(ready)=$&half rise=1
+let t_ready_us = (t_rdy - 2.5u)*1e6
+print t_ready_us
+* Before trim: the last hold phase of WAIT at code 32 ends one half period before cal rises.
+meas tran t_cal when v(cal)=$&half rise=1
+let t_raw = t_cal - 63.5n
+meas tran vo_raw find v(out) at=$&t_raw
+meas tran vi_raw find v(vin) at=$&t_raw
+let offset_raw_mv = abs(vo_raw - vi_raw)*1e3
+print offset_raw_mv
+* After trim: the end of the last hold phase at vin = vref, 1 ns before 10 us.
+meas tran vo_off find v(out) at=9.999u
+meas tran vi_off find v(vin) at=9.999u
+let offset_mv = abs(vo_off - vi_off)*1e3
+print offset_mv
+* The trim code that rh_cal settled on.
+let trim_code = (v(t0)[length(v(t0))-1] gt half) + 2*(v(t1)[length(v(t1))-1] gt half) + 4*(v(t2)[length(v(t2))-1] gt half) + 8*(v(t3)[length(v(t3))-1] gt half) + 16*(v(t4)[length(v(t4))-1] gt half) + 32*(v(t5)[length(v(t5))-1] gt half)
+print trim_code
+* Eight conversions: the hold edges are clk's falls number 81..88 at the port.
+let err_max_mv = 0
+let k = 0
+while k lt 8
+  let nf = 81 + k
+  meas tran tf when v(clk)=$&half fall=$&nf
+  let ts = tf + 55n
+  meas tran vo find v(out) at=$&ts
+  meas tran vi find v(vin) at=$&tf
+  let e = abs(vo - vi)*1e3
+  if e gt err_max_mv
+    let err_max_mv = e
+  end
+  let k = k + 1
+end
+* A trim that ends too late to leave 0.5 us at vref before the conversions voids the figures.
+if t_rdy gt 9.5u
+  echo "ready rose after 9.5 us: the offset and conversion figures are not those of a trimmed part"
+  let err_max_mv = 1000
+  let offset_mv = 1000
+end
+print err_max_mv
+* Power from both IP supplies while converting (rh_cal's own logic is not simulated in transistors).
+meas tran ia avg i(vavdd) from=10u to=11u
+meas tran id avg i(vdvdd) from=10u to=11u
+let power_mw = -(ia*vddv + id*dvddv)*1e3
+print power_mw
+.endc
+.end

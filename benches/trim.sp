@@ -1,0 +1,59 @@
+trim: Robin-Hold's trim span in track mode at vref, codes 0, 32 and 63
+* Three copies of rh_top in unity gain (trk = 1, cal = 0), each with vin = vref = 1.9 V through its
+* 1 kOhm source, the CDAC (2 pF behind its gate) on out, and one code driven through kit buffers.
+* In unity gain out - vin is the input-referred offset, so the span from mid-code to each end is
+* span_mv = |out(code) - out(32)| for codes 63 and 0 (printed twice). trim_step_mv is the mean step.
+
+.include ../ip/rh_top.sp
+.param vdd=3.3 dvdd=1.2
+
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Vsig vin_src 0 1.9
+Vref vref_src 0 1.9
+Vhi hi 0 {dvdd}
+Vlo lo 0 0
+Xbtrk trk hi dvdd 0 sg13g2_buf_2
+Xbtrr trk_r lo dvdd 0 sg13g2_buf_2
+Xbcal cal lo dvdd 0 sg13g2_buf_1
+Xbh one hi dvdd 0 sg13g2_buf_1
+Xbl zero lo dvdd 0 sg13g2_buf_1
+
+* Code 0
+Rs0 vin_src vin0 1k
+Rr0 vref_src vref0 100
+X0 avdd dvdd 0 vin0 vref0 out0 out0 trk trk_r cal zero zero zero zero zero zero cmp0 ok0 rh_top
+XCa0 cmp0 0 cparasitic C=5f
+XCb0 ok0 0 cparasitic C=5f
+XCd0 out0 0 cap_cmim w=36.5u l=36.5u
+* Code 32
+Rs1 vin_src vin1 1k
+Rr1 vref_src vref1 100
+X1 avdd dvdd 0 vin1 vref1 out1 out1 trk trk_r cal zero zero zero zero zero one cmp1 ok1 rh_top
+XCa1 cmp1 0 cparasitic C=5f
+XCb1 ok1 0 cparasitic C=5f
+XCd1 out1 0 cap_cmim w=36.5u l=36.5u
+* Code 63
+Rs2 vin_src vin2 1k
+Rr2 vref_src vref2 100
+X2 avdd dvdd 0 vin2 vref2 out2 out2 trk trk_r cal one one one one one one cmp2 ok2 rh_top
+XCa2 cmp2 0 cparasitic C=5f
+XCb2 ok2 0 cparasitic C=5f
+XCd2 out2 0 cap_cmim w=36.5u l=36.5u
+
+.control
+op
+let off0_mv = (v(out0) - v(vin0))*1e3
+let off32_mv = (v(out1) - v(vin1))*1e3
+let off63_mv = (v(out2) - v(vin2))*1e3
+print off0_mv
+print off32_mv
+print off63_mv
+let span_mv = abs(off63_mv - off32_mv)
+print span_mv
+let span_mv = abs(off32_mv - off0_mv)
+print span_mv
+let trim_step_mv = (off63_mv - off0_mv)/63
+print trim_step_mv
+.endc
+.end

@@ -1,0 +1,66 @@
+* rh_bias: constant-gm NMOS beta multiplier with start-up and bias-good detector (ok_h)
+* Ports: avdd vss nb ok_h
+*   nb   = gate of the diode-connected hv NMOS M1 (w=2u l=1u) that carries IREF = 10 uA at tt.
+*          Mirrors elsewhere use hv NMOS l=1u, 10 uA per 2 um of width.
+*   ok_h = 3.3 V logic: 1 when the bias current is up (above about 20 % of IREF) AND avdd is above
+*          about 2.6 V (trip below 3.0 V at every corner); 0 while avdd is absent or low.
+* Core law: IREF = 2/(kn' (W/L)1 R^2) (1 - 1/sqrt(K))^2 with K = 4, so IREF = 1/(2 kn' (W/L)1 R^2)
+* and gm1 = 1/R x 2(1-1/sqrt(K)) = 1/R, independent of the process: constant gm.
+* Diffusions (hv): one finger as=ad=w*0.38u, ps=pd=2*(w+0.38u); ng fingers: outer strips 0.38u,
+* shared inner strips 0.6u.
+* Supply current at tt 3.3 V: core 2 x 10 uA, alive detector about 2 uA, avdd divider about 2 uA,
+* level detector 2 uA: about 26 uA (budget 40 uA).
+
+.subckt rh_bias avdd vss nb ok_h
+
+* ---- core: beta multiplier
+* M1: the reference diode itself, w=2u l=1u as the port definition asks; l=1u keeps Vt mismatch low.
+XM1  nb  nb  vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* M2: K = 4 copies of M1 (4 fingers of 2u) so that the Vgs difference I*R sets gm1 = 1/R.
+*     ng=4: drain on the 2 inner strips, source on 2 outer + 1 inner strip.
+XM2  pb  nb  ns  vss sg13_hv_nmos w=8u l=1u ng=4 as=2.72p ad=2.4p ps=7.04u pd=4.4u
+* RS: rppd, sets IREF; l tuned for 10 uA at tt (IREF goes as 1/(mu R^2)).
+XRS  ns  vss vss rppd w=1u l=53u b=0
+* M3/M4: PMOS mirror, l=2u for low channel-length modulation (avdd 3.0..3.6 V), W/L=2 gives
+*        Vsg about 1.2 V at 10 uA so M3 stays saturated down to avdd about 2.3 V.
+XM4  pb  pb  avdd avdd sg13_hv_pmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+XM3  nb  pb  avdd avdd sg13_hv_pmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+
+* ---- start-up and bias-alive detector (node x)
+* MSP: weak always-on pull-up (gate at vss, l=20u): about 2 uA at 3.3 V; the reference of the
+*      "current up" check.
+XMSP x   vss avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+* MSD: mirror of M1 (10 uA capability at IREF) pulls x low once IREF exceeds about 20 % of its value.
+XMSD x   nb  vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* MSI: start-up follower, injects into the low node nb while x is high; off once x falls to vss.
+*      w=1u l=0.5u: strong enough to lift nb and its wire and gate loads within 0.1 us.
+XMSI avdd x  nb  vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+
+* ---- avdd level detector (node za low when avdd > about 2.6 V)
+* Divider of rhigh (1.36 kOhm/sq), about 1.2 MOhm, 2.7 uA at 3.3 V: tap = avdd x RB/(RT1+RT2+RB).
+XRT1 avdd h1  vss rhigh w=0.5u l=17u b=0
+XRT2 h1   tap vss rhigh w=0.5u l=295u b=0
+XRB  tap  vss vss rhigh w=0.5u l=118u b=0
+* MD: copy of M1 (w=2u l=1u) compares the tap with its Vgs at the 2 uA of MPA.
+XMD  za  tap vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* MPA: pull-up of za, 1/5 of M4 (W/L 0.4 against 2): 2 uA at IREF.
+XMPA za  pb  avdd avdd sg13_hv_pmos w=2u l=5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* MH: hysteresis, shorts RT1 while ok_h = 1 so the trip falls by about 0.1 V once ok_h is up.
+XMH  h1  okb avdd avdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+
+* ---- ok_h logic on avdd: okr = NOR(x, za), then two inverters (sharp edges to the long ok_h net)
+* NOR: minimum hv devices, l=0.5u; PMOS in series doubled in width.
+XNP1 nr1 x   avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XNP2 okr za  nr1  avdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XNN1 okr x   vss  vss  sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XNN2 okr za  vss  vss  sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XI1P okb okr avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XI1N okb okr vss  vss  sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XI2P ok_h okb avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XI2N ok_h okb vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+
+* ---- estimated wire loads
+XCW1 nb   vss cparasitic C=20f
+XCW2 pb   vss cparasitic C=5f
+XCW3 ok_h vss cparasitic C=20f
+.ends rh_bias

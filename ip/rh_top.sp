@@ -1,0 +1,36 @@
+* rh_top: Robin-Hold, the analog IP (everything but the trim logic rh_cal, which sits beside it).
+* Ports: avdd dvdd vss   3.0-3.6 V analog supply, 1.08-1.32 V logic supply, ground
+*        vin vref         signal input (1.4-2.4 V); mid-scale reference (1.9 V, used while trimming)
+*        out fb           buffer output to the CDAC; feedback sense, tied to out at the CDAC
+*        trk trk_r cal    1.2 V: main gate on, replica gate on, trim mode (from rh_cal)
+*        t0..t5           1.2 V trim code (t5 = MSB)
+*        cmp bias_ok      1.2 V outputs: comparator decision (out high), bias and supply good
+.include rh_core.sp
+.include rh_bias.sp
+.include rh_tgate.sp
+.include rh_hold.sp
+.include rh_lsdn.sp
+
+.subckt rh_top avdd dvdd vss vin vref out fb trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok
+Xbias avdd vss nb ok_h rh_bias
+* Mode and gate-drive shifters (1.2 V -> 3.3 V).
+Xlstrk dvdd avdd vss trk trk_h trk_hb rh_lsup
+Xlstrr dvdd avdd vss trk_r trkr_h trkr_hb rh_lsup
+Xlscal dvdd avdd vss cal cal_h cal_hb rh_lsup
+* Main sampling gate from the pin, replica gate from vref (same size and drive: its pedestal is trimmed out).
+Xgm avdd vss vin hold trk_h trk_hb rh_tgate
+Xgr avdd vss vref hold trkr_h trkr_hb rh_tgate
+Xch hold vss rh_hold
+Xcore avdd dvdd vss hold out fb vref nb cal_h cal_hb t0 t1 t2 t3 t4 t5 rh_core
+* Down-shifters: the comparator decision and bias_ok.
+Xldc avdd dvdd vss nb out cmp rh_lsdn
+Xldo avdd dvdd vss nb ok_h bias_ok rh_lsdn
+* Estimated wire loads: hold node (gates to the OTA, about 40 um), out and vref across the block
+* (about 100 um each), gate drives (about 50 um each).
+XCwh hold vss cparasitic C=5f
+XCwo out vss cparasitic C=12f
+XCwr vref vss cparasitic C=12f
+XCwt1 trk_h vss cparasitic C=6f
+XCwt2 trkr_h vss cparasitic C=6f
+XCwc cal_h vss cparasitic C=10f
+.ends rh_top
