@@ -5,7 +5,7 @@
 * The design value is the current 20..30 us after the ramp's end (long settled), cross-checked
 * against the 5..20 uA bound so that a bias stuck at zero prints 1000.
 * Also prints ifinal_ua, ok_rise_v and bias_ok_rise_v (avdd at which ok_h / bias_ok rise;
-* 100 if never) and isup_ua (rh_bias supply current, settled).
+* 100 if never), t_ok_us (bias_ok after the ramp's end) and isup_ua (rh_bias supply, settled).
 .include ../ip/rh_bias.sp
 .include ../ip/rh_lsdn.sp
 
@@ -23,14 +23,15 @@ Xb   avddb 0 nb ok_h rh_bias
 Xok  avdd dvdd 0 nb ok_h bias_ok rh_lsdn
 Cff  bias_ok 0 5f
 * nb loads: gates of the mirrors it feeds (hv NMOS l=1u, drains to avdd):
-* OTA tail 24u, OTA second-stage sink 112u, trim DAC and lsdn mirrors 12u
-XL1 avdd nb 0 0 sg13_hv_nmos w=24u l=1u ng=4 as=7.2p ad=4.8p ps=16.8u pd=10.8u
-XL2 avdd nb 0 0 sg13_hv_nmos w=112u l=1u ng=16 as=31.1p ad=30.5p ps=65u pd=64u
-XL3 avdd nb 0 0 sg13_hv_nmos w=12u l=1u ng=2 as=3.0p ad=3.6p ps=8.8u pd=8u
+* OTA tail 28u, OTA second-stage sink 112u, trim DAC and lsdn mirrors 12u (about 150 um of gate)
+XL1 avdd nb 0 0 sg13_hv_nmos w=28u l=1u ng=14 as=8.72p ad=8.4p ps=16.72u pd=8.4u
+XL2 avdd nb 0 0 sg13_hv_nmos w=112u l=1u ng=16 as=34.72p ad=33.6p ps=37.92u pd=9.6u
+XL3 avdd nb 0 0 sg13_hv_nmos w=12u l=1u ng=2 as=4.56p ad=3.6p ps=25.52u pd=1.2u
 * nb wire run to the OTA, the trim DAC and the shifters
 XCnb nb 0 cparasitic C=50f
-* the reference current as a consumer sees it: a w=2u l=1u mirror (10 uA at IREF)
-Vsense avdd dsense 0
+* the reference current as a consumer sees it: a w=2u l=1u mirror (10 uA at IREF) with its drain
+* near a tail's operating point (about 1.2 V, the dvdd rail), so the reading is IREF, not its CLM
+Vsense dvdd dsense 0
 XMS dsense nb 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 .tran 10n {tramp+30u} 0 20n
@@ -65,5 +66,9 @@ echo "ok_rise_v = $&ok_rise_v"
 let bokhi = v(bias_ok) gt (v(dvdd)[0] / 2)
 let bias_ok_rise_v = vecmin(v(avdd) + 100 * (1 - bokhi))
 echo "bias_ok_rise_v = $&bias_ok_rise_v"
+* time from the ramp's end to bias_ok = 1 (clamped at 0; 1000 if it never rises)
+let tok = vecmin(time + 1 * (1 - bokhi))
+let t_ok_us = ((tok - tr) * 1e6) * ((tok - tr) gt 0) * (tok lt 0.5) + 1000 * (tok ge 0.5)
+echo "t_ok_us = $&t_ok_us"
 .endc
 .end

@@ -6,10 +6,17 @@
 *          about 2.6 V (trip below 3.0 V at every corner); 0 while avdd is absent or low.
 * Core law: IREF = 2/(kn' (W/L)1 R^2) (1 - 1/sqrt(K))^2 with K = 4, so IREF = 1/(2 kn' (W/L)1 R^2)
 * and gm1 = 1/R x 2(1-1/sqrt(K)) = 1/R, independent of the process: constant gm.
-* Diffusions (hv): one finger as=ad=w*0.38u, ps=pd=2*(w+0.38u); ng fingers: outer strips 0.38u,
-* shared inner strips 0.6u.
-* Supply current at tt 3.3 V: core 2 x 10 uA, alive detector about 2 uA, avdd divider about 2 uA,
-* level detector 2 uA: about 26 uA (budget 40 uA).
+* Diffusions (hv): one finger as=ad=w*0.38u, ps=pd=2*(w+0.38u); ng fingers of width wf: outer
+* strips wf*0.38u with perimeter 2*(wf+0.38u), shared inner strips wf*0.6u with perimeter 2*0.6u.
+* Supply current: core 2 x 10 uA, alive detector about 2 uA, avdd divider about 2.7 uA, level
+* detector 2 uA. Runs of benches/startup.sp (IREF read by a w=2u l=1u mirror at 1.2 V of drain):
+*   corner    IREF     supply   ok_h rises at (100 us ramp)
+*   tt        10.2 uA  26.6 uA  2.62 V     (falls at 2.52 V, hand run)
+*   ss_cold    7.1 uA  18.9 uA  2.84 V
+*   ss_hot    10.2 uA  25.5 uA  2.67 V
+*   ff_cold   10.2 uA  28.1 uA  2.54 V
+*   crossings (hand runs): ss bcs -40 C 3.0 V 2.91 V; ff wcs 85 C 3.0 V 2.30 V.
+*   t_bias_us = 0 (in band before the ramp's end) at 1 us and 100 us ramps at all four corners.
 
 .subckt rh_bias avdd vss nb ok_h
 
@@ -18,11 +25,11 @@
 XM1  nb  nb  vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 * M2: K = 4 copies of M1 (4 fingers of 2u) so that the Vgs difference I*R sets gm1 = 1/R.
 *     ng=4: drain on the 2 inner strips, source on 2 outer + 1 inner strip.
-XM2  pb  nb  ns  vss sg13_hv_nmos w=8u l=1u ng=4 as=2.72p ad=2.4p ps=7.04u pd=4.4u
+XM2  pb  nb  ns  vss sg13_hv_nmos w=8u l=1u ng=4 as=2.72p ad=2.4p ps=10.72u pd=2.4u
 * RS: rppd, sets IREF; l tuned for 10 uA at tt (IREF goes as 1/(mu R^2)).
 XRS  ns  vss vss rppd w=1u l=53u b=0
-* M3/M4: PMOS mirror, l=2u for low channel-length modulation (avdd 3.0..3.6 V), W/L=2 gives
-*        Vsg about 1.2 V at 10 uA so M3 stays saturated down to avdd about 2.3 V.
+* M3/M4: PMOS mirror, l=2u for low channel-length modulation (IREF moves 10.0 -> 10.4 uA for avdd
+*        3.0 -> 3.6 V at tt), W/L=2: Vsg 1.2 V at 10 uA (tt), so M3 keeps headroom at low avdd.
 XM4  pb  pb  avdd avdd sg13_hv_pmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 XM3  nb  pb  avdd avdd sg13_hv_pmos w=4u l=2u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
@@ -33,11 +40,13 @@ XMSP x   vss avdd avdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.19p ad=0.19p ps=1.76u
 * MSD: mirror of M1 (10 uA capability at IREF) pulls x low once IREF exceeds about 20 % of its value.
 XMSD x   nb  vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 * MSI: start-up follower, injects into the low node nb while x is high; off once x falls to vss.
-*      w=1u l=0.5u: strong enough to lift nb and its wire and gate loads within 0.1 us.
+*      w=1u l=0.5u lifts nb with 150 um of mirror gate on it well within a 1 us ramp (startup bench);
+*      without MSI the bias stays near 1 uA and t_bias_us reads 1000 (hand run, ss_cold).
 XMSI avdd x  nb  vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
 * ---- avdd level detector (node za low when avdd > about 2.6 V)
-* Divider of rhigh (1.36 kOhm/sq), about 1.2 MOhm, 2.7 uA at 3.3 V: tap = avdd x RB/(RT1+RT2+RB).
+* Divider of rhigh (1.36 kOhm/sq), about 1.2 MOhm, 2.7 uA at 3.3 V: tap = avdd x RB/(RT1+RT2+RB);
+* RB sets the rising trip (Vgs of MD at 2 uA, about 0.72 V at tt, over 0.274 = 2.62 V).
 XRT1 avdd h1  vss rhigh w=0.5u l=17u b=0
 XRT2 h1   tap vss rhigh w=0.5u l=295u b=0
 XRB  tap  vss vss rhigh w=0.5u l=118u b=0
@@ -45,7 +54,8 @@ XRB  tap  vss vss rhigh w=0.5u l=118u b=0
 XMD  za  tap vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 * MPA: pull-up of za, 1/5 of M4 (W/L 0.4 against 2): 2 uA at IREF.
 XMPA za  pb  avdd avdd sg13_hv_pmos w=2u l=5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-* MH: hysteresis, shorts RT1 while ok_h = 1 so the trip falls by about 0.1 V once ok_h is up.
+* MH: hysteresis, shorts RT1 (4 % of the divider) while ok_h = 1: the trip falls by 0.1 V once ok_h
+*     is up (2.62 -> 2.52 V at tt).
 XMH  h1  okb avdd avdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 
 * ---- ok_h logic on avdd: okr = NOR(x, za), then two inverters (sharp edges to the long ok_h net)
@@ -58,6 +68,14 @@ XI1P okb okr avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u 
 XI1N okb okr vss  vss  sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 XI2P ok_h okb avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XI2N ok_h okb vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+
+* ---- power-up state: x, za and okb are tied to avdd by cap_cmim (20 fF each, 3.7u x 3.7u, several
+*      times the gate and junction load of each node), so during a fast avdd ramp they follow avdd
+*      (= "not ok", and x high = start-up on) before the weak pull-ups and the bias can set them;
+*      okr and ok_h sit on their load to vss. ok_h stays 0 until both checks are truly met.
+XCX  avdd x   cap_cmim w=3.7u l=3.7u
+XCZ  avdd za  cap_cmim w=3.7u l=3.7u
+XCO  avdd okb cap_cmim w=3.7u l=3.7u
 
 * ---- estimated wire loads
 XCW1 nb   vss cparasitic C=20f

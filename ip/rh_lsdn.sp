@@ -1,17 +1,19 @@
 * rh_lsdn: 3.3 V -> 1.2 V regenerative level shifter (non-inverting: out = 1 when in is high)
 * Ports: avdd dvdd vss nb in out
 *   in  : avdd-domain signal (OTA output in comparator mode, or ok_h); it drives a gate only.
-*   nb  : bias port, not used by this cut (stage A is self-limited by its long-L pull-up).
+*   nb  : bias from rh_bias (hv NMOS l=1u, 10 uA per 2 um); sets the pull-up of stage A.
 *   out : dvdd logic.
-* Stage A: NMOS common source MNI with a diode MND in its source (level shift), against a weak
-*   always-on PMOS pull-up: trip in = Vgs(MNI) + Vgs(MND) at about 0.5 uA, 1.5..1.8 V, near the
-*   1.9 V mid-scale, so the comparator-mode error (Vtrip - 1.9 V)/A0 is under 0.1 mV.
+* Stage A: NMOS common source MNI with a diode MND in its source (level shift), against a PMOS
+*   pull-up mirrored from nb: trip in = Vgs(MNI) + Vgs(MND) at about 0.5 uA, near the 1.9 V
+*   mid-scale, so the comparator-mode error (1.9 V - Vtrip)/A0 stays at 0.15 mV or less at A0 = 3000.
+*   benches/lsdn.sp: trip 1.49 V tt, 1.67 V ss_cold, 1.51 V ss_hot, 1.48 V ff_cold; hysteresis
+*   42..61 mV; out at the rails for in = trip +-0.15 V through 50 kOhm; out = 0 with avdd = 0.
 *   in low (0 V, or avdd absent/low) -> MNI off -> a pulled to avdd -> b = 0 -> c = dvdd -> out = 0:
 *   fail-safe at every avdd, with or without the bias.
-*   Static current at most about 1 uA (in high), 0 with in low.
+*   Static current: 1.3 uA from avdd with in low at tt (hand run); the 0.5 uA pull-up adds with in high.
 * Hysteresis: while a is high (b low) a second weak pull-up MPH is switched in through MPS, so in must
-*   rise further before a falls and fall further before it rises: dI/gm of a few tens of mV, well inside
-*   +-0.15 V, so a slow input never leaves a or out at mid-level.
+*   rise further before a falls and fall further before it rises: dI/gm, 42..61 mV over the four
+*   corners, well inside +-0.15 V, so a slow input never leaves a or out at mid-level.
 * Diffusions: one finger as=ad=w*0.38u, ps=pd=2*(w+0.38u).
 
 .subckt rh_lsdn avdd dvdd vss nb in out
@@ -19,11 +21,19 @@
 XMNI a   in  s1   vss  sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 * MND: diode level shift under MNI, same size: doubles the trip voltage towards mid-scale.
 XMND s1  s1  vss  vss  sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-* MPL: always-on pull-up, gate at vss, w=0.5u l=60u: about 0.7 uA at 3.3 V, tt.
-XMPL a   vss avdd avdd sg13_hv_pmos w=0.5u l=60u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-* MPH/MPS: hysteresis pull-up, w=0.5u l=120u (about 1/2 of MPL), on while b is low (a high).
-XMPH h   vss avdd avdd sg13_hv_pmos w=0.5u l=120u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+* Pull-up of a from nb (a long-L PMOS with its gate at vss would hang tens of fF of channel
+* capacitance from a to vss and keep a low during a fast avdd ramp):
+* MNB: nb mirror, w=0.4u l=2u: about 1 uA (1/10 of the w=2u l=1u reference).
+XMNB pg  nb  vss  vss  sg13_hv_nmos w=0.4u l=2u ng=1 as=0.152p ad=0.152p ps=1.56u pd=1.56u
+* MPB: PMOS diode, w=0.5u l=2u; MPL: its mirror onto a, w=0.5u l=4u, about 0.5 uA.
+XMPB pg  pg  avdd avdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XMPL a   pg  avdd avdd sg13_hv_pmos w=0.5u l=4u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+* MPH/MPS: hysteresis pull-up, w=0.5u l=8u (about 0.25 uA), on while b is low (a high).
+XMPH h   pg  avdd avdd sg13_hv_pmos w=0.5u l=8u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 XMPS a   b   h    avdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+* CA: cap_cmim 22 fF from a to avdd (about 3x the gate and junction load of a): a follows a fast
+*     avdd ramp (1 us) so that b stays low before the weak pull-up can charge a.
+XCA  avdd a  cap_cmim w=3.8u l=3.8u
 * Stage B: avdd inverter, minimum hv devices, a -> b; NMOS weak so b stays low until a is well down.
 XMBP b   a   avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMBN b   a   vss  vss  sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u

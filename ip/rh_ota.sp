@@ -1,9 +1,10 @@
 * rh_ota: two-stage Miller OTA of Robin-Hold (sg13_hv, avdd 3.0..3.6 V)
 * NMOS pair (inp = (+), the hold node; inn = (-)), PMOS mirror (ml diode side, mr first-stage
-* output; both ports for the trim DAC), PMOS common-source second stage, NMOS sink, Cc cap_cmim
-* with rppd Rz. Sizes: "sizing table, row X" = output of `python3 -m sizing.ota` (gm/ID tables at
-* tt 27 C, |VDS| 1 V). Bias: every NMOS current source mirrors nb (rh_bias diode w=2u l=1u at
-* 10 uA, so 5 uA per um at l=1u). Supply current 140 + 560 uA at tt.
+* output; both ports for the trim DAC), PMOS common-source second stage, cascoded NMOS sink,
+* Cc cap_cmim with rppd Rz. "Sizing table, row X" = output of `python3 -m sizing.ota` (gm/ID
+* tables of the kit's models at tt 27 C, |VDS| 1 V). Bias: every NMOS current source copies nb
+* (rh_bias diode w=2u l=1u at 10 uA) with l=1u fingers of 2 um, the reference's own finger.
+* Supply current about 700 uA at tt: tail 140, second stage 545, cascode bias 10 (hand-run op).
 * Modes (cal_h/cal_hb, 3.3 V logic):
 *   cal_h = 0: Sfb closes fb -> inn (unity gain through the load), Scc closes mr -> Cc+Rz.
 *   cal_h = 1: Scn ties inn to vref, Sfb and Scc open, Shd holds the free end of Cc+Rz (node cx)
@@ -13,43 +14,58 @@
 .subckt rh_ota avdd vss inp fb out vref nb cal_h cal_hb ml mr
 
 * ---- first stage
-* M1/M2: sizing table row M1/M2: gm/ID 9 at L 1 um, 70 uA each, 1.9 uA/um -> 36 um (4 x 9 um);
-*        gm1 about 630 uS sets GB = gm1/(2 pi Cc) about 55 MHz; L 1 um for gm/gds about 100.
-XM1 mr  inp tail vss sg13_hv_nmos w=36u l=1u ng=4 as=10.3p ad=6.84p ps=56.28u pd=37.52u
-XM2 ml  inn tail vss sg13_hv_nmos w=36u l=1u ng=4 as=10.3p ad=6.84p ps=56.28u pd=37.52u
-* M3/M4: sizing table row M3/M4: PMOS mirror at gm/ID 8, L 0.6 um (same L and finger as M6, so
-*        the 1:8 ratio holds at every corner), 1.33 uA/um -> 52 um (4 x 13 um); pole about 440 MHz.
-XM3 ml  ml  avdd avdd sg13_hv_pmos w=52u l=0.6u ng=4 as=14.8p ad=9.88p ps=80.28u pd=53.52u
-XM4 mr  ml  avdd avdd sg13_hv_pmos w=52u l=0.6u ng=4 as=14.8p ad=9.88p ps=80.28u pd=53.52u
-* M5: sizing table row M5: tail 14 x nb = 140 uA at 5 uA/um -> 28 um (2 x 14 um), l=1u as nb;
-*     SR+ = 140 uA / Cc about 75 V/us at tt, about 40 at ss_cold where the bias is about 0.55 x.
-XM5 tail nb vss vss sg13_hv_nmos w=28u l=1u ng=2 as=10.6p ad=5.32p ps=57.52u pd=28.76u
+* M1/M2: sizing table row M1/M2: gm/ID 9 at L 1 um, 70 uA each -> 36 um (4 x 9 um); gm1 about
+*        650 uS; L 1 um for gm/gds about 100 (0.45 um gives about 40). inp drives the mr side.
+XM1 mr  inp tail vss sg13_hv_nmos w=36u l=1u ng=4 as=10.26p ad=6.84p ps=56.28u pd=37.52u
+XM2 ml  inn tail vss sg13_hv_nmos w=36u l=1u ng=4 as=10.26p ad=6.84p ps=56.28u pd=37.52u
+* M3/M4: sizing table row M3/M4: PMOS mirror at gm/ID 8, L 0.6 um, 52 um (4 x 13 um); the same L
+*        and finger as M6, so the 1:8 ratio holds at every corner; mirror pole about 440 MHz.
+XM3 ml  ml  avdd avdd sg13_hv_pmos w=52u l=0.6u ng=4 as=14.82p ad=9.88p ps=80.28u pd=53.52u
+XM4 mr  ml  avdd avdd sg13_hv_pmos w=52u l=0.6u ng=4 as=14.82p ad=9.88p ps=80.28u pd=53.52u
+* M5: sizing table row M5: tail 14 x nb = 140 uA, 14 fingers of 2 um, l=1u: the nb diode's own
+*     finger (14 um fingers carry about 13 % less per um at the same VGS); SR = 140 uA / Cc.
+XM5 tail nb vss vss sg13_hv_nmos w=28u l=1u ng=14 as=6.08p ad=5.32p ps=38.08u pd=33.32u
 
 * ---- second stage
-* M6: sizing table row M6: 8 x M4 (32 x 13 um at L 0.6 um) so that I6 = 8 x 70 uA = 560 uA at the
-*     mirror's |VGS| with no systematic offset; gm6 about 4.5 mS puts p2 beyond 3 GB.
-XM6 out mr  avdd avdd sg13_hv_pmos w=416u l=0.6u ng=32 as=84p ad=79p ps=454.9u pd=428.2u
-* M7: sizing table row M7: sink 56 x nb = 560 uA at 5 uA/um -> 112 um (8 x 14 um), l=1u as nb;
-*     SR- about 560 uA / (CL + Cc) = 140 V/us.
-XM7 out nb  vss  vss  sg13_hv_nmos w=112u l=1u ng=8 as=26.6p ad=21.3p ps=143.8u pd=115u
+* M6: sizing table row M6: 8 x M4 (32 x 13 um at L 0.6 um): I6 = 8 x 70 uA = 560 uA at the
+*     mirror's |VGS| with no systematic offset; gm6 about 4.4 mS.
+XM6 out mr  avdd avdd sg13_hv_pmos w=416u l=0.6u ng=32 as=83.98p ad=79.04p ps=454.9u pd=428.2u
+* M7: sizing table row M7: sink 56 x nb = 560 uA, 56 fingers of 2 um as the nb diode, l=1u;
+*     it can pull 560 uA / (CL + Cc) = 160 V/us, well above the first stage's Itail / Cc.
+XM7 s7  nb  vss  vss  sg13_hv_nmos w=112u l=1u ng=56 as=22.04p ad=21.28p ps=138u pd=133.3u
+* M7c: sizing table row M7c: cascode of the sink, 8 x 14 um, l=0.45u. Without it the 1 V output
+*      steps kicked nb by about 28 mV through Cgd7, which recovers with the nb diode's 7 ns and
+*      left a mV tail in settling; it also lifts the sink's output resistance (A0 +10 dB).
+XM7c out nc s7 vss sg13_hv_nmos w=112u l=0.45u ng=8 as=26.6p ad=21.28p ps=143.8u pd=115.04u
+* ---- cascode bias nc (about 1.43..1.67 V over the corners; s7 then 0.47..0.69 V):
+*      10 uA from a nb copy through a 1:1 PMOS mirror into a long NMOS diode (sizing table row Mnc)
+XMnc1 pc  nb  vss  vss  sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMpc1 pc  pc  avdd avdd sg13_hv_pmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+XMpc2 nc  pc  avdd avdd sg13_hv_pmos w=4u l=1u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+XMnc2 nc  nc  vss  vss  sg13_hv_nmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* Cnc: 0.5 pF holds nc against the out swing through Cgd of M7c.
+XCnc nc vss cap_cmim w=18u l=18u
 
 * ---- compensation: mr -[Scc]- cx -[Rz]- cz -[Cc]- out
-* Cc: sizing table row Cc: 35 x 35 um cap_cmim, about 1.84 pF at 1.5 fF/um2 (GB about 55 MHz).
+* Cc: sizing table row Cc: 31 x 31 um cap_cmim, about 1.44 pF: gm1/(2 pi Cc) about 70 MHz, in-loop
+*     UGF 64 MHz at tt and >= 51 MHz at the slow corners; SR = 140 uA / Cc about 95 V/us.
 XCc cz out cap_cmim w=31u l=31u
-* Rz: sizing table row Rz: rppd w=2u l=1.3u about 170 Ohm with its heads; Rz + Ron(Scc) about
-*     1/gm6 = 220 Ohm, which sends the right-half-plane zero beyond 10 GB.
-XRz cx cz vss rppd w=2u l=2.8u b=0
-* Scc: PMOS switch at the first-stage end, on while cal_h = 0; mr sits 2.1..2.6 V so |VGS| >= 2.1 V;
-*      w 20u l 0.45u gives about 60 Ohm (part of the 1/gm6 path).
-XScc mr cal_h cx avdd sg13_hv_pmos w=20u l=0.45u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+* Rz: sizing table row Rz (first cut l=4.2u): rppd w=2u l=4.4u, 604 Ohm at tt (hand-run op);
+*     Rz + Ron(Scc) = 810 Ohm, about 3.5/gm6, puts z1 in the left half plane near p2 (about
+*     190 MHz), which lends phase. Rz + Ron = 1/gm6 (z1 beyond 10 GB, as the specification words
+*     it) gave PM 52 deg at ff_cold and 55.6 at tt in the loop bench: see docs/design-notes.md.
+XRz cx cz vss rppd w=2u l=4.4u b=0
+* Scc: sizing table row Scc: PMOS at the first-stage end, on while cal_h = 0; mr sits at 2.1..2.8 V
+*      so |VGS| >= 2.1 V; Ron 206 Ohm at tt (134..314 Ohm over the corners), the smaller part.
+XScc mr cal_h cx avdd sg13_hv_pmos w=40u l=0.45u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
 * Shd: holds cx at vref while cal_h = 1 (Cc then hangs between out and vref); a small gate, it
 *      carries no signal current.
 XShdn cx cal_h  vref vss  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XShdp cx cal_hb vref avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
 * ---- mode switches at (-)
-* Sfb: fb -> inn while cal_h = 0; transmission gate, Ron about 1 kOhm at 1.4..2.4 V, against the
-*      about 0.1 pF at inn that is a pole near 1 GHz.
+* Sfb: sizing table row Sfb: fb -> inn while cal_h = 0; transmission gate, about 1 kOhm at
+*      1.4..2.4 V against the about 0.1 pF at inn: a pole near 1 GHz.
 XSfbn fb cal_hb inn vss  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 XSfbp fb cal_h  inn avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
 * Scn: inn -> vref while cal_h = 1; static, small.
@@ -64,4 +80,5 @@ XCw4 cx   vss cparasitic C=10f
 XCw5 cz   vss cparasitic C=10f
 XCw6 tail vss cparasitic C=10f
 XCw7 inn  vss cparasitic C=10f
+XCw8 nc   vss cparasitic C=5f
 .ends rh_ota

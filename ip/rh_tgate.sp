@@ -3,17 +3,24 @@
 * en_h / en_hb come from rh_lsup (avdd swing, 0.3..0.5 ns edges).
 *
 * Sizes (L = 0.45 um, the hv minimum, for the least channel charge per conductance):
-*  - MP 5 um sets Ron: the PMOS alone conducts near the top of the range; the worst point is
-*    vin = 2.0 V at ss_cold, 3.0 V: Ron 2.32 kOhm (1.07 kOhm at 1.4 V, 1.64 kOhm at 2.4 V), <= 3 kOhm.
-*  - MN 2.5 um: enough to keep Ron below the PMOS-limited peak at 1.4..1.9 V, and no wider, since the
-*    NMOS channel charge (large at 1.4 V, 3.6 V gate) is what bends the pedestal across the range.
-*  - Dummies MND 1.6 um and MPD 3.2 um (0.64 x, not 0.5 x): with the source seen through 1 kOhm and
-*    1.6 pF on the hold side, the hold side takes about 64 % of each channel's charge at 0.3..0.5 ns
-*    edges; 0.64 x dummies cancel that share and the overlap charge of both gate edges. At 0.5 x the
-*    pedestal moved 0.79 mV (tt) and 1.76 mV (ff_cold) between 1.4 and 1.9 V; at 0.64 x it moves
-*    <= 0.36 mV over 1.4..2.4 V at tt, ss_hot, ss_cold and ff_cold (benches/pedestal.sp).
-*  - With these dummies the NMOS and PMOS residual charges cancel near 1.9 V (pedestal -0.17 mV at tt);
-*    what remains at 1.9 V is trimmed out through the replica gate.
+*  - MP 5.5 um sets Ron: near the top of the range the PMOS alone conducts; the worst point is
+*    vin = 2.0 V: Ron 2.49 kOhm at ss_hot 3.0 V, 2.12 kOhm at ss_cold (1.54 at tt, 0.84 at ff_cold),
+*    <= 3 kOhm; (1 kOhm + 2.49 kOhm) x 1.78 pF (hold with cap wcs) = 6.2 ns <= 7 ns.
+*  - MN 2.5 um: keeps Ron at 1.4..1.9 V below the PMOS-limited peak, and no wider, since the NMOS
+*    channel charge (largest at 1.4 V with a 3.6 V gate) is what bends the pedestal across the range
+*    (MN 4 um with MP 5 um: 0.62 mV at best over the dummy scan; MN 2.5 um: 0.36 mV).
+*  - Dummies MND 1.6 um and MPD 3.5 um (0.64 x, not 0.5 x): with the source behind 1 kOhm and 1.6 pF
+*    on the hold side, more than half of each channel's charge reaches the hold node. Scans of the
+*    dummy ratio (0.5..0.8 x, then 0.60..0.68 x) at tt, ss_cold and ff_cold put the least spread at
+*    0.64 x; half-size dummies (MN 4, MP 5 um) left the pedestal moving 0.79 mV (tt) and 1.76 mV
+*    (ff_cold) between 1.4 and 1.9 V. With these sizes it moves <= 0.36 mV over 1.4..2.4 V at tt,
+*    ss_hot, ss_cold and ff_cold, for 0.3, 0.4 and 0.5 ns edges (benches/pedestal.sp at 0.4 ns).
+*    It depends on en_h / en_hb arriving together: 0.3 ns of skew between them moves it up to
+*    0.47 mV (en_hb late) or 0.69 mV (en_hb early) at ff_cold.
+*  - The NMOS and PMOS residual charges then cancel near 1.9 V (pedestal -0.19 mV at tt, -0.27 mV at
+*    ss_hot); what remains at 1.9 V is trimmed out through the replica gate, which must see the same
+*    source resistance as the main gate for its pedestal to match (1 kOhm: equal within 1 uV;
+*    100 Ohm: 0.23 mV apart at tt and ss_hot).
 * Junctions: one finger each, as = ad = w x 0.38 um, ps = pd = 2 (w + 0.38 um).
 .subckt rh_tgate avdd vss a b en_h en_hb
 * main switch pair

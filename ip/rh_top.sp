@@ -19,7 +19,11 @@ Xlstrr dvdd avdd vss trk_r trkr_h trkr_hb rh_lsup
 Xlscal dvdd avdd vss cal cal_h cal_hb rh_lsup
 * Main sampling gate from the pin, replica gate from vref (same size and drive: its pedestal is trimmed out).
 Xgm avdd vss vin hold trk_h trk_hb rh_tgate
-Xgr avdd vss vref hold trkr_h trkr_hb rh_tgate
+* Rrep makes the replica's source impedance that of the main path (vin's 1 kOhm source against vref's
+* 100 Ohm), so its pedestal at 1.9 V equals the main gate's and the trim takes it out: rppd w=1u l=3.2u,
+* about 260 Ohm/sq x 3.2 sq + heads = 0.9 kOhm.
+XRrep vref vrep vss rppd w=1u l=3.2u b=0
+Xgr avdd vss vrep hold trkr_h trkr_hb rh_tgate
 Xch hold vss rh_hold
 Xcore avdd dvdd vss hold out fb vref nb cal_h cal_hb t0 t1 t2 t3 t4 t5 rh_core
 * Down-shifters: the comparator decision and bias_ok.

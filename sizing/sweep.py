@@ -3,6 +3,8 @@
 For each device and gate length the deck holds VDS (|VDS| for PMOS) at 1 V and VSB at 0, sweeps
 |VGS| and reads the PSP operating point (ids, gm, gds, cgg, vth) of the kit's model. One CSV per
 device, corner and L is written to sizing/tables/, its first line a comment naming the command.
+The swept device is one 10 um finger: narrow fingers differ (a 2 um finger of sg13_hv_nmos at
+l=1u carries about 13 % more per um at the same VGS), so copies of a reference use its finger.
 
 Usage (from the repository root, PDK_ROOT set):
     python3 -m sizing.sweep                 # tt, 27 C, all devices and lengths
