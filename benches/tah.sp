@@ -1,9 +1,10 @@
 tah: Robin-Hold powers up, trims itself with rh_cal acting (d_cosim, Icarus), then tracks and holds
 * The whole IP on transistors (rh_top) with the trim logic rh_cal co-simulated beside it.
-* Order (R1): dvdd and the clock first, rst_n released at 0.25 us, avdd absent until 1.5 us and then
-* ramping 0 -> vdd in 1 us. bias_ok and ready must stay low while avdd is absent (0.5..1.5 us).
-* Then WAIT (code 32, normal mode: offset_raw_mv), the trim, and the loop closed again (ready).
-* vin = vref = 1.9 V until 10 us (offset_mv at the end of the last hold phase before 10 us), then eight
+* Order (R1): dvdd and the clock first, rst_n released at 0.25 us, avdd absent until ta = 1 us and then
+* ramping 0 -> vdd in tramp (1 us; a multiple of 125 ns), ending at te = ta + tramp. bias_ok and ready
+* must stay low while avdd is absent (0.5..1.0 us). Then WAIT (code 32, normal mode: offset_raw_mv),
+* the trim, and the loop closed again (ready), which must come 0.5 us before tconv = te + 6 us.
+* vin = vref = 1.9 V until tconv (offset_mv at the end of the last hold phase before it), then eight
 * conversions with 1 V steps both ways: held 2.4 V with the CDAC reset to 1.4 V, then held 1.4 V with
 * it reset to 2.4 V, and so on. err_max_mv = worst |out 55 ns after the hold edge - vin at the hold
 * edge|, the hold edge being clk's falling edge at the port.
@@ -13,9 +14,12 @@ tah: Robin-Hold powers up, trims itself with rh_cal acting (d_cosim, Icarus), th
 
 .include ../ip/rh_top.sp
 .param vdd=3.3 dvdd=1.2
+* The timeline: tramp is the only parameter (make slow_ramp runs it at 100 us).
+.param tramp=1u
+.param ta=1u te={ta+tramp} tconv={te+6u}
 
 * ---- Supplies: the IP's (avdd, dvdd: power_mw) and the bench's own logic supply for its drivers.
-Vavdd avdd 0 PWL(0 0 1.5u 0 2.5u {vdd})
+Vavdd avdd 0 PWL(0 0 {ta} 0 {te} {vdd})
 Vdvdd dvdd 0 PWL(0 0 50n {dvdd})
 Vdig vdig 0 PWL(0 0 50n {dvdd})
 
@@ -25,12 +29,13 @@ Xbclk clk clk_src vdig 0 sg13g2_buf_4
 Vrst rst_src 0 PWL(0 0 250n 0 251n {dvdd})
 Xbrst rst_n rst_src vdig 0 sg13g2_buf_1
 
-* ---- Signal and reference sources.
-Vsig vin_src 0 PWL(0 0 1.5u 0 2.5u 1.9 10.0005u 1.9 10.0015u 2.4 10.1255u 2.4 10.1265u 1.4 10.2505u 1.4 10.2515u 2.4
-+ 10.3755u 2.4 10.3765u 1.4 10.5005u 1.4 10.5015u 2.4 10.6255u 2.4 10.6265u 1.4 10.7505u 1.4 10.7515u 2.4
-+ 10.8755u 2.4 10.8765u 1.4 11.2u 1.4)
+* ---- Signal and reference sources. vin and vref rise with avdd; from tconv vin is 2.4 V, 1.4 V, 2.4 V..
+* (1.9 + 0.5 from tconv, less 1 V every other cycle), changing 0.5 ns into each track phase.
+Vsig1 vs1 0 PWL(0 0 {ta} 0 {te} 1.9)
+Vsig2 vs2 vs1 PULSE(0 0.5 {tconv+0.5n} 1n 1n 1 2)
+Vsig3 vin_src vs2 PULSE(0 -1 {tconv+125.5n} 1n 1n 124n 250n)
 Rsig vin_src vin 1k
-Vref vref_src 0 PWL(0 0 1.5u 0 2.5u 1.9)
+Vref vref_src 0 PWL(0 0 {ta} 0 {te} 1.9)
 Rref vref_src vref 100
 
 * ---- The IP. fb is tied to out at the CDAC.
@@ -63,14 +68,17 @@ XCrdy ready 0 cparasitic C=10f
 * ---- The CDAC (the ADC's, the buffer's load): 2 pF cap_cmim behind a 3.3 V transmission gate
 * (about 100 Ohm), reset during the track phase to vrst, 1 V from the value that is held next.
 * Connected from 4 ns after the hold edge (t_nov) to 0.5 ns before the next track phase.
-* The ADC starts converting at 3 us, once avdd is up; the signal and reference sources rise with avdd.
-Vcon con 0 PULSE(0 {vdd} 3.0665u 0.3n 0.3n 57.7n 125n)
-Vconb conb 0 PULSE({vdd} 0 3.0665u 0.3n 0.3n 57.7n 125n)
-Vrs rs 0 PULSE(0 {vdd} 3.001u 0.3n 0.3n 63n 125n)
-Vrsb rsb 0 PULSE({vdd} 0 3.001u 0.3n 0.3n 63n 125n)
-Vrl vrst 0 PWL(0 0 1.5u 0 2.5u 1.9 10.0005u 1.9 10.0015u 1.4 10.1255u 1.4 10.1265u 2.4 10.2505u 2.4 10.2515u 1.4
-+ 10.3755u 1.4 10.3765u 2.4 10.5005u 2.4 10.5015u 1.4 10.6255u 1.4 10.6265u 2.4 10.7505u 2.4 10.7515u 1.4
-+ 10.8755u 1.4 10.8765u 2.4 11.2u 2.4)
+* The ADC starts converting 0.5 us after the ramp's end. The reset level is 1.9 V until tconv, then
+* 1.4 V, 2.4 V, 1.4 V.. (the opposite of the value held next).
+Vcon con 0 PULSE(0 {vdd} {te+500n+66.5n} 0.3n 0.3n 57.7n 125n)
+Vconb conb 0 PULSE({vdd} 0 {te+500n+66.5n} 0.3n 0.3n 57.7n 125n)
+* Until the ADC starts, its CDAC is held in reset (no floating node); then it is reset during the
+* track phase only (on 1.6 .. 64.3 ns of each period).
+Vrs rs 0 PULSE({vdd} 0 {te+500n+64.3n} 0.3n 0.3n 61.7n 125n)
+Vrsb rsb 0 PULSE(0 {vdd} {te+500n+64.3n} 0.3n 0.3n 61.7n 125n)
+Vrl1 vr1 0 PWL(0 0 {ta} 0 {te} 1.9)
+Vrl2 vr2 vr1 PULSE(0 -0.5 {tconv+0.5n} 1n 1n 1 2)
+Vrl3 vrst vr2 PULSE(0 1 {tconv+125.5n} 1n 1n 124n 250n)
 XMcn out con cdac 0 sg13_hv_nmos w=40u l=0.45u ng=8 as=3.4p ad=3.4p ps=50u pd=50u
 XMcp out conb cdac avdd sg13_hv_pmos w=80u l=0.45u ng=16 as=6.8p ad=6.8p ps=100u pd=100u
 XMrn vrst rs cdac 0 sg13_hv_nmos w=40u l=0.45u ng=8 as=3.4p ad=3.4p ps=50u pd=50u
@@ -79,38 +87,44 @@ XCdac cdac 0 cap_cmim w=36.5u l=36.5u
 
 .csparam vddv={vdd}
 .csparam dvddv={dvdd}
+.csparam tev={te}
+.csparam tconvv={tconv}
 
 .control
 save v(out) v(vin) v(clk) v(cal) v(ready) v(bias_ok) v(cmp) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vavdd) i(vdvdd)
-tran 1n 11.01u
+let tstop = tconvv + 1.01u
+tran 1n $&tstop
 let half = dvddv/2
 * Before avdd: nothing may claim a bias or a trim.
-meas tran bias_ok_pre_v max v(bias_ok) from=0.5u to=1.5u
-meas tran ready_pre_v max v(ready) from=0.5u to=1.5u
-* Ready after the end of the avdd ramp (2.5 us).
+meas tran bias_ok_pre_v max v(bias_ok) from=0.5u to=1.0u
+meas tran ready_pre_v max v(ready) from=0.5u to=1.0u
+* Ready after the end of the avdd ramp.
 meas tran t_rdy when v(ready)=$&half rise=1
-let t_ready_us = (t_rdy - 2.5u)*1e6
+let t_ready_us = (t_rdy - tev)*1e6
 print t_ready_us
-* Before trim: the last hold phase of WAIT at code 32 ends one half period before cal rises.
+* Before trim: the last hold phase of WAIT at code 32 ends one half period before cal rises. The sample
+* is taken 3.5 ns before that end, clear of the CDAC switch's turn-off (0.5 ns before the end).
 meas tran t_cal when v(cal)=$&half rise=1
-let t_raw = t_cal - 63.5n
+let t_raw = t_cal - 66n
 meas tran vo_raw find v(out) at=$&t_raw
 meas tran vi_raw find v(vin) at=$&t_raw
 let offset_raw_mv = abs(vo_raw - vi_raw)*1e3
 print offset_raw_mv
-* After trim: the end of the last hold phase at vin = vref, 1 ns before 10 us.
-meas tran vo_off find v(out) at=9.999u
-meas tran vi_off find v(vin) at=9.999u
+* After trim: the end of the last hold phase at vin = vref, 3 ns before tconv (clear of the CDAC's edge).
+let toff = tconvv - 3n
+meas tran vo_off find v(out) at=$&toff
+meas tran vi_off find v(vin) at=$&toff
 let offset_mv = abs(vo_off - vi_off)*1e3
 print offset_mv
 * The trim code that rh_cal settled on.
 let trim_code = (v(t0)[length(v(t0))-1] gt half) + 2*(v(t1)[length(v(t1))-1] gt half) + 4*(v(t2)[length(v(t2))-1] gt half) + 8*(v(t3)[length(v(t3))-1] gt half) + 16*(v(t4)[length(v(t4))-1] gt half) + 32*(v(t5)[length(v(t5))-1] gt half)
 print trim_code
-* Eight conversions: the hold edges are clk's falls number 81..88 at the port.
+* Eight conversions: the hold edges are clk's falls number tconv/125 ns + 1 .. + 8 at the port.
+let nf0 = floor(tconvv/125n + 0.5) + 1
 let err_max_mv = 0
 let k = 0
 while k lt 8
-  let nf = 81 + k
+  let nf = nf0 + k
   meas tran tf when v(clk)=$&half fall=$&nf
   let ts = tf + 55n
   meas tran vo find v(out) at=$&ts
@@ -122,15 +136,17 @@ while k lt 8
   let k = k + 1
 end
 * A trim that ends too late to leave 0.5 us at vref before the conversions voids the figures.
-if t_rdy gt 9.5u
-  echo "ready rose after 9.5 us: the offset and conversion figures are not those of a trimmed part"
+let tlate = tconvv - 0.5u
+if t_rdy gt tlate
+  echo "ready rose less than 0.5 us before the conversions: the offset and conversion figures are not those of a trimmed part"
   let err_max_mv = 1000
   let offset_mv = 1000
 end
 print err_max_mv
 * Power from both IP supplies while converting (rh_cal's own logic is not simulated in transistors).
-meas tran ia avg i(vavdd) from=10u to=11u
-meas tran id avg i(vdvdd) from=10u to=11u
+let tp = tconvv + 1u
+meas tran ia avg i(vavdd) from=$&tconvv to=$&tp
+meas tran id avg i(vdvdd) from=$&tconvv to=$&tp
 let power_mw = -(ia*vddv + id*dvddv)*1e3
 print power_mw
 .endc

@@ -5,13 +5,14 @@
 *        vref            mid-scale reference (Scn and the free end of Cc while trimming)
 *        nb              bias from rh_bias
 *        cal_h cal_hb    trim mode, 3.3 V logic
+*        eq_hb           0 while the OTA's first stage is equalised (trim mode, track phase), 3.3 V
 *        t0..t5          trim code, 1.2 V logic (t5 = MSB)
 .include rh_ota.sp
 .include rh_trimdac.sp
 .include rh_lsup.sp
 
-.subckt rh_core avdd dvdd vss inp out fb vref nb cal_h cal_hb t0 t1 t2 t3 t4 t5
-Xota avdd vss inp fb out vref nb cal_h cal_hb ml mr rh_ota
+.subckt rh_core avdd dvdd vss inp out fb vref nb cal_h cal_hb eq_hb t0 t1 t2 t3 t4 t5
+Xota avdd vss inp fb out vref nb cal_h cal_hb eq_hb ml mr rh_ota
 Xdac avdd vss nb ml mr t0_h t0_hb t1_h t1_hb t2_h t2_hb t3_h t3_hb t4_h t4_hb t5_h t5_hb cal_h cal_hb rh_trimdac
 * One shifter a bit: each trim switch pair needs both phases at 3.3 V.
 Xls0 dvdd avdd vss t0 t0_h t0_hb rh_lsup

@@ -9,9 +9,12 @@
 *   cal_h = 0: Sfb closes fb -> inn (unity gain through the load), Scc closes mr -> Cc+Rz.
 *   cal_h = 1: Scn ties inn to vref, Sfb and Scc open, Shd holds the free end of Cc+Rz (node cx)
 *              at vref; open-loop comparator, out high when v(inp) > v(vref) + offset.
+*              eq_hb = 0 (the replica gate's track phase): Seq ties mr to ml, so that each decision
+*              starts from the mirror's balance and mr integrates only the imbalance under test
+*              over the hold phase.
 * Junctions: diffusion strips of wf x 0.38 um, inner strips shared (sizing.ota.junctions).
 
-.subckt rh_ota avdd vss inp fb out vref nb cal_h cal_hb ml mr
+.subckt rh_ota avdd vss inp fb out vref nb cal_h cal_hb eq_hb ml mr
 
 * ---- first stage
 * M1/M2: sizing table row M1/M2: gm/ID 9 at L 1 um, 70 uA each -> 36 um (4 x 9 um); gm1 about
@@ -71,6 +74,13 @@ XSfbp fb cal_h  inn avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=3.04p ad=3.04p ps=16.
 * Scn: inn -> vref while cal_h = 1; static, small.
 XScnn vref cal_h  inn vss  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XScnp vref cal_hb inn avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+
+* Seq: equalises mr to ml while eq_hb = 0 (trim mode, track phase). Without it a far trial (code 48)
+*      left mr 0.7 V from balance, and a few-LSB imbalance (0.4 uA into about 0.8 pF) brought it back
+*      at 0.05..0.1 V a cycle, so every later decision repeated the last (tah, tt, mismatch sample 2).
+*      w 2u l 0.45u: about 4.5 kOhm, 4 ns against mr's 0.8 pF in the 62 ns track phase; its
+*      release charge (about 2 fC on mr) is about 30 uV at the input after the first stage's gain.
+XSeq ml eq_hb mr avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * ---- estimated wire loads
 XCw1 mr   vss cparasitic C=20f

@@ -25,7 +25,8 @@ Xgm avdd vss vin hold trk_h trk_hb rh_tgate
 XRrep vref vrep vss rppd w=1u l=3.2u b=0
 Xgr avdd vss vrep hold trkr_h trkr_hb rh_tgate
 Xch hold vss rh_hold
-Xcore avdd dvdd vss hold out fb vref nb cal_h cal_hb t0 t1 t2 t3 t4 t5 rh_core
+* The OTA's first stage is equalised while the replica gate samples (trkr_hb = 0).
+Xcore avdd dvdd vss hold out fb vref nb cal_h cal_hb trkr_hb t0 t1 t2 t3 t4 t5 rh_core
 * Down-shifters: the comparator decision and bias_ok.
 Xldc avdd dvdd vss nb out cmp rh_lsdn
 Xldo avdd dvdd vss nb ok_h bias_ok rh_lsdn

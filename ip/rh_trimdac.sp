@@ -18,6 +18,8 @@
 * Junctions: stack elements with nf fingers of 0.4 um: (nf + 1) diffusions of 0.38 um shared between
 * source and drain: as = ad = 0.4u x 0.38u x (nf + 1) / 2, ps = pd = (0.4u + 0.38u) (nf + 1).
 
+
+.subckt rh_trimdac avdd vss nb ml mr t0_h t0_hb t1_h t1_hb t2_h t2_hb t3_h t3_hb t4_h t4_hb t5_h t5_hb cal_h cal_hb
 * one binary-weighted unit source: ten l=1u elements in series, nf fingers of w=0.4u each
 .subckt rh_trimdac_stk d g s params: nf=1
 XE1  d  g e1 s sg13_hv_nmos w={nf*0.4u} l=1u ng={nf} as={0.152p*(nf+1)/2} ad={0.152p*(nf+1)/2} ps={0.78u*(nf+1)} pd={0.78u*(nf+1)}
@@ -31,8 +33,6 @@ XE8  e7 g e8 s sg13_hv_nmos w={nf*0.4u} l=1u ng={nf} as={0.152p*(nf+1)/2} ad={0.
 XE9  e8 g e9 s sg13_hv_nmos w={nf*0.4u} l=1u ng={nf} as={0.152p*(nf+1)/2} ad={0.152p*(nf+1)/2} ps={0.78u*(nf+1)} pd={0.78u*(nf+1)}
 XE10 e9 g s  s sg13_hv_nmos w={nf*0.4u} l=1u ng={nf} as={0.152p*(nf+1)/2} ad={0.152p*(nf+1)/2} ps={0.78u*(nf+1)} pd={0.78u*(nf+1)}
 .ends rh_trimdac_stk
-
-.subckt rh_trimdac avdd vss nb ml mr t0_h t0_hb t1_h t1_hb t2_h t2_hb t3_h t3_hb t4_h t4_hb t5_h t5_hb cal_h cal_hb
 * bit 0: 1 Iu
 XU0  u0 nb vss rh_trimdac_stk nf=1
 XSR0 mr t0_h  u0 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u

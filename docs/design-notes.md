@@ -19,3 +19,62 @@ netlist (all on schematics so far).
 ## ngspice control lines read `>` as an output redirect
 - Seen: `let code = (v(t0) > 0.6) ...` failed with "ambiguous output redirect".
 - Fix: comparisons in .control use gt, lt (benches tah and settle).
+
+## rh_ota
+Figures from hand-run block decks (OTA alone, an ideal 10 uA into the nb diode as its bias) unless a
+bench is named.
+- **Narrow-width mirror error.** The tail and sink, drawn in 14 um fingers and copied from the 2 um nb
+  diode, carried about 13 % less current a micron (122 uA in place of 140), and the falling slew at
+  ss_cold dropped to 36.8 V/us. Fix: 2 um fingers like nb (ng=14 and ng=56): 140.0 uA.
+- **Output steps kicked nb.** A 1 V output step coupled through the sink's gate-drain capacitance and
+  pulled nb down 28 mV; nb recovers with the reference diode's 7 ns, which left a 5.9 mV tail and
+  40 ns settling at tt. Fix: a sink cascode (M7c) with its own 10 uA bias branch: settling 30 ns at
+  tt, the kick 7 mV, and about 10 dB more DC gain.
+- **Scc's on-resistance was underestimated.** 60 Ohm was assumed; a 20 um switch measured 413 Ohm,
+  varying over the corners. Fix: 40 um (206 Ohm), with the rppd carrying most of the nulling resistance.
+- **GB too low at the slow corners.** Cc = 1.84 pF gave 29..30 MHz at ss_cold (bias at 0.57 x) and
+  40 MHz at ss_hot. Fix: Cc = 1.44 pF.
+- **Phase margin with Rz + Ron = 1/gm6.** The specification sizes the nulling resistor from 1/gm6 so
+  that z1 lies beyond 10 GB. In the loop bench (rh_top, Tian probe, schematic) that choice gave PM
+  52.3 deg at ff_cold and 55.6 deg at tt (Scc 80 um, Rz 120 Ohm), below the locked 55 deg at ff_cold.
+  Kept: Rz + Ron about 3.5/gm6 (810 Ohm), a left-half-plane zero near p2 (about 190 MHz, 3 GB), which
+  gives 66.1..67.6 deg at ff_cold and 70.5..71.5 deg at tt in the same bench. So z1 does not lie beyond
+  10 GB as the specification words it; this stands open in signoff/pending (compensation_z1) until a
+  second stage with p2 beyond 2.2 GB on its own (more gm6, or less load on mr) is tried.
+
+## rh_trimdac, rh_tgate, rh_hold
+Figures from hand-run block decks and the pedestal bench.
+- **Half-size dummies bent the pedestal.** With NMOS 4 um, PMOS 5 um and 0.5 x dummies, the pedestal
+  relative to its value at 1.9 V moved 0.79 mV at tt and 1.76 mV at ff_cold. Cause: behind the 1 kOhm
+  source more than half of each channel's charge lands on the hold capacitor, and the NMOS charge is
+  largest at 1.4 V under a 3.6 V gate. Fix: dummies at 0.64 x (the least spread in a scan of the
+  ratio) and the NMOS narrowed to 2.5 um: 0.35 mV worst (pedestal bench, four corners).
+- **Ron margin at ss_hot.** A 5 um PMOS gave 2.72 kOhm and a 6.6 ns acquisition time constant
+  against 7 ns. Fix: 5.5 um: 2.49 kOhm, 6.2 ns.
+- **The replica gate did not see the main gate's source.** vref comes through 100 Ohm, vin through
+  1 kOhm, so the replica's pedestal at 1.9 V differed from the main gate's and up to 0.575 mV (ss_hot)
+  was left after trim. Fix: a 0.9 kOhm rppd in series with the replica gate in rh_top; with it the two
+  pedestals agree within 1 uV at 1.9 V (hand-run copy of the pedestal bench).
+- **One long unit device did not follow the reference.** A w=0.5u l=12.5u unit gave 0.68..0.94 x the
+  intended Iu over the corners (its threshold differs from the l=1u diode's). Fix: a series stack of
+  ten l=1u elements: 1.02..1.14 x.
+
+## rh_bias, rh_lsup, rh_lsdn
+Figures from the startup and lsdn benches (signoff, four corners) and hand-run lsup decks.
+- **bias_ok rose at avdd of about 1.05 V (ss_hot, 100 us ramp).** The first rh_lsdn had a PMOS input
+  against a sink mirrored from nb; at low avdd the sink won. Fix: an NMOS input with a diode level
+  shift under it; a low input now reads 0 at any avdd.
+- **ok_h glitched high during the 1 us ramp** (bias_ok at 0.7..1.2 V). The detector nodes started at
+  0, which the NOR reads as good. Fix: 20 fF cap_cmim from those nodes to avdd, so they rise with it
+  (which also keeps the start-up on).
+- **bias_ok still rose at 1.1..1.2 V.** The lsdn's pull-up was an l=60u PMOS whose channel held its
+  node low. Fix: a pull-up mirrored from nb with short devices, and 22 fF from that node to avdd.
+- **rh_lsup was 2.7..2.8 ns slow** at sf, 85 C, avdd 3.6 V, dvdd 1.08 V, and 2.2 ns falling at ss_hot.
+  Fix: 6 um pull-downs and a 6 fF power-up capacitor: 1.46 ns worst.
+- **startup's reference current read 11.5 uA** with the sense mirror's drain at avdd (channel-length
+  modulation). Fix: the sense device's drain sits on 1.2 V, as the mirrors it stands for.
+- **Bench arithmetic.** Under signoff, .meas results are not vectors inside .control, and a
+  `when ... cross=last` measure fails (and voids the run) where the current settles without overshoot.
+  startup's measure is therefore written as vector arithmetic in .control, checked by hand on known
+  waveforms: a linear rise (2.85 us expected, 2.85 read), an overshoot (4.375 expected, 4.37 read), a
+  current stuck at zero (1000 read) and the real bias with its start-up device removed (1000 read).
