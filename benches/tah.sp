@@ -3,20 +3,21 @@ tah: Robin-Hold powers up, trims itself with rh_cal acting (d_cosim, Icarus), th
 * Order (R1): dvdd and the clock first, rst_n released at 0.25 us, avdd absent until ta = 1 us and then
 * ramping 0 -> vdd in tramp (1 us; a multiple of 125 ns), ending at te = ta + tramp. bias_ok and ready
 * must stay low while avdd is absent (0.5..1.0 us). Then WAIT (code 32, normal mode: offset_raw_mv),
-* the trim, and the loop closed again (ready), which must come 0.5 us before tconv = te + 6 us.
+* the trim, and the loop closed again (ready), which must come 0.5 us before tconv = te + 9 us.
 * vin = vref = 1.9 V until tconv (offset_mv at the end of the last hold phase before it), then eight
 * conversions with 1 V steps both ways: held 2.4 V with the CDAC reset to 1.4 V, then held 1.4 V with
 * it reset to 2.4 V, and so on. err_max_mv = worst |out 55 ns after the hold edge - vin at the hold
 * edge|, the hold edge being clk's falling edge at the port.
 * Sources and loads: vin through 1 kOhm, vref through 100 Ohm, clk and rst_n through kit buffers,
 * rh_cal's outputs through kit buffers on dvdd, the CDAC a 2 pF cap_cmim behind a 3.3 V transmission
-* gate with its reset gate, connected t_nov = 4 ns after the hold edge until the next track phase.
+* gate with its reset gate, connected t_nov = 4 ns after the hold edge until the next track phase;
+* the ADC samples only once ready is high.
 
 .include ../ip/rh_top.sp
 .param vdd=3.3 dvdd=1.2
 * The timeline: tramp is the only parameter (make slow_ramp runs it at 100 us).
 .param tramp=1u
-.param ta=1u te={ta+tramp} tconv={te+6u}
+.param ta=1u te={ta+tramp} tconv={te+9u}
 
 * ---- Supplies: the IP's (avdd, dvdd: power_mw) and the bench's own logic supply for its drivers.
 Vavdd avdd 0 PWL(0 0 {ta} 0 {te} {vdd})
@@ -30,10 +31,11 @@ Vrst rst_src 0 PWL(0 0 250n 0 251n {dvdd})
 Xbrst rst_n rst_src vdig 0 sg13g2_buf_1
 
 * ---- Signal and reference sources. vin and vref rise with avdd; from tconv vin is 2.4 V, 1.4 V, 2.4 V..
-* (1.9 + 0.5 from tconv, less 1 V every other cycle), changing 0.5 ns into each track phase.
-Vsig1 vs1 0 PWL(0 0 {ta} 0 {te} 1.9)
-Vsig2 vs2 vs1 PULSE(0 0.5 {tconv+0.5n} 1n 1n 1 2)
-Vsig3 vin_src vs2 PULSE(0 -1 {tconv+125.5n} 1n 1n 124n 250n)
+* changing 0.5..1.5 ns into each track phase.
+Vsig vin_src 0 PWL(0 0 {ta} 0 {te} 1.9 {tconv+0.5n} 1.9 {tconv+1.5n} 2.4 {tconv+125.5n} 2.4
++ {tconv+126.5n} 1.4 {tconv+250.5n} 1.4 {tconv+251.5n} 2.4 {tconv+375.5n} 2.4 {tconv+376.5n} 1.4
++ {tconv+500.5n} 1.4 {tconv+501.5n} 2.4 {tconv+625.5n} 2.4 {tconv+626.5n} 1.4 {tconv+750.5n} 1.4
++ {tconv+751.5n} 2.4 {tconv+875.5n} 2.4 {tconv+876.5n} 1.4 {tconv+1000.5n} 1.4)
 Rsig vin_src vin 1k
 Vref vref_src 0 PWL(0 0 {ta} 0 {te} 1.9)
 Rref vref_src vref 100
@@ -68,17 +70,21 @@ XCrdy ready 0 cparasitic C=10f
 * ---- The CDAC (the ADC's, the buffer's load): 2 pF cap_cmim behind a 3.3 V transmission gate
 * (about 100 Ohm), reset during the track phase to vrst, 1 V from the value that is held next.
 * Connected from 4 ns after the hold edge (t_nov) to 0.5 ns before the next track phase.
-* The ADC starts converting 0.5 us after the ramp's end. The reset level is 1.9 V until tconv, then
-* 1.4 V, 2.4 V, 1.4 V.. (the opposite of the value held next).
-Vcon con 0 PULSE(0 {vdd} {te+500n+66.5n} 0.3n 0.3n 57.7n 125n)
-Vconb conb 0 PULSE({vdd} 0 {te+500n+66.5n} 0.3n 0.3n 57.7n 125n)
-* Until the ADC starts, its CDAC is held in reset (no floating node); then it is reset during the
-* track phase only (on 1.6 .. 64.3 ns of each period).
-Vrs rs 0 PULSE({vdd} 0 {te+500n+64.3n} 0.3n 0.3n 61.7n 125n)
-Vrsb rsb 0 PULSE(0 {vdd} {te+500n+64.3n} 0.3n 0.3n 61.7n 125n)
-Vrl1 vr1 0 PWL(0 0 {ta} 0 {te} 1.9)
-Vrl2 vr2 vr1 PULSE(0 -0.5 {tconv+0.5n} 1n 1n 1 2)
-Vrl3 vrst vr2 PULSE(0 1 {tconv+125.5n} 1n 1n 124n 250n)
+* The ADC converts only once the buffer is ready: it starts 0.5 us before tconv (ready must have
+* risen by then). The reset level is 1.9 V until tconv, then 1.4 V, 2.4 V, 1.4 V.. (the opposite of
+* the value held next).
+* The ADC's switch drivers run from avdd: 0..1 shapes scaled by v(avdd), so no gate sits above an
+* unpowered avdd before the ramp (at ff_cold that state stopped the simulator).
+Vcon conp 0 PULSE(0 1 {tconv-500n+66.5n} 0.3n 0.3n 57.7n 125n)
+Vrs rsp 0 PULSE(1 0 {tconv-500n+64.3n} 0.3n 0.3n 61.7n 125n)
+Bcon con 0 V = v(avdd)*v(conp)
+Bconb conb 0 V = v(avdd)*(1 - v(conp))
+Brs rs 0 V = v(avdd)*v(rsp)
+Brsb rsb 0 V = v(avdd)*(1 - v(rsp))
+Vrl vrst 0 PWL(0 0 {ta} 0 {te} 1.9 {tconv+0.5n} 1.9 {tconv+1.5n} 1.4 {tconv+125.5n} 1.4
++ {tconv+126.5n} 2.4 {tconv+250.5n} 2.4 {tconv+251.5n} 1.4 {tconv+375.5n} 1.4 {tconv+376.5n} 2.4
++ {tconv+500.5n} 2.4 {tconv+501.5n} 1.4 {tconv+625.5n} 1.4 {tconv+626.5n} 2.4 {tconv+750.5n} 2.4
++ {tconv+751.5n} 1.4 {tconv+875.5n} 1.4 {tconv+876.5n} 2.4 {tconv+1000.5n} 2.4)
 XMcn out con cdac 0 sg13_hv_nmos w=40u l=0.45u ng=8 as=3.4p ad=3.4p ps=50u pd=50u
 XMcp out conb cdac avdd sg13_hv_pmos w=80u l=0.45u ng=16 as=6.8p ad=6.8p ps=100u pd=100u
 XMrn vrst rs cdac 0 sg13_hv_nmos w=40u l=0.45u ng=8 as=3.4p ad=3.4p ps=50u pd=50u
@@ -91,7 +97,7 @@ XCdac cdac 0 cap_cmim w=36.5u l=36.5u
 .csparam tconvv={tconv}
 
 .control
-save v(out) v(vin) v(clk) v(cal) v(ready) v(bias_ok) v(cmp) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vavdd) i(vdvdd)
+save v(out) v(vin) v(clk) v(xdut.trk_h) v(cal) v(ready) v(bias_ok) v(cmp) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vavdd) i(vdvdd)
 let tstop = tconvv + 1.01u
 tran 1n $&tstop
 let half = dvddv/2
@@ -130,6 +136,13 @@ while k lt 8
   meas tran vo find v(out) at=$&ts
   meas tran vi find v(vin) at=$&tf
   let e = abs(vo - vi)*1e3
+  * R6: the sampling gate opens (its drive trk_h falls through vdd/2) within 3 ns of the hold edge.
+  if k eq 0
+    let hv = vddv/2
+    meas tran tg when v(xdut.trk_h)=$&hv fall=1 td=$&tf
+    let gate_open_ns = (tg - tf)*1e9
+    print gate_open_ns
+  end
   if e gt err_max_mv
     let err_max_mv = e
   end

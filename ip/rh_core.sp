@@ -2,7 +2,7 @@
 * Ports: avdd dvdd vss   supplies (3.3 V analog, 1.2 V logic, ground)
 *        inp             (+) input, the hold node
 *        out fb          output; feedback sense (tied to out at the load)
-*        vref            mid-scale reference (Scn and the free end of Cc while trimming)
+*        vref            mid-scale reference ((-) input while trimming, through Scn)
 *        nb              bias from rh_bias
 *        cal_h cal_hb    trim mode, 3.3 V logic
 *        eq_hb           0 while the OTA's first stage is equalised (trim mode, track phase), 3.3 V

@@ -8,7 +8,7 @@
 * Modes (cal_h/cal_hb, 3.3 V logic):
 *   cal_h = 0: Sfb closes fb -> inn (unity gain through the load), Scc closes mr -> Cc+Rz.
 *   cal_h = 1: Scn ties inn to vref, Sfb and Scc open, Shd holds the free end of Cc+Rz (node cx)
-*              at vref; open-loop comparator, out high when v(inp) > v(vref) + offset.
+*              at avdd; open-loop comparator, out high when v(inp) > v(vref) + offset.
 *              eq_hb = 0 (the replica gate's track phase): Seq ties mr to ml, so that each decision
 *              starts from the mirror's balance and mr integrates only the imbalance under test
 *              over the hold phase.
@@ -61,10 +61,12 @@ XRz cx cz vss rppd w=2u l=4.4u b=0
 * Scc: sizing table row Scc: PMOS at the first-stage end, on while cal_h = 0; mr sits at 2.1..2.8 V
 *      so |VGS| >= 2.1 V; Ron 206 Ohm at tt (134..314 Ohm over the corners), the smaller part.
 XScc mr cal_h cx avdd sg13_hv_pmos w=40u l=0.45u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
-* Shd: holds cx at vref while cal_h = 1 (Cc then hangs between out and vref); a small gate, it
-*      carries no signal current.
-XShdn cx cal_h  vref vss  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-XShdp cx cal_hb vref avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+* Shd: holds the free end cx of Cc+Rz at avdd while cal_h = 1, so that Cc hangs between out and a
+*      quiet node and leaves the first-stage output free. It was first held at vref: out's rail-to-
+*      rail swings while trimming then drove about 35 uA through Cc into vref's 100 Ohm source, the
+*      replica sampled a vref 2.9 mV high and every decision leaned 3.3 mV one way (tah, tt). PMOS
+*      w 4u l 0.45u: cx only follows a supply, no signal current.
+XShdp cx cal_hb avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
 * ---- mode switches at (-)
 * Sfb: sizing table row Sfb: fb -> inn while cal_h = 0; transmission gate, about 1 kOhm at

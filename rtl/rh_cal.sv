@@ -1,15 +1,19 @@
 // rh_cal: power-up offset trim of Robin-Hold (1.2 V logic, sg13g2_stdcell).
 //
-// The OTA becomes a comparator while cal = 1: the replica gate samples vref onto the hold node while
-// clk = 1 (trk_r), and in the hold phase (clk = 0) the OTA compares that held sample, pedestal
-// included, against vref. cmp = 1 means the output sits high, so the trial code is too high.
+// The OTA becomes a comparator while cal = 1. In the second cycle of each bit (clk = 1, trk_r) the
+// replica gate samples vref onto the hold node and the OTA's first stage is equalised (the analog side
+// drives both from trk_r); from that hold edge on, the open-loop OTA integrates the held sample,
+// pedestal included, against vref for 4.5 cycles (560 ns) before cmp is taken. cmp = 1 means the
+// output sits high, so the trial code is too high.
 //
 // Sequence (clk = 8 MHz, 125 ns a cycle):
 //   RESET  rst_n low: code 32, cal 0, ready 0.
 //   WAIT   8 cycles after the synchronised bias_ok rises; normal mode at code 32.
-//   TRIM   6 bits MSB first, 4 cycles a bit: the trial bit is set at the bit's first rising edge; cmp is
-//          taken at the end of the bit's second hold phase (250 ns after the trial), passes the
-//          two-flop cmp synchroniser, and decides the bit at the next bit's first rising edge.
+//   TRIM   6 bits MSB first, 8 cycles a bit: the trial bit is set at the bit's first rising edge; the
+//          replica samples in the bit's second track phase; cmp is taken at the bit's seventh rising
+//          edge, passes the two-flop cmp synchroniser, and decides the bit at the next bit's first
+//          rising edge. (4 cycles a bit left the comparator 58 ns, against the 0.5..0.7 us that a
+//          half-LSB imbalance needs to swing out across rh_lsdn's trip: see docs/design-notes.md.)
 //   CLOSE  4 cycles in normal mode with the final code, so the loop is closed and settled.
 //   RUN    ready = 1.
 //   bias_ok falling (synchronised) in any state returns to WAIT with code 32 (R1); an unknown bias_ok
@@ -17,8 +21,8 @@
 // A cmp that reads neither 0 nor 1 keeps the trial bit (an `if` on X takes the else branch), so the code
 // stays known (R4); in silicon the synchroniser resolves it.
 //
-// trk = clk & !cal and trk_r = clk & cal. cal changes only while clk is low (a falling-edge flop), so
-// neither gate output glitches when cal changes.
+// trk = clk & !cal and trk_r = clk & samp. cal and samp change only while clk is low (falling-edge
+// flops), so neither gate output glitches when they change.
 
 `timescale 1ns / 1ps
 
@@ -28,7 +32,7 @@ module rh_cal (
     input  logic       cmp,      // OTA comparator output through rh_lsdn: 1 = out high
     input  logic       bias_ok,  // rh_bias current and supply good, through rh_lsdn
     output logic       trk,      // main sampling gate: on while tracking in normal mode
-    output logic       trk_r,    // replica gate: samples vref while trimming
+    output logic       trk_r,    // replica gate and first-stage equaliser: once a bit while trimming
     output logic       cal,      // trim mode to the analog side (Scn, Sfb, Scc, half-LSB unit)
     output logic [5:0] trim,     // trim code; higher moves the output up
     output logic       ready     // trimmed and the loop closed again
@@ -36,7 +40,7 @@ module rh_cal (
 
   localparam logic [5:0] MID = 6'd32;
   localparam int WAIT_CYCLES = 8;
-  localparam int BIT_CYCLES = 4;
+  localparam int BIT_CYCLES = 8;
   localparam int CLOSE_CYCLES = 4;
 
   typedef enum logic [1:0] {
@@ -112,13 +116,15 @@ module rh_cal (
       ready   <= 1'b0;
     end
 
-  // cal is moved to the falling edge: it changes only while clk = 0, when both gates are off.
+  // cal and samp are moved to the falling edge: they change only while clk = 0, when both gates are
+  // off. samp is set in the first cycle of each bit and so opens the replica in the second.
+  logic samp;
   always_ff @(negedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) cal <= 1'b0;
-    else cal <= cal_p;
+    if (!rst_sync_n) {cal, samp} <= 2'b00;
+    else {cal, samp} <= {cal_p, cal_p && state == S_TRIM && count == 4'd0};
 
   assign trim  = code;
   assign trk   = clk & ~cal;
-  assign trk_r = clk & cal;
+  assign trk_r = clk & samp;
 
 endmodule

@@ -13,7 +13,7 @@ logic, -40 to 85 C, signal 1.4 to 2.4 V, mid-scale reference 1.9 V.
  vref -[0.9k]-[rh_tgate replica]--+--(+)             '--^-------^-------|----|----|------|-------'
                         |      [rh_ota]--out--+--> CDAC 2 pF           |    |    |      |
                     [rh_hold]  (-)<--Sfb--fb--'    cmp, bias_ok via [rh_lsdn] x2   [rh_lsup] x9
- vref ------------ Scn ------'   Cc+Rz via Scc (its first-stage end held at vref while trimming)
+ vref ------------ Scn ------'   Cc+Rz via Scc (its first-stage end held at avdd while trimming)
                      ^ trim currents: [rh_trimdac] 6 bits + a half-LSB unit while trimming
  [rh_bias] constant-gm, start-up, bias_ok (current and avdd good)
  rh_core = rh_ota + rh_trimdac + 6 rh_lsup;  rh_top = the analog IP (ip/rh_top.sp)

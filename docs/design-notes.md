@@ -78,3 +78,45 @@ Figures from the startup and lsdn benches (signoff, four corners) and hand-run l
   startup's measure is therefore written as vector arithmetic in .control, checked by hand on known
   waveforms: a linear rise (2.85 us expected, 2.85 read), an overshoot (4.375 expected, 4.37 read), a
   current stuck at zero (1000 read) and the real bias with its start-up device removed (1000 read).
+
+## The trim comparator (rh_ota in trim mode, rh_cal's timing)
+Runs: tah at tt on schematics, nominal and mismatch samples 1..3 at 27 C, with waveforms dumped from a
+copy of the run's deck.
+- **Every trim ended at code 32.** With mismatch the raw offset spread only 0.6..0.9 mV about its
+  nominal, and offset_mv equalled offset_raw_mv to the microvolt: the code never moved. The waveforms
+  showed why: a far trial (48) drove the first-stage output mr 0.7 V from balance, and a few-LSB
+  imbalance (about 0.4 uA into about 0.8 pF) brought it back at 0.05..0.1 V a cycle, so every later
+  decision repeated the last one (issue C3 of the second review in another form: not Cc, which is
+  already held at vref from the first-stage end, but mr's own capacitance). Fix: Seq, a small PMOS
+  that ties mr to ml while the replica gate samples, so that each decision starts from the mirror's
+  balance.
+- **Then the trim ended 13 LSB low** (code 19 for the nominal part, 7.6 mV after trim). With mr tied
+  to ml the second stage is not balanced (M6 carries 8 x (70 uA + about 6.7 uA of trim current)
+  against M7's 560 uA), so out rests at the top rail; mr must integrate about 12 mV before out turns,
+  and out must then cross rh_lsdn's trip (about 1.5 V) against M6's gate-drain Miller capacitance,
+  while the CDAC dragged it back to 1.9 V every hold phase, all within the 58 ns of one hold phase.
+  The comparator's threshold sat about 7.8 mV (5 uA) from balance. Fix: rh_cal takes 8 cycles a bit;
+  the replica samples, and the first stage is equalised, only in the bit's second track phase; the
+  comparator then integrates for 4.5 cycles (560 ns) before cmp is taken. The bench's ADC connects its
+  CDAC only once ready is high (the buffer's output means nothing while it trims), and the datasheet
+  says so. ready then comes about 7.8 us after the ramp, against the specification's 15 us.
+- **Then the trim still ended about 3 mV low** (code 26 for the nominal part; every mismatch sample
+  2.8..3.8 mV low after trim; the same at ss_hot and ss_cold). A cascode on M6, tried in a copy of the
+  netlist, changed nothing, so the comparator's speed was not the cause. Probing the hold node showed
+  that it did not move after the replica opened; vref did. While trimming, Cc hung between out and
+  vref, and out's rail-to-rail swings drove up to 35 uA through Cc into vref's 100 Ohm source: vref
+  stood 2.9 mV high when the replica sampled it and came back afterwards, so each decision saw about
+  +3.3 mV. Fix: Shd holds Cc's free end at avdd, a quiet node, not at the reference; the first stage
+  stays free (C3) and vref carries no swing current.
+
+## Benches
+- **tah at ff_cold stopped with "timestep too small"** on the CDAC's reset-level source, first before
+  the ramp (both CDAC switches off, the CDAC floating), then with the CDAC held in reset, then during
+  the trim on a chain of series voltage sources. Cause: the bench's CDAC switch drives were fixed
+  {vdd} pulses, so before the ramp the PMOS gates sat 3.6 V above an unpowered avdd, and the signal
+  sources were three voltage sources in series with nothing else on their nodes. Fix: the ADC's switch
+  drivers follow avdd (0..1 shapes scaled by v(avdd), as drivers powered from avdd would), and vin and
+  the reset level are each one PWL source with times written from tconv.
+- **offset_raw_mv read 17 mV for a part whose offset at code 32 is 0.5 mV.** It was sampled 0.5 ns
+  into the CDAC switch's turn-off, whose charge kicks out. Fix: the sample is taken 3.5 ns before the
+  end of the hold phase, clear of the CDAC's edge (likewise offset_mv).
