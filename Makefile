@@ -4,13 +4,15 @@
 #   make signoff  the project's sign-off, every configuration in signoff/ (minutes; see README)
 #   make tables   sweep the gm/ID tables in sizing/tables/ again from the kit's models
 #   make sizing   print the OTA's first-cut sizing table that ip/rh_ota.sp cites
+#   make slow_ramp  the whole IP with avdd ramping in 100 us (tah at tt, tramp = 100 us; about an
+#                 hour on one core), a recorded run outside CI
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim test deps signoff tables sizing clean
+.PHONY: all rtl sim test deps signoff tables sizing slow_ramp clean
 
 all: rtl
 
@@ -37,6 +39,9 @@ tables:
 
 sizing:
 	$(PYTHON) -m sizing.ota
+
+slow_ramp: rtl
+	$(SIGNOFF) sim signoff/robin_hold.toml tah --corner tt --samples 0 --at tramp=1e-4 -j 1 --out build/runs/slow_ramp
 
 clean:
 	rm -rf build
