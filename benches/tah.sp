@@ -121,7 +121,6 @@ let toff = tconvv - 3n
 meas tran vo_off find v(out) at=$&toff
 meas tran vi_off find v(vin) at=$&toff
 let offset_mv = abs(vo_off - vi_off)*1e3
-print offset_mv
 * The trim code that rh_cal settled on.
 let trim_code = (v(t0)[length(v(t0))-1] gt half) + 2*(v(t1)[length(v(t1))-1] gt half) + 4*(v(t2)[length(v(t2))-1] gt half) + 8*(v(t3)[length(v(t3))-1] gt half) + 16*(v(t4)[length(v(t4))-1] gt half) + 32*(v(t5)[length(v(t5))-1] gt half)
 print trim_code
@@ -156,6 +155,7 @@ if t_rdy gt tlate
   let offset_mv = 1000
 end
 print err_max_mv
+print offset_mv
 * Power from both IP supplies while converting (rh_cal's own logic is not simulated in transistors).
 let tp = tconvv + 1u
 meas tran ia avg i(vavdd) from=$&tconvv to=$&tp

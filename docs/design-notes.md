@@ -120,3 +120,6 @@ copy of the run's deck.
 - **offset_raw_mv read 17 mV for a part whose offset at code 32 is 0.5 mV.** It was sampled 0.5 ns
   into the CDAC switch's turn-off, whose charge kicks out. Fix: the sample is taken 3.5 ns before the
   end of the hold phase, clear of the CDAC's edge (likewise offset_mv).
+- **A late ready voided err_max_mv but not offset_mv.** tah printed offset_mv before the check that
+  sets both to 1000 when ready comes less than 0.5 us before the conversions. Found by the known-answer
+  test of tah's measures (tests/test_measures.py, late ready); fix: offset_mv is printed after it.
