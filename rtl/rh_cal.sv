@@ -68,15 +68,19 @@ module rh_cal (
   logic [5:0] code;
   logic       cal_p;     // trim mode, rising-edge domain
 
+  // Waiting at mid-code in normal mode: after reset, and whenever bias_ok is low (or unknown).
+  task automatic restart();
+    state   <= S_WAIT;
+    count   <= '0;
+    bit_idx <= 3'd5;
+    code    <= MID;
+    cal_p   <= 1'b0;
+    ready   <= 1'b0;
+  endtask
+
   always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) begin
-      state   <= S_WAIT;
-      count   <= '0;
-      bit_idx <= 3'd5;
-      code    <= MID;
-      cal_p   <= 1'b0;
-      ready   <= 1'b0;
-    end else if (ok_s) begin
+    if (!rst_sync_n) restart();
+    else if (ok_s) begin
       case (state)
         S_WAIT:
           if (count == 4'(WAIT_CYCLES - 1)) begin
@@ -106,15 +110,7 @@ module rh_cal (
           end else count <= count + 4'd1;
         default: ready <= 1'b1;  // S_RUN
       endcase
-    end else begin
-      // bias_ok low (or unknown): wait again, at mid-code, in normal mode.
-      state   <= S_WAIT;
-      count   <= '0;
-      bit_idx <= 3'd5;
-      code    <= MID;
-      cal_p   <= 1'b0;
-      ready   <= 1'b0;
-    end
+    end else restart();
 
   // cal and samp are moved to the falling edge: they change only while clk = 0, when both gates are
   // off. samp is set in the first cycle of each bit and so opens the replica in the second.
