@@ -4,6 +4,7 @@
 #   make signoff  the project's sign-off, every configuration in signoff/ (minutes; see README)
 #   make tables   sweep the gm/ID tables in sizing/tables/ again from the kit's models
 #   make sizing   print the OTA's first-cut sizing table that ip/rh_ota.sp cites
+#   make plots    the datasheet's curves (docs/*.png) from the decks of the last make signoff
 #   make slow_ramp  the whole IP with avdd ramping in 100 us (tah at tt, tramp = 100 us; about an
 #                 hour on one core), a recorded run outside CI
 
@@ -12,7 +13,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim test deps signoff tables sizing slow_ramp clean
+.PHONY: all rtl sim test deps signoff tables sizing slow_ramp plots clean
 
 all: rtl
 
@@ -40,8 +41,12 @@ tables:
 sizing:
 	$(PYTHON) -m sizing.ota
 
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) docs/plots.py
+
 slow_ramp: rtl
-	$(SIGNOFF) sim signoff/robin_hold.toml tah --corner tt --samples 0 --at tramp=1e-4 -j 1 --out build/runs/slow_ramp
+	$(SIGNOFF) sim signoff/robin_hold.toml tah_slow --corner tt --at tramp=1e-4 -j 1 --out build/runs/slow_ramp
 
 clean:
 	rm -rf build

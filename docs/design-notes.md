@@ -123,3 +123,10 @@ copy of the run's deck.
 - **A late ready voided err_max_mv but not offset_mv.** tah printed offset_mv before the check that
   sets both to 1000 when ready comes less than 0.5 us before the conversions. Found by the known-answer
   test of tah's measures (tests/test_measures.py, late ready); fix: offset_mv is printed after it.
+- **The shifters' floating nodes stopped the simulator.** abstol at 10 pA (in signoff's options) got
+  ff_cold through once, but the first full run still lost 6 of 48 mismatch samples at tt to 'timestep
+  too small' at node xdut.xlstrk.y, 1.2 ns after a clock edge with avdd absent. Cause: with avdd at 0
+  the latch nodes of rh_lsup float, and MN1's falling gate kicked y below ground until its drain
+  junction clamped it. Fix: about 2 fF neutralisers from inb to y and from in to z in rh_lsup (the
+  failing sample and ff_cold then ran through); the shifter's falling delay grew by about 0.1 ns
+  (1.55 ns worst, ss_hot). abstol stays at 10 pA as margin.
