@@ -40,14 +40,6 @@ XMK1 y   z   vss  vss  sg13_hv_nmos w=0.3u l=2u ng=1 as=0.114p ad=0.114p ps=1.36
 XMK2 z   y   vss  vss  sg13_hv_nmos w=0.3u l=2u ng=1 as=0.114p ad=0.114p ps=1.36u pd=1.36u
 * power-up preset: 6 fF cap_cmim from y to avdd (above the 1-2 fF by which y's load to vss exceeds z's).
 XCY  avdd y  cap_cmim w=2u l=2u
-* neutralisers, about 2 fF each (cap_cmim 1.2 x 1.2 um, about the pull-downs' gate-drain overlap):
-* inb rises as in falls, so XCNY cancels the kick that MN1's falling gate gives y (likewise XCNZ
-* for z). With avdd absent y and z float, and without these the kick took y below ground until its
-* drain junction clamped it; ngspice stopped there ('timestep too small', tah at ff_cold and in 6 of
-* 48 mismatch samples at tt). Powered, they cost about 0.1 ns: lsup bench (signoff, four corners)
-* 0.22..0.79 ns rising, 0.58..1.55 ns falling, worst at ss_hot; the hand-run table below predates them.
-XCNY inb y  cap_cmim w=1.2u l=1.2u
-XCNZ in  z  cap_cmim w=1.2u l=1.2u
 * output buffers on avdd: out = not y, outb = not z; sized for about 20 fF (a tgate's gate) in < 0.5 ns.
 XOP  out  y  avdd avdd sg13_hv_pmos w=3u l=0.45u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
 XON  out  y  vss  vss  sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.57p ad=0.57p ps=3.76u pd=3.76u

@@ -123,10 +123,15 @@ copy of the run's deck.
 - **A late ready voided err_max_mv but not offset_mv.** tah printed offset_mv before the check that
   sets both to 1000 when ready comes less than 0.5 us before the conversions. Found by the known-answer
   test of tah's measures (tests/test_measures.py, late ready); fix: offset_mv is printed after it.
-- **The shifters' floating nodes stopped the simulator.** abstol at 10 pA (in signoff's options) got
-  ff_cold through once, but the first full run still lost 6 of 48 mismatch samples at tt to 'timestep
-  too small' at node xdut.xlstrk.y, 1.2 ns after a clock edge with avdd absent. Cause: with avdd at 0
-  the latch nodes of rh_lsup float, and MN1's falling gate kicked y below ground until its drain
-  junction clamped it. Fix: about 2 fF neutralisers from inb to y and from in to z in rh_lsup (the
-  failing sample and ff_cold then ran through); the shifter's falling delay grew by about 0.1 ns
-  (1.55 ns worst, ss_hot). abstol stays at 10 pA as margin.
+- **The shifters' floating nodes stop the simulator (open).** abstol at 10 pA (in signoff's options)
+  got ff_cold through, but the first full run (commit 6d0a04c's circuits) still lost 6 of 48 mismatch
+  samples at tt to 'timestep too small' at node xdut.xlstrk.y, 1.2 ns after a clock edge with avdd
+  absent. Cause, by reading the waveforms: with avdd at 0 the latch nodes of rh_lsup float, and MN1's
+  falling gate kicks y below ground until its drain junction clamps it. Tried: about 2 fF neutralisers
+  (cap_cmim 1.2 x 1.2 um) from inb to y and from in to z. The failing sample and ff_cold then ran
+  through to 1.6 us, but the second full run lost ff_cold at 10.4 us and one -40 C sample, again 1.2 ns
+  after a clock edge, and the trim bench's operating point at ss_cold no longer converged: the tiny
+  cap_cmim (each with the kit's 55 mOhm series resistor) add stiff nodes that switch at every edge.
+  Reverted; the neutraliser is to be tried as MOS capacitance (a half-size copy of the pull-down's
+  overlap) in the next step. Until then offset_trimmed stands in signoff/pending with the 42 samples
+  that ran.
