@@ -27,7 +27,12 @@ the 6-bit trim code, MSB first, 4 cycles a bit. ready rises once the loop is clo
 
 ## Results
 
-RESULTS_TABLE
+From `spec/table.md` of the CI run of commit CI_COMMIT (`signoff run signoff/robin_hold.toml`,
+schematics with estimated wire loads, four locked corners, 16 mismatch samples at tt at three
+temperatures; verdict SIGNOFF OPEN: everything that is not met stands in signoff/pending, so this is
+not signed off). The last rows are the project's own.
+
+TABLE_MD
 
 ## Set-up
 

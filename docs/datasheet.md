@@ -27,11 +27,15 @@ cmp, bias_ok (out); the trim logic rh_cal (rtl/rh_cal.sv) sits beside it and dri
 
 ## Operation
 
-- Power-up: bias_ok rises once the constant-gm bias runs and avdd exceeds about 2.5..2.9 V (the
-  level at which the OTA works at vref); it stays low while avdd is absent, whatever dvdd does.
+- Power-up: bias_ok rises once the constant-gm bias runs and avdd exceeds 2.54..2.84 V over the
+  corners (startup bench, 100 us ramp); it stays low while avdd is absent, whatever dvdd does.
   rh_cal waits 8 cycles after bias_ok, trims 6 bits MSB first at 8 cycles a bit, closes the loop for
-  4 cycles and raises ready: 63 cycles, about 7.9 us at 8 MHz after bias_ok. If bias_ok falls, rh_cal
-  returns to waiting at mid-code and trims again.
+  4 cycles and raises ready: about 7.6 us at 8 MHz after bias_ok. If bias_ok falls, rh_cal returns
+  to waiting at mid-code and trims again.
+- Known limit: on a slow supply ramp (100 us to 3.3 V) the trim runs while avdd still rises and is
+  wrong by about 6 mV (make slow_ramp, tt; open in signoff/pending). Until that is mended, hold rst_n
+  low until avdd has settled, or pulse rst_n after it, so that the trim runs at the final supply
+  (this follows from rh_cal's reset; it has not been simulated yet).
 - Trim: the main gate stays open, the replica gate (through 0.9 kOhm, the main path's source) samples
   vref onto the hold node once a bit while the OTA's first stage is equalised, and the open-loop OTA
   compares the held sample, pedestal included, against vref for 560 ns. A half-LSB current on one side
@@ -42,11 +46,36 @@ cmp, bias_ok (out); the trim logic rh_cal (rtl/rh_cal.sv) sits beside it and dri
 
 - The CDAC may connect to out no earlier than t_nov = 4 ns after clk's falling edge at the port.
 - The ADC samples only once ready = 1: while trimming, out is an open-loop comparator output.
-- The hold edge at the port opens the main gate within GATE_OPEN.
+- The hold edge at the port opens the main gate within 1.64..2.57 ns over the corners (tah, row
+  gate_open, limit 3 ns).
 
 ## Characteristics
 
-CHAR_TABLE
+Run: `signoff run signoff/robin_hold.toml`, schematics, corners tt (3.3 V, 27 C), ss_hot (3.0 V,
+85 C, wcs passives), ss_cold (3.0 V, -40 C, wcs), ff_cold (3.6 V, -40 C, bcs); dvdd 1.2 / 1.08 /
+1.08 / 1.32 V; commit 697859b. Worst over the corners unless a corner is named.
+
+| Figure | Value | Bench, where | Limit |
+|---|---|---|---|
+| Track-and-hold error after self-trim, 55 ns after the hold edge | 0.919 mV tt; 1.606 mV worst (ff_cold) | tah | <= 2 mV |
+| Hold settling error 55 ns after the hold edge, 1 V CDAC step into 2 pF | 0.082 mV (ss_hot) | settle | <= 0.5 mV |
+| Time to settle within 0.5 mV | 12.2..31.4 ns (worst ss_cold) | settle | stretch 40 ns |
+| Phase margin, unity gain, 2 pF CDAC, vcm 1.4..2.4 V | 66.1 deg (ff_cold, 2.4 V) .. 75.4 deg | loop | >= 55 deg |
+| DC loop gain, vcm 1.4..2.4 V | 79.3 dB (ss_hot, 2.4 V) .. 89.7 dB | loop | >= 66 dB |
+| Unity-gain frequency of the loop | 50.5..80 MHz | loop | |
+| Ready after the end of a 1 us supply ramp | 7.50..7.75 us | tah | <= 15 us |
+| Trim span, mid-code to each end, input-referred | 16.9 mV (ss_cold) .. 23.2 mV | trim | >= 12 mV |
+| Residual offset after trim, mismatch samples at tt, 27/-40/85 C | below 1 mV in the samples that ran; 6 of 48 stop the simulator (pending) | tah | <= 1.5 mV |
+| Power while converting, both supplies | 2.50 mW (tt) | tah | <= 3.5 mW |
+| Bias within 5 % after a 1 us and a 100 us ramp | 0 us | startup | <= 2 us |
+| Hold-phase output noise with kT/C, an estimate from .noise (CDAC's own switch included) | 188 uV tt; 220 uV (ss_hot) | noise | stretch 200 uV |
+| Pedestal at 1.4 and 2.4 V relative to 1.9 V | 0.226..0.352 mV | pedestal | <= 0.5 mV (project's row) |
+
+The curves below are drawn by docs/plots.py from the same run's decks (generated files):
+
+![loop gain at tt](loop_tt.png)
+
+![power-up, trim and conversions at tt](tah_tt.png)
 
 ## Not yet characterised
 

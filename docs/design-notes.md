@@ -135,3 +135,16 @@ copy of the run's deck.
   Reverted; the neutraliser is to be tried as MOS capacitance (a half-size copy of the pull-down's
   overlap) in the next step. Until then offset_trimmed stands in signoff/pending with the 42 samples
   that ran.
+
+## Open: the trim on a slow supply ramp
+- **Seen:** make slow_ramp (tah with avdd ramping 0 -> 3.3 V in 100 us, tt, commit ecf0d5e's
+  circuits): bias_ok rose at about 2.6 V, the trim ran while avdd climbed from 2.65 to 2.87 V, ready
+  rose 13 us before the ramp's end, and the part settled on code 40 where the 1 us ramp gives 30:
+  5.96 mV after trim, err_max 5.69 mV.
+- **Cause, so far:** the normal-mode offset at that avdd is close to its 3.3 V value (offset_raw_mv
+  0.64 mV during WAIT at about 2.6 V), so the comparator mode misjudges at low avdd, by about 8 LSB.
+  Not yet found which part (the replica's gate drive, rh_lsdn's trip against out's swing, or the
+  output stage's headroom in comparator mode).
+- **Fix:** not yet; candidates are a bias_ok level closer to 3.0 V with a check that avdd has
+  stopped rising (a second detector), or finding and removing the comparator's supply dependence.
+  The case stays in signoff/pending (slow_ramp).
