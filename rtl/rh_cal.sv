@@ -12,8 +12,9 @@
 //   TRIM   6 bits MSB first, 8 cycles a bit: the trial bit is set at the bit's first rising edge; the
 //          replica samples in the bit's second track phase; cmp is taken at the bit's seventh rising
 //          edge, passes the two-flop cmp synchroniser, and decides the bit at the next bit's first
-//          rising edge. (4 cycles a bit left the comparator 58 ns, against the 0.5..0.7 us that a
-//          half-LSB imbalance needs to swing out across rh_lsdn's trip: see docs/design-notes.md.)
+//          rising edge. The comparator so integrates for 560 ns from an equalised start; with 4
+//          cycles a bit (58 ns) the trim ended 13 LSB low, with 8 cycles 6 LSB, and 0..1 LSB once
+//          Cc's free end left vref (docs/design-notes.md); 4 cycles were not tried again after that.
 //   CLOSE  4 cycles in normal mode with the final code, so the loop is closed and settled.
 //   RUN    ready = 1.
 //   bias_ok falling (synchronised) in any state returns to WAIT with code 32 (R1); an unknown bias_ok

@@ -23,7 +23,7 @@ Normal mode (cal = 0): the main gate tracks vin while clk = 1 and the OTA follow
 gain through Sfb (fb is a sense pin, tied to out at the CDAC). Trim mode (cal = 1): the main gate stays
 open, the replica gate samples vref onto the hold node, Scn ties (-) to vref and Sfb and Scc open, so the
 OTA compares a held vref sample, pedestal included, against vref; rh_cal's successive approximation sets
-the 6-bit trim code, MSB first, 4 cycles a bit. ready rises once the loop is closed again.
+the 6-bit trim code, MSB first, 8 cycles a bit. ready rises once the loop is closed again.
 
 ## Results
 

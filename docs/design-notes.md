@@ -95,7 +95,9 @@ copy of the run's deck.
   against M7's 560 uA), so out rests at the top rail; mr must integrate about 12 mV before out turns,
   and out must then cross rh_lsdn's trip (about 1.5 V) against M6's gate-drain Miller capacitance,
   while the CDAC dragged it back to 1.9 V every hold phase, all within the 58 ns of one hold phase.
-  The comparator's threshold sat about 7.8 mV (5 uA) from balance. Fix: rh_cal takes 8 cycles a bit;
+  The comparator's threshold sat about 7.8 mV (5 uA) from balance. (This reading was not confirmed:
+  a cascode on M6, tried next, changed nothing, and the rest of the error had another cause, below.)
+  Fix: rh_cal takes 8 cycles a bit;
   the replica samples, and the first stage is equalised, only in the bit's second track phase; the
   comparator then integrates for 4.5 cycles (560 ns) before cmp is taken. The bench's ADC connects its
   CDAC only once ready is high (the buffer's output means nothing while it trims), and the datasheet
