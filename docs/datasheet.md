@@ -65,7 +65,7 @@ Run: `signoff run signoff/robin_hold.toml`, schematics, corners tt (3.3 V, 27 C)
 | Unity-gain frequency of the loop | 50.5..80 MHz | loop | |
 | Ready after the end of a 1 us supply ramp | 7.50..7.75 us | tah | <= 15 us |
 | Trim span, mid-code to each end, input-referred | 16.9 mV (ss_cold) .. 23.2 mV | trim | >= 12 mV |
-| Residual offset after trim, mismatch samples at tt, 27/-40/85 C | below 1 mV in the samples that ran; 6 of 48 stop the simulator (pending) | tah | <= 1.5 mV |
+| Residual offset after trim, mismatch samples at tt, 27/-40/85 C | at most 0.976 mV in the 42 samples that ran; 6 of 48 stop the simulator (pending) | tah | <= 1.5 mV |
 | Power while converting, both supplies | 2.50 mW (tt) | tah | <= 3.5 mW |
 | Bias within 5 % after a 1 us and a 100 us ramp | 0 us | startup | <= 2 us |
 | Hold-phase output noise with kT/C, an estimate from .noise (CDAC's own switch included) | 188 uV tt; 220 uV (ss_hot) | noise | stretch 200 uV |
