@@ -1,5 +1,6 @@
 # Robin-Hold: build, simulate and test.
-#   make sim      the whole IP at the typical corner (tah: power-up, self-trim, track and hold)
+#   make sim      the whole IP at the typical corner (tah: power-up, self-trim, track and hold),
+#                 the nominal part only (the mismatch samples run in make signoff)
 #   make test     install what the tests need, build, run pytest (what .ci/run calls)
 #   make signoff  the project's sign-off, every configuration in signoff/ (minutes; see README)
 #   make tables   sweep the gm/ID tables in sizing/tables/ again from the kit's models
@@ -24,7 +25,7 @@ build/rtl/rh_cal: rtl/rh_cal.sv
 rtl: build/rtl/rh_cal
 
 sim: rtl
-	$(SIGNOFF) sim signoff/robin_hold.toml tah --corner tt
+	$(SIGNOFF) sim signoff/robin_hold.toml tah --corner tt --samples 0
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
