@@ -21,7 +21,7 @@ Xlscal dvdd avdd vss cal cal_h cal_hb rh_lsup
 Xgm avdd vss vin hold trk_h trk_hb rh_tgate
 * Rrep makes the replica's source impedance that of the main path (vin's 1 kOhm source against vref's
 * 100 Ohm), so its pedestal at 1.9 V equals the main gate's and the trim takes it out: rppd w=1u l=3.2u,
-* about 260 Ohm/sq x 3.2 sq + heads = 0.9 kOhm.
+* about 260 Ohm/sq x 3.2 sq + heads = 0.9 kOhm (892 Ohm at tt, an op of the resistor alone).
 XRrep vref vrep vss rppd w=1u l=3.2u b=0
 Xgr avdd vss vrep hold trkr_h trkr_hb rh_tgate
 Xch hold vss rh_hold
