@@ -5,7 +5,7 @@
 #   make signoff  the project's sign-off, every configuration in signoff/ (minutes; see README)
 #   make tables   sweep the gm/ID tables in sizing/tables/ again from the kit's models
 #   make sizing   print the OTA's first-cut sizing table that ip/rh_ota.sp cites
-#   make plots    the datasheet's curves (docs/*.png) from the decks of the last make signoff
+#   make plots    the datasheet's curves (doc/*.png) from the decks of the last make signoff
 #   make slow_ramp  the whole IP with avdd ramping in 100 us (tah at tt, tramp = 100 us; about an
 #                 hour on one core), a recorded run outside CI
 
@@ -14,7 +14,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim test deps signoff tables sizing slow_ramp plots clean
+.PHONY: all rtl layout layout_png sim test deps signoff tables sizing slow_ramp plots clean
 
 all: rtl
 
@@ -24,16 +24,22 @@ build/rtl/rh_cal: rtl/rh_cal.sv
 
 rtl: build/rtl/rh_cal
 
-sim: rtl
+layout: deps
+	$(PYTHON) -m layout.rh_layout build/gds
+
+layout_png: layout
+	$(PYTHON) layout/plot.py build/gds doc
+
+sim: rtl layout
 	$(SIGNOFF) sim signoff/robin_hold.toml tah --corner tt --samples 0
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: deps rtl
+test: deps rtl layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for c in $(CONFIGS); do echo "== $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 tables:
@@ -44,9 +50,9 @@ sizing:
 
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) docs/plots.py
+	$(PYTHON) doc/plots.py
 
-slow_ramp: rtl
+slow_ramp: rtl layout
 	$(SIGNOFF) sim signoff/robin_hold.toml tah_slow --corner tt --at tramp=1e-4 -j 1 --out build/runs/slow_ramp
 
 clean:

@@ -33,6 +33,14 @@ Xdut avdd dvdd 0 vin vref out fb trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok rh_
 XCcmp cmp 0 cparasitic C=5f
 XCok bias_ok 0 cparasitic C=5f
 
+* Shifter latches at the states their inputs set (trk and t5 high, the rest low), so the operating
+* point converges directly.
+.nodeset v(xdut.xlstrk.y)=0 v(xdut.xlstrk.z)={vdd} v(xdut.xcore.xls5.y)=0 v(xdut.xcore.xls5.z)={vdd}
+.nodeset v(xdut.xlstrr.y)={vdd} v(xdut.xlstrr.z)=0 v(xdut.xlscal.y)={vdd} v(xdut.xlscal.z)=0
+.nodeset v(xdut.xcore.xls0.y)={vdd} v(xdut.xcore.xls0.z)=0 v(xdut.xcore.xls1.y)={vdd} v(xdut.xcore.xls1.z)=0
+.nodeset v(xdut.xcore.xls2.y)={vdd} v(xdut.xcore.xls2.z)=0 v(xdut.xcore.xls3.y)={vdd} v(xdut.xcore.xls3.z)=0
+.nodeset v(xdut.xcore.xls4.y)={vdd} v(xdut.xcore.xls4.z)=0
+
 * Tian probe.
 Vi fb out DC 0 AC 1
 Ii 0 fb DC 0 AC 0

@@ -40,6 +40,11 @@ XCob2 outb2 0 cap_cmim w=3.65u l=3.65u
 .meas tran tpd_f trig v(in) val={dvdd/2} fall=2 targ v(out) val={vdd/2} fall=2
 .meas tran tpd_rise_ns param='tpd_r*1e9'
 .meas tran tpd_fall_ns param='tpd_f*1e9'
+.meas tran tor trig v(in) val={dvdd/2} rise=2 targ v(out) val={vdd/2} rise=2
+.meas tran tobf trig v(in) val={dvdd/2} rise=2 targ v(outb) val={vdd/2} fall=2
+.meas tran tof trig v(in) val={dvdd/2} fall=2 targ v(out) val={vdd/2} fall=2
+.meas tran tobr trig v(in) val={dvdd/2} fall=2 targ v(outb) val={vdd/2} rise=2
+.meas tran skew_ns param='max(abs(tor-tobf), abs(tof-tobr))*1e9'
 .meas tran ia_hi avg i(vsa) from=250n to=300n
 .meas tran id_hi avg i(vsd) from=250n to=300n
 .meas tran ia_lo avg i(vsa) from=450n to=500n

@@ -2,7 +2,7 @@
 * Three main-path copies, vin = 1.4, 1.9, 2.4 V through 1 kOhm into rh_tgate (main) -> rh_hold. Each hold
 * node also carries the OTA input gate (20 um x 1 um hv NMOS, source follower on a 60 uA mirror sink as
 * one side of the tail) and the replica gate (a second rh_tgate from vref = 1.9 V through 100 Ohm, held
-* open). The main gates open at the hold edge (en_h falls at 50 ns, 0.4 ns edges from avdd); the held
+* open). The main gates open at the hold edge (50 ns), each driven through rh_lsup; the held
 * error against the input is read 20 ns after the edge.
 * A fourth copy runs the trim mode: the main gate held open and the replica gate sampling vref; its
 * pedestal is what the trim removes.
@@ -30,22 +30,34 @@ vdd  avdd 0 {vdd}
 * bench bias for the OTA-like loads: 10 uA into a w=2u l=1u diode, as from rh_bias
 Ib   avdd nbo 10u
 XMb  nbo nbo 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-* gate drive: main gate tracks until the hold edge at 50 ns; replica held open
-ven   en_h   0 pwl(0 {vdd} 50n {vdd} 50.4n 0)
-venb  en_hb  0 pwl(0 0 50n 0 50.4n {vdd})
+* gate drive: each path's gate from its own rh_lsup, fed by a kit buffer on dvdd, falling at 50 ns
+* (the hold edge); a 6 fF wire on each phase. The replica gates of the three main paths are held open.
+.param dvdd=1.2
+vdvdd dvdd 0 {dvdd}
+ven en_src 0 pwl(0 {dvdd} 50n {dvdd} 50.2n 0)
+.subckt drive avdd dvdd vss src h hb
+Xb  d src dvdd vss sg13g2_buf_2
+Xls dvdd avdd vss d h hb rh_lsup
+XCw1 h  vss cparasitic C=6f
+XCw2 hb vss cparasitic C=6f
+.ends drive
+Xd1 avdd dvdd 0 en_src en1_h en1_hb drive
+Xd2 avdd dvdd 0 en_src en2_h en2_hb drive
+Xd3 avdd dvdd 0 en_src en3_h en3_hb drive
+Xd4 avdd dvdd 0 en_src en4_h en4_hb drive
 venr  enr_h  0 0
 venrb enr_hb 0 {vdd}
 vref vref 0 1.9
 v1 in1 0 1.4
 v2 in2 0 1.9
 v3 in3 0 2.4
-X1 avdd 0 in1 vref en_h en_hb enr_h enr_hb nbo h1 pedpath
-X2 avdd 0 in2 vref en_h en_hb enr_h enr_hb nbo h2 pedpath
-X3 avdd 0 in3 vref en_h en_hb enr_h enr_hb nbo h3 pedpath
+X1 avdd 0 in1 vref en1_h en1_hb enr_h enr_hb nbo h1 pedpath
+X2 avdd 0 in2 vref en2_h en2_hb enr_h enr_hb nbo h2 pedpath
+X3 avdd 0 in3 vref en3_h en3_hb enr_h enr_hb nbo h3 pedpath
 * trim mode: main held open, replica samples vref and opens at 50 ns
 vofh  off_h  0 0
 vofhb off_hb 0 {vdd}
-X4 avdd 0 in2 vref off_h off_hb en_h en_hb nbo h4 pedpath
+X4 avdd 0 in2 vref off_h off_hb en4_h en4_hb nbo h4 pedpath
 
 * Ron: gates held on, a at v, b at v + 10 mV, current read through vr*
 von  on_h  0 {vdd}

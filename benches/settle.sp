@@ -47,7 +47,9 @@ Vcon con 0 PWL(0 0 2.0666u 0 2.0669u {vdd} 2.3120u {vdd} 2.3123u 0 2.3791u 0 2.3
 Vconb conb 0 PWL(0 {vdd} 2.0666u {vdd} 2.0669u 0 2.3120u 0 2.3123u {vdd} 2.3791u {vdd} 2.3794u 0)
 Vrs rs 0 PWL(0 0 1.9u 0 1.9003u {vdd} 2.0640u {vdd} 2.0643u 0 2.3135u 0 2.3138u {vdd} 2.3766u {vdd} 2.3769u 0)
 Vrsb rsb 0 PWL(0 {vdd} 1.9u {vdd} 1.9003u 0 2.0640u 0 2.0643u {vdd} 2.3135u {vdd} 2.3138u 0 2.3766u 0 2.3769u {vdd})
-Vrl vrst 0 PWL(0 0 0.5u 1.4 2.3125u 1.4 2.3135u 2.4)
+Vrl vrst_src 0 PWL(0 0 0.5u 1.4 2.3125u 1.4 2.3135u 2.4)
+* The reset level's own source resistance (the ADC's reference buffer)
+Rrl vrst_src vrst 100
 XMcn out con cdac 0 sg13_hv_nmos w=40u l=0.45u ng=8 as=3.4p ad=3.4p ps=50u pd=50u
 XMcp out conb cdac avdd sg13_hv_pmos w=80u l=0.45u ng=16 as=6.8p ad=6.8p ps=100u pd=100u
 XMrn vrst rs cdac 0 sg13_hv_nmos w=40u l=0.45u ng=8 as=3.4p ad=3.4p ps=50u pd=50u

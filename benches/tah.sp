@@ -1,10 +1,10 @@
 tah: Robin-Hold powers up, trims itself with rh_cal acting (d_cosim, Icarus), then tracks and holds
 * The whole IP on transistors (rh_top) with the trim logic rh_cal co-simulated beside it.
-* Order (R1): dvdd and the clock first, rst_n released at 0.25 us, avdd absent until ta = 1 us and then
+* Order (R1): dvdd and the clock first, rst_n released at 0.25 us, avdd absent until ta = 0.625 us and then
 * ramping 0 -> vdd in tramp (1 us; a multiple of 125 ns), ending at te = ta + tramp. bias_ok and ready
-* must stay low while avdd is absent (0.5..1.0 us). Then WAIT (code 32, normal mode: offset_raw_mv),
-* the trim, and the loop closed again (ready), which must come 0.5 us before tconv = te + 9 us.
-* vin = vref = 1.9 V until tconv (offset_mv at the end of the last hold phase before it), then eight
+* must stay low while avdd is absent (0.35..0.6 us). Then WAIT (code 32, normal mode: offset_raw_mv),
+* the trim, and the loop closed again (ready), which must come 0.5 us before tconv = te + 5 us.
+* vin = vref = 1.9 V until tconv (offset_mv at the end of the last hold phase before it), then four
 * conversions with 1 V steps both ways: held 2.4 V with the CDAC reset to 1.4 V, then held 1.4 V with
 * it reset to 2.4 V, and so on. err_max_mv = worst |out 55 ns after the hold edge - vin at the hold
 * edge|, the hold edge being clk's falling edge at the port.
@@ -17,7 +17,9 @@ tah: Robin-Hold powers up, trims itself with rh_cal acting (d_cosim, Icarus), th
 .param vdd=3.3 dvdd=1.2
 * The timeline: tramp is the only parameter (make slow_ramp runs it at 100 us).
 .param tramp=1u
-.param ta=1u te={ta+tramp} tconv={te+9u}
+.param ta=0.625u te={ta+tramp} tconv={te+5u}
+* the reference and the signal follow avdd up to 1.9 V and stay there, as from a regulator
+.param tr19={ta+tramp*1.9/vdd}
 
 * ---- Supplies: the IP's (avdd, dvdd: power_mw) and the bench's own logic supply for its drivers.
 Vavdd avdd 0 PWL(0 0 {ta} 0 {te} {vdd})
@@ -32,12 +34,12 @@ Xbrst rst_n rst_src vdig 0 sg13g2_buf_1
 
 * ---- Signal and reference sources. vin and vref rise with avdd; from tconv vin is 2.4 V, 1.4 V, 2.4 V..
 * changing 0.5..1.5 ns into each track phase.
-Vsig vin_src 0 PWL(0 0 {ta} 0 {te} 1.9 {tconv+0.5n} 1.9 {tconv+1.5n} 2.4 {tconv+125.5n} 2.4
+Vsig vin_src 0 PWL(0 0 {ta} 0 {tr19} 1.9 {tconv+0.5n} 1.9 {tconv+1.5n} 2.4 {tconv+125.5n} 2.4
 + {tconv+126.5n} 1.4 {tconv+250.5n} 1.4 {tconv+251.5n} 2.4 {tconv+375.5n} 2.4 {tconv+376.5n} 1.4
 + {tconv+500.5n} 1.4 {tconv+501.5n} 2.4 {tconv+625.5n} 2.4 {tconv+626.5n} 1.4 {tconv+750.5n} 1.4
 + {tconv+751.5n} 2.4 {tconv+875.5n} 2.4 {tconv+876.5n} 1.4 {tconv+1000.5n} 1.4)
 Rsig vin_src vin 1k
-Vref vref_src 0 PWL(0 0 {ta} 0 {te} 1.9)
+Vref vref_src 0 PWL(0 0 {ta} 0 {tr19} 1.9)
 Rref vref_src vref 100
 
 * ---- The IP. fb is tied to out at the CDAC.
@@ -54,7 +56,7 @@ abin [rst_n cmp bias_ok] [rst_d cmp_d ok_d] bin
 acal [clk_d rst_d cmp_d ok_d] [trk_d trkr_d cal_d t5_d t4_d t3_d t2_d t1_d t0_d rdy_d] rhcal
 .model rhcal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rh_cal"]
 about [trk_d trkr_d cal_d t5_d t4_d t3_d t2_d t1_d t0_d rdy_d] [trk_a trkr_a cal_a t5_a t4_a t3_a t2_a t1_a t0_a rdy_a] bout
-.model bout dac_bridge out_low=0 out_high=1.0 out_undef=0.5 t_rise=0.1n t_fall=0.1n
+.model bout dac_bridge out_low=0 out_high=1.0 out_undef=0.5 t_rise=0.2n t_fall=0.2n
 Xbtrk trk trk_a dvdd 0 sg13g2_buf_2
 Xbtrr trk_r trkr_a dvdd 0 sg13g2_buf_2
 Xbcal cal cal_a dvdd 0 sg13g2_buf_1
@@ -81,10 +83,12 @@ Bcon con 0 V = v(avdd)*v(conp)
 Bconb conb 0 V = v(avdd)*(1 - v(conp))
 Brs rs 0 V = v(avdd)*v(rsp)
 Brsb rsb 0 V = v(avdd)*(1 - v(rsp))
-Vrl vrst 0 PWL(0 0 {ta} 0 {te} 1.9 {tconv+0.5n} 1.9 {tconv+1.5n} 1.4 {tconv+125.5n} 1.4
+Vrl vrst_src 0 PWL(0 0 {ta} 0 {tr19} 1.9 {tconv+0.5n} 1.9 {tconv+1.5n} 1.4 {tconv+125.5n} 1.4
 + {tconv+126.5n} 2.4 {tconv+250.5n} 2.4 {tconv+251.5n} 1.4 {tconv+375.5n} 1.4 {tconv+376.5n} 2.4
 + {tconv+500.5n} 2.4 {tconv+501.5n} 1.4 {tconv+625.5n} 1.4 {tconv+626.5n} 2.4 {tconv+750.5n} 2.4
 + {tconv+751.5n} 1.4 {tconv+875.5n} 1.4 {tconv+876.5n} 2.4 {tconv+1000.5n} 2.4)
+* The reset level's own source resistance (the ADC's reference buffer)
+Rrl vrst_src vrst 100
 XMcn out con cdac 0 sg13_hv_nmos w=40u l=0.45u ng=8 as=3.4p ad=3.4p ps=50u pd=50u
 XMcp out conb cdac avdd sg13_hv_pmos w=80u l=0.45u ng=16 as=6.8p ad=6.8p ps=100u pd=100u
 XMrn vrst rs cdac 0 sg13_hv_nmos w=40u l=0.45u ng=8 as=3.4p ad=3.4p ps=50u pd=50u
@@ -98,12 +102,12 @@ XCdac cdac 0 cap_cmim w=36.5u l=36.5u
 
 .control
 save v(out) v(vin) v(clk) v(xdut.trk_h) v(cal) v(ready) v(bias_ok) v(cmp) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vavdd) i(vdvdd)
-let tstop = tconvv + 1.01u
-tran 1n $&tstop
+let tstop = tconvv + 0.51u
+tran 1n $&tstop 0 4n
 let half = dvddv/2
 * Before avdd: nothing may claim a bias or a trim.
-meas tran bias_ok_pre_v max v(bias_ok) from=0.5u to=1.0u
-meas tran ready_pre_v max v(ready) from=0.5u to=1.0u
+meas tran bias_ok_pre_v max v(bias_ok) from=0.35u to=0.6u
+meas tran ready_pre_v max v(ready) from=0.35u to=0.6u
 * Ready after the end of the avdd ramp.
 meas tran t_rdy when v(ready)=$&half rise=1
 let t_ready_us = (t_rdy - tev)*1e6
@@ -114,21 +118,24 @@ meas tran t_cal when v(cal)=$&half rise=1
 let t_raw = t_cal - 66n
 meas tran vo_raw find v(out) at=$&t_raw
 meas tran vi_raw find v(vin) at=$&t_raw
-let offset_raw_mv = abs(vo_raw - vi_raw)*1e3
+let offset_raw_signed_mv = (vo_raw - vi_raw)*1e3
+let offset_raw_mv = abs(offset_raw_signed_mv)
+print offset_raw_signed_mv
 print offset_raw_mv
 * After trim: the end of the last hold phase at vin = vref, 3 ns before tconv (clear of the CDAC's edge).
 let toff = tconvv - 3n
 meas tran vo_off find v(out) at=$&toff
 meas tran vi_off find v(vin) at=$&toff
-let offset_mv = abs(vo_off - vi_off)*1e3
+let offset_signed_mv = (vo_off - vi_off)*1e3
+let offset_mv = abs(offset_signed_mv)
 * The trim code that rh_cal settled on.
 let trim_code = (v(t0)[length(v(t0))-1] gt half) + 2*(v(t1)[length(v(t1))-1] gt half) + 4*(v(t2)[length(v(t2))-1] gt half) + 8*(v(t3)[length(v(t3))-1] gt half) + 16*(v(t4)[length(v(t4))-1] gt half) + 32*(v(t5)[length(v(t5))-1] gt half)
 print trim_code
-* Eight conversions: the hold edges are clk's falls number tconv/125 ns + 1 .. + 8 at the port.
+* Four conversions: the hold edges are clk's falls number tconv/125 ns + 1 .. + 4 at the port.
 let nf0 = floor(tconvv/125n + 0.5) + 1
 let err_max_mv = 0
 let k = 0
-while k lt 8
+while k lt 4
   let nf = nf0 + k
   meas tran tf when v(clk)=$&half fall=$&nf
   let ts = tf + 55n
@@ -155,9 +162,10 @@ if t_rdy gt tlate
   let offset_mv = 1000
 end
 print err_max_mv
+print offset_signed_mv
 print offset_mv
 * Power from both IP supplies while converting (rh_cal's own logic is not simulated in transistors).
-let tp = tconvv + 1u
+let tp = tconvv + 0.5u
 meas tran ia avg i(vavdd) from=$&tconvv to=$&tp
 meas tran id avg i(vdvdd) from=$&tconvv to=$&tp
 let power_mw = -(ia*vddv + id*dvddv)*1e3

@@ -9,16 +9,6 @@
 * off, so the latch settles y high, z low: out low, outb high; weak NMOS keepers (MK1/MK2) hold the
 * low side. A dvdd that is lost after it was up leaves the last state (no detector, no static current).
 * No static current: in steady state one side of the latch is off and every gate is at a rail.
-* benches/lsup.sp, hand runs, 20 fF on out and outb (tpd from in at dvdd/2 to out at avdd/2):
-*   corner              avdd/dvdd   rise    fall    static (leakage)  out with dvdd = 0
-*   tt 27 C             3.3/1.2     0.38ns  0.87ns  0.05 nA           0.05 V
-*   ss wcs -40 C        3.0/1.08    0.60    1.14    0.003 nA          0.06 V
-*   ss wcs 85 C         3.0/1.08    0.75    1.46    0.07 nA           0.05 V
-*   ff bcs -40 C        3.6/1.32    0.21    0.55    0.06 nA           0.06 V
-*   sf -40 C            3.6/1.08    0.57    0.92    0.02 nA           0.06 V
-*   sf 85 C             3.6/1.08    0.75    1.20    1.6 nA            0.05 V
-*   fs -40/27/85 C      3.0/1.32    0.25..0.32  0.77..1.00  <= 0.7 nA 0.05 V
-*   dvdd absent over a 100 us avdd ramp to 3.6 V (sf/ss/fs 85 C, ff -40 C): out <= 0.05 V.
 * Diffusions: hv one finger as=ad=w*0.38u, ps=pd=2*(w+0.38u); 2 fingers of wf: drain the shared inner
 * strip wf*0.6u (perimeter 1.2u), source the two outer strips; lv as=ad=w*0.34u, ps=pd=2*(w+0.34u).
 
@@ -40,9 +30,21 @@ XMK1 y   z   vss  vss  sg13_hv_nmos w=0.3u l=2u ng=1 as=0.114p ad=0.114p ps=1.36
 XMK2 z   y   vss  vss  sg13_hv_nmos w=0.3u l=2u ng=1 as=0.114p ad=0.114p ps=1.36u pd=1.36u
 * power-up preset: 6 fF cap_cmim from y to avdd (above the 1-2 fF by which y's load to vss exceeds z's).
 XCY  avdd y  cap_cmim w=2u l=2u
-* output buffers on avdd: out = not y, outb = not z; sized for about 20 fF (a tgate's gate) in < 0.5 ns.
-XOP  out  y  avdd avdd sg13_hv_pmos w=3u l=0.45u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
-XON  out  y  vss  vss  sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.57p ad=0.57p ps=3.76u pd=3.76u
-XOBP outb z  avdd avdd sg13_hv_pmos w=3u l=0.45u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
-XOBN outb z  vss  vss  sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.57p ad=0.57p ps=3.76u pd=3.76u
+* ---- outputs, both from z
+* Both phases are taken from z, which a falling input pulls down directly (the hold edge), so the main
+* gate's two phases cross together: out through two inverters, outb through an always-on transmission
+* gate and one inverter, the gate standing in for the first inverter's delay. Outputs taken from y
+* and z apart were 0.34..0.71 ns apart, which moved the pedestal by up to 0.7 mV at ff_cold.
+XIP1 n1  z  avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XIN1 n1  z  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XTN  m1  avdd z  vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XTP  m1  vss  z  avdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* y's dummy load, so the latch stays balanced
+XIPD yd  y  avdd avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XIND yd  y  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* drivers on avdd, sized for about 20 fF (a tgate's gate) in < 0.5 ns
+XOP  out  n1 avdd avdd sg13_hv_pmos w=3u l=0.45u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
+XON  out  n1 vss  vss  sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.57p ad=0.57p ps=3.76u pd=3.76u
+XOBP outb m1 avdd avdd sg13_hv_pmos w=3u l=0.45u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
+XOBN outb m1 vss  vss  sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.57p ad=0.57p ps=3.76u pd=3.76u
 .ends rh_lsup

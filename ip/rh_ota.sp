@@ -9,9 +9,8 @@
 *   cal_h = 0: Sfb closes fb -> inn (unity gain through the load), Scc closes mr -> Cc+Rz.
 *   cal_h = 1: Scn ties inn to vref, Sfb and Scc open, Shd holds the free end of Cc+Rz (node cx)
 *              at avdd; open-loop comparator, out high when v(inp) > v(vref) + offset.
-*              eq_hb = 0 (the replica gate's track phase): Seq ties mr to ml, so that each decision
-*              starts from the mirror's balance and mr integrates only the imbalance under test
-*              over the hold phase.
+*              eq_hb = 0 (the replica gate's track phase): Seq ties mr to out, so that each
+*              decision starts from the second stage's balance.
 * Junctions: diffusion strips of wf x 0.38 um, inner strips shared (sizing.ota.junctions).
 
 .subckt rh_ota avdd vss inp fb out vref nb cal_h cal_hb eq_hb ml mr
@@ -56,7 +55,7 @@ XCc cz out cap_cmim w=31u l=31u
 * Rz: sizing table row Rz (first cut l=4.2u): rppd w=2u l=4.4u, 604 Ohm at tt (hand-run op);
 *     Rz + Ron(Scc) = 810 Ohm, about 3.5/gm6, puts z1 in the left half plane near p2 (about
 *     190 MHz), which lends phase. Rz + Ron = 1/gm6 (z1 beyond 10 GB, as the specification words
-*     it) gave PM 52 deg at ff_cold and 55.6 at tt in the loop bench: see docs/design-notes.md.
+*     it) gave PM 52 deg at ff_cold and 55.6 at tt in the loop bench: see doc/design-notes.md.
 XRz cx cz vss rppd w=2u l=4.4u b=0
 * Scc: sizing table row Scc: PMOS at the first-stage end, on while cal_h = 0; mr sits at 2.1..2.8 V
 *      so |VGS| >= 2.1 V; Ron 206 Ohm at tt (134..314 Ohm over the corners), the smaller part.
@@ -77,20 +76,9 @@ XSfbp fb cal_h  inn avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=3.04p ad=3.04p ps=16.
 XScnn vref cal_h  inn vss  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XScnp vref cal_hb inn avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
-* Seq: equalises mr to ml while eq_hb = 0 (trim mode, track phase). Without it a far trial (code 48)
-*      left mr 0.7 V from balance, and a few-LSB imbalance (0.4 uA into about 0.8 pF) brought it back
-*      at 0.05..0.1 V a cycle, so every later decision repeated the last (tah, tt, mismatch sample 2).
-*      w 2u l 0.45u: about 4.5 kOhm, 4 ns against mr's 0.8 pF in the 62 ns track phase; its
-*      release charge (about 2 fC on mr) is about 30 uV at the input after the first stage's gain.
-XSeq ml eq_hb mr avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* Seq: diode-connects M6 (mr to out) while eq_hb = 0 (trim mode, the replica gate's track phase),
+*      so every decision starts with the second stage at its own balance and out quiet; rh_lscmp
+*      auto-zeroes on that level. w 2u l 0.45u: about 4.5 kOhm, against mr's about 0.8 pF.
+XSeq out eq_hb mr avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
-* ---- estimated wire loads
-XCw1 mr   vss cparasitic C=20f
-XCw2 ml   vss cparasitic C=10f
-XCw3 out  vss cparasitic C=30f
-XCw4 cx   vss cparasitic C=10f
-XCw5 cz   vss cparasitic C=10f
-XCw6 tail vss cparasitic C=10f
-XCw7 inn  vss cparasitic C=10f
-XCw8 nc   vss cparasitic C=5f
 .ends rh_ota

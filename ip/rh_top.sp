@@ -10,6 +10,7 @@
 .include rh_tgate.sp
 .include rh_hold.sp
 .include rh_lsdn.sp
+.include rh_lscmp.sp
 
 .subckt rh_top avdd dvdd vss vin vref out fb trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok
 Xbias avdd vss nb ok_h rh_bias
@@ -28,7 +29,7 @@ Xch hold vss rh_hold
 * The OTA's first stage is equalised while the replica gate samples (trkr_hb = 0).
 Xcore avdd dvdd vss hold out fb vref nb cal_h cal_hb trkr_hb t0 t1 t2 t3 t4 t5 rh_core
 * Down-shifters: the comparator decision and bias_ok.
-Xldc avdd dvdd vss nb out cmp rh_lsdn
+Xldc avdd dvdd vss nb out trkr_h cal_hb cmp rh_lscmp
 Xldo avdd dvdd vss nb ok_h bias_ok rh_lsdn
 * Estimated wire loads: hold node (gates to the OTA, about 40 um), out and vref across the block
 * (about 100 um each), gate drives (about 50 um each).

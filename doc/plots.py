@@ -1,4 +1,4 @@
-"""Draw the datasheet's curves (docs/loop_tt.png, docs/tah_tt.png) from the decks of a signoff run.
+"""Draw the datasheet's curves (doc/loop_tt.png, doc/tah_tt.png) from the decks of a signoff run.
 
 Run `make signoff` (or `signoff run signoff/robin_hold.toml`) first: this script takes the decks that
 signoff wrote for loop at tt, vcm 1.9 V, and for tah at tt, adds lines that write the waveforms, runs

@@ -71,7 +71,7 @@ Run: `signoff run signoff/robin_hold.toml`, schematics, corners tt (3.3 V, 27 C)
 | Hold-phase output noise with kT/C, an estimate from .noise (CDAC's own switch included) | 188 uV tt; 220 uV (ss_hot) | noise | stretch 200 uV |
 | Pedestal at 1.4 and 2.4 V relative to 1.9 V | 0.226..0.352 mV | pedestal | <= 0.5 mV (project's row) |
 
-The curves below are drawn by docs/plots.py from the same run's decks (generated files):
+The curves below are drawn by doc/plots.py from the same run's decks (generated files):
 
 ![loop gain at tt](loop_tt.png)
 

@@ -22,7 +22,7 @@ run of that commit; the four locked corners, 16 mismatch samples at tt at 27, -4
 | R12 | PM 55..60 makes settling jump | PM >= 65 deg as design target | pm_deg 66.1 deg worst (ff_cold, vcm 2.4 V), 75.4 best; model_agreement pending | PM done; model pending |
 | C1 | slow avdd ramp trims before the OTA works | ok_h needs avdd above a level besides the current | startup at tramp = 100 us: bias_ok_level 2.54..2.84 V over the corners (row, 2.5..3.0 V); the loop bench at avdd 2.5 V, vcm 1.9 V: 81..84 dB, 73..77 deg (tt, ss_cold). Whole-IP 100 us ramp (make slow_ramp, tt, commit ecf0d5e's circuits): ready before the ramp ends, the trim run at avdd 2.65..2.87 V, code 40 against 30, 5.96 mV after trim, err_max 5.69 mV | open (pending: slow_ramp): the comparator misjudges at low avdd |
 | C2 | bias_ok = 1 with avdd absent | rh_lsdn ends in two inverters on dvdd | lsdn_unpowered 1.8e-8 V; order_bias_ok_low and order_ready_low (tah, 1 us with dvdd, rst_n and the clock up and avdd absent; bias_ok low is the cause-level check, as with avdd at 0 the state is static) | done |
-| C3 | Cc loads the first stage while trimming | Scc at the first-stage end; while trimming Cc's free end is held at avdd (not vref, whose 100 Ohm source then carried out's swings and biased each decision by about 3.3 mV); a first-stage equaliser before each decision; 8 cycles a bit | tah: the codes follow the raw offsets (25..40 at 27 C in the first full run, for raw offsets up to 5.8 mV); offsets after trim below 1 mV in the samples that ran (docs/design-notes.md, "The trim comparator") | done for the decision; offset_trimmed pending for the samples that stop the simulator |
+| C3 | Cc loads the first stage while trimming | Scc at the first-stage end; while trimming Cc's free end is held at avdd (not vref, whose 100 Ohm source then carried out's swings and biased each decision by about 3.3 mV); a first-stage equaliser before each decision; 8 cycles a bit | tah: the codes follow the raw offsets (25..40 at 27 C in the first full run, for raw offsets up to 5.8 mV); offsets after trim below 1 mV in the samples that ran (doc/design-notes.md, "The trim comparator") | done for the decision; offset_trimmed pending for the samples that stop the simulator |
 
 Block figures asked for by the review, from the same run: pedestal (R8) ped_rel_max_mv 0.226 mV (tt),
 0.352 mV (ff_cold); rh_lsdn (R4) trip 1.49..1.67 V, hysteresis 42..61 mV, output at the rails in every

@@ -111,6 +111,48 @@ copy of the run's deck.
   +3.3 mV. Fix: Shd holds Cc's free end at avdd, a quiet node, not at the reference; the first stage
   stays free (C3) and vref carries no swing current.
 
+## The trim comparator's threshold, and a shorter bit
+Runs: benches/cmp.sp on schematics (the comparator bench: trim-mode threshold against the unity-gain
+offset, at the bit's read time), tah at tt.
+- **The trim-mode threshold sat 1.1..1.9 mV from the unity-gain balance** (cmp bench, tt, read 186 ns
+  after the equaliser opened: -1.88 mV with Seq tying mr to ml, -1.11 mV with Seq tying mr to out),
+  and never turned within 61.5 ns. Cause: the decision was taken where out crosses rh_lsdn's fixed
+  trip, about 1.5 V, while out's own balance in trim mode is about 2.47 V (tt). Out had to move 1 V
+  before the decision changed, and the only current that moves it is the first stage's, through M6's
+  gate-drain capacitance (about 125 fF): 125 fC / (650 uS x 186 ns) is about 1 mV of input, the
+  figure seen, falling with the square of the time.
+- **Fix:** the comparator's down-shifter is now its own block, rh_lscmp, AC-coupled to out through
+  50 fF and auto-zeroed once a bit: while the replica gate samples, Seq diode-connects M6 (out rests
+  at the second stage's balance) and rh_lscmp's input device is diode-connected, so its trip is stored
+  on the coupling capacitor at exactly that level. After release any move of out from its balance
+  decides. cmp bench at the 4-cycle bit (read 61.5 ns after release): 0.150 mV tt, 0.171 mV ss_hot,
+  0.228 mV ss_cold, 0.146 mV ff_cold (row cmp_centred, at most 0.3 mV); at 186 ns, 0.063 mV (tt).
+  rh_lscmp holds its input at ground outside trim mode, so cmp is a defined 0 and the operating
+  point needs no node set.
+- **rh_cal now takes 4 cycles a bit and waits 4 cycles** (was 8 and 8), and holds trk low until the
+  synchronised bias_ok is high (F5), so no shifter input moves while avdd may be absent; abstol is
+  back to ngspice's default. tah's timeline: avdd from 0.625 us, ramp 1 us, conversions from te + 5 us,
+  four conversions; 7.1 us in all (was 12 us). tah at tt, schematic: ready 4.00 us after the ramp,
+  code 31, offset after trim 0.07 mV, err_max 0.205 mV, gate_open 1.60 ns.
+- **tah's CPU time:** a 4 ns largest step gives the same figures to the last printed digit at tt as
+  1 ns (t_ready_us, gate_open_ns, err_max_mv, offset_mv, power_mw) and 17 % less CPU; a hand run
+  outside signoff with two threads had suggested the opposite.
+
+## The sampling gate's two phases (rh_lsup)
+- **Seen:** rh_lsup took out from y and outb from z, so one of them always waited for the latch to
+  flip: 0.34..0.71 ns apart, which moves the pedestal by up to 0.7 mV at ff_cold (rh_tgate's scan).
+- **Fix:** both phases from z, the node that a falling input pulls down directly (the hold edge): out
+  through two inverters, outb through an always-on transmission gate and one inverter. lsup bench,
+  schematic: skew 7 ps tt, 13 ps ss_cold, 38 ps ss_hot, 15 ps ff_cold (row lsup_skew, at most
+  0.1 ns); the hold-edge delay fell (0.90 ns at ss_hot, was 1.46) and the other edge rose (1.62 ns at
+  ss_hot, limit 2). A first cut with a minimum first inverter left 70..77 ps; doubling it balanced the
+  two paths.
+- **Open:** the pedestal bench now drives each gate through its own rh_lsup from a kit buffer. At
+  ff_cold the pedestal at 1.9 V rises to +0.4 mV while 1.4 and 2.4 V stay near 0, so
+  pedestal_after_trim reads 0.575 mV against its 0.5 mV (0.31 mV tt, 0.33 mV ss_cold, 0.39 mV
+  ss_hot). Dummies at 0.55 x and 0.75 x, and a 2 um NMOS, were worse (0.91..1.25 mV at ff_cold);
+  halving the shifter's output drivers changed nothing (0.580 mV). Listed in signoff/pending.
+
 ## Benches
 - **tah at ff_cold stopped with "timestep too small"** on the CDAC's reset-level source, first before
   the ramp (both CDAC switches off, the CDAC floating), then with the CDAC held in reset, then during
