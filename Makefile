@@ -6,8 +6,8 @@
 #   make tables   sweep the gm/ID tables in sizing/tables/ again from the kit's models
 #   make sizing   print the OTA's first-cut sizing table that ip/rh_ota.sp cites
 #   make plots    the datasheet's curves (doc/*.png) from the decks of the last make signoff
-#   make slow_ramp  the whole IP with avdd ramping in 100 us (tah at tt, tramp = 100 us; about an
-#                 hour on one core), a recorded run outside CI
+#   make slow_ramp  the whole IP with avdd ramping in 100 us to 3.0 V and to 3.6 V (tah at tt,
+#                 tramp = 100 us; about an hour each on one core), recorded runs outside CI
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -53,7 +53,8 @@ plots:
 	$(PYTHON) doc/plots.py
 
 slow_ramp: rtl layout
-	$(SIGNOFF) sim signoff/robin_hold.toml tah_slow --corner tt --at tramp=1e-4 -j 1 --out build/runs/slow_ramp
+	$(SIGNOFF) sim signoff/robin_hold.toml tah_slow --corner tt --at tramp=1e-4 --at vdd=3.0 -j 1 --out build/runs/slow_ramp_3v0
+	$(SIGNOFF) sim signoff/robin_hold.toml tah_slow --corner tt --at tramp=1e-4 --at vdd=3.6 -j 1 --out build/runs/slow_ramp_3v6
 
 clean:
 	rm -rf build

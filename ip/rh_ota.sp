@@ -49,17 +49,18 @@ XMnc2 nc  nc  vss  vss  sg13_hv_nmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u p
 XCnc nc vss cap_cmim w=18u l=18u
 
 * ---- compensation: mr -[Scc]- cx -[Rz]- cz -[Cc]- out
-* Cc: sizing table row Cc: 31 x 31 um cap_cmim, about 1.44 pF: gm1/(2 pi Cc) about 70 MHz, in-loop
-*     UGF 64 MHz at tt and >= 51 MHz at the slow corners; SR = 140 uA / Cc about 95 V/us.
-XCc cz out cap_cmim w=31u l=31u
-* Rz: sizing table row Rz (first cut l=4.2u): rppd w=2u l=4.4u, 604 Ohm at tt (hand-run op);
-*     Rz + Ron(Scc) = 810 Ohm, about 3.5/gm6, puts z1 in the left half plane near p2 (about
-*     190 MHz), which lends phase. Rz + Ron = 1/gm6 (z1 beyond 10 GB, as the specification words
-*     it) gave PM 52 deg at ff_cold and 55.6 at tt in the loop bench: see doc/design-notes.md.
-XRz cx cz vss rppd w=2u l=4.4u b=0
+* Cc: sizing table row Cc: 35.5 x 35.5 um cap_cmim, about 1.89 pF, the most that ss_cold allows:
+*     gm1/(2 pi Cc) 40.9 MHz and SR = 96 uA / Cc about 51 V/us there (51.5 MHz, 74 V/us at tt).
+*     With Rz nulled, 1.44 pF left p2 at 1.7 GB and PM 51.4 deg at ff_cold (ota_pz, loop).
+XCc cz out cap_cmim w=35.5u l=35.5u
+* Rz: sizing table row Rz: rppd w=2u l=1.1u, 177 Ohm at tt, so that Rz + Ron(Scc) = 1/gm6
+*     (0.98..1.05 x 1/gm6 over the corners, since the constant-gm bias ties gm6 to the rppd
+*     sheet). z1 then lies beyond 11.9 GB; 810 Ohm (3.5/gm6) put it at 2.8 GB, left half plane.
+XRz cx cz vss rppd w=2u l=1.1u b=0
 * Scc: sizing table row Scc: PMOS at the first-stage end, on while cal_h = 0; mr sits at 2.1..2.8 V
-*      so |VGS| >= 2.1 V; Ron 206 Ohm at tt (134..314 Ohm over the corners), the smaller part.
-XScc mr cal_h cx avdd sg13_hv_pmos w=40u l=0.45u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+*      so |VGS| >= 2.1 V; Ron 51 Ohm at tt (33..78 Ohm over the corners), a fifth of Rz + Ron, so
+*      the nulling follows the rppd rather than the switch.
+XScc mr cal_h cx avdd sg13_hv_pmos w=160u l=0.45u ng=16 as=34.2p ad=30.4p ps=186.8u pd=166.1u
 * Shd: holds the free end cx of Cc+Rz at avdd while cal_h = 1, so that Cc hangs between out and a
 *      quiet node and leaves the first-stage output free. It was first held at vref: out's rail-to-
 *      rail swings while trimming then drove about 35 uA through Cc into vref's 100 Ohm source, the

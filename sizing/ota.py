@@ -28,17 +28,16 @@ GMID_PAIR = 9.0       # a little under 10: SR/GB = 4 pi/(gm/ID) leaves slew at s
 L_PAIR = 1.0          # NMOS gm/gds ~ 100 at L = 1 um (0.45 um gives ~ 40)
 L_MIRROR = 0.6        # PMOS mirror and M6 share L so the 1:8 ratio holds at every corner;
 GMID_MIRROR = 8.0     # 0.6 um keeps the mirror pole and Cgg6 small (fT ~ 1 GHz, gm/gds ~ 290)
-GB_TARGET = 70e6      # gm1/(2 pi Cc); the in-loop UGF comes out about 0.9 x this at tt and falls
-                      # about 20 % at ss_hot and ss_cold (wcs caps, hot mobility, 0.7 x bias)
+GB_TARGET = 53e6      # gm1/(2 pi Cc), 1.89 pF: with Rz nulled, the most Cc that keeps GB at 40 MHz at
+                      # ss_cold, and the least that puts p2 beyond 2.2 GB at ff_cold (ota_pz bench)
 CL = 2.0e-12          # CDAC
 R_LOAD = 100.0        # CDAC switch
 C1_WIRE = 20e-15      # estimated wire loads (also in the netlist as cparasitic)
 C2_WIRE = 30e-15
 CMIM_F_PER_UM2 = 1.5e-15
 RPPD_OHM_SQ = 260.0
-RON_SCC = 206.0       # PMOS Scc (w=40u l=0.45u ng=4) on-resistance at mr = 2.46 V, tt, from a hand-run op
-RZ_K = 3.5            # Rz + Ron(Scc) = RZ_K / gm6: z1 moves into the left half plane near p2 and
-                      # lends phase; Rz = 1/gm6 alone left 66 deg at ff_cold (hand-run loop deck)
+RON_SCC = 51.0        # PMOS Scc (w=160u l=0.45u ng=16) on-resistance at mr = 2.46 V, tt, from a bench op
+RZ_K = 1.0            # Rz + Ron(Scc) = RZ_K / gm6: nulled, so z1 lies beyond 10 GB; 3.5 put it at 2.8 GB
 RPPD_HEADS_OHM = 33.0  # rppd w=2u: both heads, from a hand-run op (l=2.8u read 397 Ohm)
 HV_EXT_UM = 0.38      # diffusion length beside a contact
 
@@ -104,7 +103,7 @@ def design():
     pm_mirror = gm3 / (2 * cgg3 + cj_um2 * 2 * junctions(w3, ng4)[1]) / (2 * math.pi)
     rz_total = RZ_K / gm6
     rz = rz_total - RON_SCC
-    z1 = 1 / (2 * math.pi * cc * (rz_total - 1 / gm6))   # left half plane for RZ_K > 1
+    z1 = math.inf if RZ_K == 1 else 1 / (2 * math.pi * cc * abs(rz_total - 1 / gm6))
     gb = gm1 / (2 * math.pi * cc)
     zload = 1 / (2 * math.pi * R_LOAD * CL)
     pm = (90 - math.degrees(math.atan(gb / p2)) - math.degrees(math.atan(gb / pm_mirror))
@@ -130,13 +129,13 @@ def design():
         dict(row="Cc", dev="cap_cmim", w=cc_side, l=cc_side, ng=0, i=0, gm_id=0,
              note=f"Cc = {cc*1e12:.2f} pF for GB {gb/1e6:.0f} MHz"),
         dict(row="Rz", dev="rppd", w=rz_w, l=rz_l, ng=0, i=0, gm_id=0,
-             note=f"Rz = {RZ_K}/gm6 - Ron(Scc) = {rz:.0f} Ohm, z1 {z1/1e6:.0f} MHz (LHP)"),
+             note=f"Rz = {RZ_K}/gm6 - Ron(Scc) = {rz:.0f} Ohm, z1 {z1/1e6:.0f} MHz"),
         dict(row="M7c", dev="sg13_hv_nmos", w=w7, l=0.45, ng=8, i=i6, gm_id=0,
              note="sink cascode: keeps out's steps off nb through Cgd7; gate nc"),
         dict(row="Mnc", dev="sg13_hv_nmos", w=2.0, l=8.0, ng=1, i=IREF, gm_id=0,
              note="nc diode at 10 uA (via a 1:1 PMOS mirror from a nb copy): about 1.45 V"),
-        dict(row="Scc", dev="sg13_hv_pmos", w=40.0, l=0.45, ng=4, i=0, gm_id=0,
-             note=f"Ron {RON_SCC:.0f} Ohm at tt, the smaller part of Rz + Ron"),
+        dict(row="Scc", dev="sg13_hv_pmos", w=160.0, l=0.45, ng=16, i=0, gm_id=0,
+             note=f"Ron {RON_SCC:.0f} Ohm at tt, a small share of Rz + Ron"),
         dict(row="Sfb", dev="hv TG", w=4.0, l=0.45, ng=1, i=0, gm_id=0,
              note="NMOS 4u + PMOS 8u: about 1 kOhm against 0.1 pF at inn"),
     ]

@@ -1,0 +1,177 @@
+Design review table
+===================
+
+One line for each finding of the design reviews: the plan's review (R1..R12), the second review of
+the plan (C1..C3), the review of the first circuit (F1..F10) and the review of the plan for the drawn
+core (G1..G4). Each line gives the case, what handles it, the test or run that shows it and its
+status. Unless a line names another run, figures come from ``signoff run signoff/robin_hold.toml``
+in the CI run named in the README, with rh_ota and rh_trimdac simulated from their extracted layout
+(capacitance only) and every other block from its schematic; signoff labels such figures
+"schematic". "Recorded" marks a run outside CI, kept in doc/design-notes.md with its commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 30 15
+
+   * - #
+     - Case
+     - Handled by
+     - Test or run
+     - Status
+   * - R1
+     - dvdd and rst_n before avdd; the other order; a 100 us ramp; rst_n mid-trim
+     - rh_bias's ok_h needs the bias current and the supply's headroom; rh_lsdn ends in two dvdd
+       inverters; rh_cal restarts on a low or unknown bias_ok and holds trk low until it is in
+     - tah (hard order) with rows order_bias_ok_low and order_ready_low; the other order, rst_n
+       mid-trim and bias_ok lost mid-trim: benches order_avdd_first, order_rst_mid, order_ok_lost
+       (make orders); make slow_ramp
+     - see F1 and signoff/pending (supply_orders)
+   * - R2
+     - slew and bandwidth at ss_cold
+     - tail 140 uA, Cc 1.89 pF, sink cascode
+     - loop (gain_db, ugf_mhz), settle (sr_vus, err_55ns_mv) at every corner
+     - done
+   * - R3
+     - startup's measure
+     - t_bias_us: last time the current is more than 5 % from its settled value after the ramp
+     - tests/test_measures.py; the fault dead_startup (MSI's gate tied to vss) must fail
+       bias_startup
+     - done
+   * - R4
+     - a mid-level comparator decision
+     - rh_lscmp regenerates from an auto-zeroed input stage; cmp passes two flops; an unknown cmp
+       keeps the trial bit
+     - cmp bench (row cmp_centred); lsdn bench for bias_ok's shifter; the logic bench is the next
+       step's
+     - shifters done; logic bench pending
+   * - R5
+     - level shifters at the supply pairings
+     - rh_lsup with 6 um pull-downs and a power-up capacitor; both phases from one node (F3)
+     - rows lsup_rise, lsup_fall, lsup_skew at every corner; lsup at the crossings (make crossings)
+     - done
+   * - R6
+     - CDAC switch before the gate opens
+     - t_nov = 4 ns in the datasheet; settle and tah connect the CDAC at exactly t_nov
+     - row gate_open (tah, every corner)
+     - done; the routed clk-to-trk delay is the next step's
+   * - R7
+     - (+) operating point of loop, noise and trim
+     - all three run in track mode with vin through its source
+     - row loop_vplus at three vcm and every corner
+     - done
+   * - R8
+     - pedestal not trimmed
+     - replica gate through 0.9 kOhm; dummies 0.64 x
+     - row pedestal_after_trim, now through rh_lsup with real edges (F3)
+     - open at ff_cold (signoff/pending)
+   * - R9
+     - trim residual; span at ss_cold
+     - half-LSB unit while trimming; span 63 units
+     - trim_span at every corner; offset_trimmed over 48 samples
+     - done
+   * - R10
+     - model fitted to the uncompensated amplifier
+     - the model takes its poles from the loop bench's in-loop T(s)
+     - model_agreement
+     - next step (signoff/pending)
+   * - R11
+     - CI time of tah
+     - 4 cycles a bit and a 7.1 us timeline (F10)
+     - the CI log's time lines
+     - see F10
+   * - R12
+     - PM 55..60 deg makes settling jump
+     - placement of F4; PM 57..65 deg
+     - loop at every corner; model_agreement
+     - PM done; model next step
+   * - C1
+     - a slow avdd ramp trims before the OTA works
+     - ok_h against a headroom replica (F8); a regulated reference in the benches (F1)
+     - make slow_ramp; startup's ok_rise_v
+     - see F1, F8
+   * - C2
+     - bias_ok = 1 with avdd absent
+     - rh_lsdn ends in two inverters on dvdd
+     - lsdn_unpowered; order_bias_ok_low, order_ready_low
+     - done
+   * - C3
+     - Cc loads the first stage while trimming
+     - Scc at the first-stage end; Cc's free end held at avdd; Seq before each decision
+     - cmp bench; tah
+     - done
+   * - F1
+     - on the 100 us ramp the trim followed a rising vref
+     - the benches' reference follows avdd up to 1.9 V and is flat from there
+     - make slow_ramp at 3.0 and 3.6 V (recorded)
+     - see doc/design-notes.md, "Slow ramps"
+   * - F2
+     - the trim did not centre: threshold about 1 LSB from balance
+     - rh_lscmp, AC-coupled to out and auto-zeroed at the second stage's balance in each bit's
+       first track phase
+     - cmp bench at the 4-cycle bit (row cmp_centred, at most 0.3 mV); offset_trimmed; tah prints
+       signed offsets
+     - done
+   * - F3
+     - pedestal with ideal, simultaneous edges; rh_lsup's phases 0.34..0.71 ns apart
+     - both phases of rh_lsup from node z, matched paths; the pedestal bench drives each gate
+       through rh_lsup from a kit buffer
+     - row lsup_skew; pedestal_after_trim
+     - skew done; pedestal open at ff_cold
+   * - F4
+     - the compensation was not the specification's
+     - Rz + Ron(Scc) = 1/gm6 in rppd with Scc a fifth of it; Cc 1.89 pF (attempt b of three)
+     - ota_pz (rows compensation_p2, compensation_z1 at three vcm); loop; settle
+     - p2 done; z1 open at ff_cold extracted (signoff/pending)
+   * - F5
+     - six of 48 samples stopped ngspice; abstol raised
+     - rh_cal holds trk low until the synchronised bias_ok; abstol at ngspice's default
+     - offset_trimmed, 48 samples
+     - see signoff/pending
+   * - F6
+     - startup proved against half of nb's load
+     - the startup bench loads nb with rh_ota, rh_trimdac and both down-shifters as rh_top wires
+       them
+     - bias_startup at both ramps and every corner, and at the crossings
+     - done
+   * - F7
+     - loop's operating point converged only by the transient fallback
+     - node sets on every shifter latch from its input, and on out and fb in ota_pz
+     - loop and ota_pz at every corner and vcm
+     - done
+   * - F8
+     - ok_h's trip near 3.0 V at ss, bcs, -40 C; its offset in no mismatch run
+     - ok_h trips on avdd against vref plus a replica of the OTA's headroom
+     - signoff/crossings.toml: ok_rise_v over 16 samples at ss, bcs, -40 C (at most 2.95 V) and at
+       ff, wcs, 85 C (at least 2.5 V)
+     - done
+   * - F9
+     - review table under another name
+     - this file, doc/design_review.rst
+     - this table
+     - done
+   * - F10
+     - CI 249 CPU-minutes
+     - 4-cycle bits, a 7.1 us tah, a 4 ns largest step
+     - the CI log's wall and CPU time
+     - see README
+   * - G1
+     - the comparator needs its bits
+     - the auto-zeroed rh_lscmp decides in 62 ns
+     - cmp bench at the bit time chosen; CI time
+     - done
+   * - G2
+     - z1 beyond 10 GB costs phase
+     - three recorded attempts (gm6, Cc, less capacitance on mr); Cc 1.89 pF kept
+     - doc/design-notes.md, "Compensation placement"; loop at every corner
+     - done on schematics; z1 open at ff_cold extracted
+   * - G3
+     - one fit cannot serve F4 and the model
+     - ota_pz reads p2 and z1 from the OTA's own response; model/poles.py with known-answer tests
+       (a third pole at 6 GB among them)
+     - tests/test_poles.py; compensation rows
+     - done for F4; the model's fit is the next step's
+   * - G4
+     - ok_h's trip spread over process and mismatch
+     - as F8
+     - signoff/crossings.toml rows at the two crossings, 16 samples each
+     - done

@@ -1,0 +1,308 @@
+"""Poles and zeros of an amplifier's open-loop response, fitted from its AC sweep by vector fitting."""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")  # one core a run, as the simulations
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+DOUBLET = 0.15  # a pole and a zero closer than this share of the pole's magnitude cancel
+ORDERS = range(3, 15)
+TOLERANCE = 1e-5  # rms relative error that ends the search for an order
+
+
+@dataclass
+class Fit:
+    poles: np.ndarray  # rad/s
+    zeros: np.ndarray  # rad/s
+    closed: np.ndarray  # rad/s, poles of H / (1 + H)
+    gain: float  # H(0)
+    error: float  # rms relative error over the sweep
+
+
+@dataclass
+class Placement:
+    a0_db: float
+    gb_hz: float  # A0 |p1| / 2 pi
+    p1_hz: float
+    p2_hz: float  # |p2| / 2 pi, the first non-dominant pole
+    p2_q: float  # 0.5 for a real pole
+    z1_hz: float  # |z1| / 2 pi, the first zero
+    z1_rhp: bool  # z1 in the right half plane
+    p2_gb: float
+    z1_gb: float
+    ring_half_ns: float  # pi / Im of the least damped closed-loop pair, nan without one
+    ring_zeta: float
+    order: int
+    error: float
+
+
+def read_sweep(path):
+    """Frequency (Hz) and complex response from ngspice's wrdata (columns frequency, real, imag)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such sweep")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            if number == 1:
+                continue  # the column names
+            raise ValueError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
+        if len(values) != 3:
+            raise ValueError(f"{path}:{number}: {len(values)} columns, expected frequency, real, imag")
+        rows.append(values)
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def _check(frequency, response):
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape:
+        raise ValueError("frequency and response must be 1-D and of equal length")
+    if len(frequency) < 20:
+        raise ValueError(f"{len(frequency)} points are too few for a fit")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise ValueError("the sweep holds nan or inf")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequencies must be positive and rising")
+    if np.any(response == 0):
+        raise ValueError("the response is zero at some frequency")
+    return frequency, response
+
+
+# VECTOR FITTING ON REAL BASIS FUNCTIONS
+def _basis(s, poles):
+    """Columns of the real basis of partial fractions; complex poles come as (a, conj a) pairs."""
+    columns = []
+    k = 0
+    while k < len(poles):
+        a = poles[k]
+        if a.imag == 0:
+            columns.append(1 / (s - a.real))
+            k += 1
+        else:
+            columns.append(1 / (s - a) + 1 / (s - a.conjugate()))
+            columns.append(1j / (s - a) - 1j / (s - a.conjugate()))
+            k += 2
+    return np.array(columns).T
+
+
+def _state(poles):
+    """Real block-diagonal A and input vector b matching _basis."""
+    n = len(poles)
+    a_matrix = np.zeros((n, n))
+    b = np.zeros(n)
+    k = 0
+    while k < n:
+        a = poles[k]
+        if a.imag == 0:
+            a_matrix[k, k] = a.real
+            b[k] = 1
+            k += 1
+        else:
+            a_matrix[k:k + 2, k:k + 2] = [[a.real, a.imag], [-a.imag, a.real]]
+            b[k:k + 2] = [2, 0]
+            k += 2
+    return a_matrix, b
+
+
+def _order_poles(values):
+    """Stable, real or in conjugate pairs (positive imaginary part first), by magnitude."""
+    values = np.asarray(values, dtype=complex)
+    values = np.where(values.real > 0, -values.conjugate(), values)  # flip unstable poles
+    real = [complex(v.real, 0) for v in values if abs(v.imag) <= 1e-9 * abs(v)]
+    upper = [v for v in values if v.imag > 1e-9 * abs(v)]
+    groups = [[v] for v in real] + [[v, v.conjugate()] for v in upper]
+    groups.sort(key=lambda group: abs(group[0]))
+    return np.array([v for group in groups for v in group])
+
+
+def _starting_poles(omega, order):
+    """Complex pairs with small damping, log-spaced over the band, and one real pole if odd."""
+    pairs = order // 2
+    beta = np.geomspace(omega[0], omega[-1], pairs + 2)[1:-1] if pairs else []
+    poles = [complex(-b / 100, b) for b in beta]
+    poles = [v for p in poles for v in (p, p.conjugate())]
+    if order % 2:
+        poles.append(complex(-math.sqrt(omega[0] * omega[-1]), 0))
+    return _order_poles(poles)
+
+
+def _relocate(s, response, weight, poles):
+    """One pole relocation step of relaxed vector fitting."""
+    phi = _basis(s, poles)
+    n = phi.shape[1]
+    ones = np.ones((len(s), 1))
+    rows = np.hstack([phi, ones, -response[:, None] * phi, -response[:, None] * ones]) * weight[:, None]
+    system = np.vstack([rows.real, rows.imag])
+    rhs = np.zeros(2 * len(s))
+    # relaxation: the mean of sigma over the band is fixed at 1
+    norm = np.hstack([np.zeros(n + 1), np.sum(phi, axis=0).real, [len(s)]]) / len(s)
+    scale = np.linalg.norm(system) / len(s)
+    system = np.vstack([system, scale * norm])
+    rhs = np.append(rhs, scale)
+    solution = np.linalg.lstsq(system, rhs, rcond=None)[0]
+    c_sigma = solution[n + 1:2 * n + 1]
+    d_sigma = solution[2 * n + 1]
+    if abs(d_sigma) < 1e-8:
+        d_sigma = math.copysign(1e-8, d_sigma or 1.0)
+    a_matrix, b = _state(poles)
+    return _order_poles(np.linalg.eigvals(a_matrix - np.outer(b, c_sigma) / d_sigma))
+
+
+def _residues(s, response, weight, poles):
+    """Residue coordinates and constant term for fixed poles; returns them and the fitted response."""
+    phi = np.hstack([_basis(s, poles), np.ones((len(s), 1))])
+    rows = phi * weight[:, None]
+    system = np.vstack([rows.real, rows.imag])
+    rhs = np.concatenate([(response * weight).real, (response * weight).imag])
+    solution = np.linalg.lstsq(system, rhs, rcond=None)[0]
+    return solution[:-1], solution[-1], phi @ solution
+
+
+def _zeros(poles, c, d):
+    """Zeros of d + c (sI - A)^-1 b, the finite eigenvalues of the pencil (M, N).
+
+    M = [[A, b], [c, d]] and N = diag(I, 0). An amplifier's H(0) is not zero, so M is invertible:
+    each eigenvalue mu of M^-1 N gives a zero 1/mu, and zeros at infinity (any relative degree) give 0."""
+    a_matrix, b = _state(poles)
+    n = len(b)
+    m = np.block([[a_matrix, b[:, None]], [c[None, :], np.array([[d]])]])
+    e = np.diag(np.append(np.ones(n), 0.0))
+    mu = np.linalg.eigvals(np.linalg.solve(m, e))
+    mu = mu[np.abs(mu) > 1e-12 * np.max(np.abs(mu))]
+    return 1 / mu
+
+
+def fit(frequency, response, order=None, iterations=30):
+    """Fit a rational function of the given order (or the lowest in ORDERS that meets TOLERANCE)."""
+    frequency, response = _check(frequency, response)
+    scale = 2 * math.pi * math.sqrt(frequency[0] * frequency[-1])
+    s = 2j * math.pi * frequency / scale
+    omega = 2 * math.pi * frequency / scale
+    weight = 1 / np.abs(response)
+    best = None
+    for n in ([order] if order else ORDERS):
+        poles = _starting_poles(omega, n)
+        for _ in range(iterations):
+            poles = _relocate(s, response, weight, poles)
+        c, d, model = _residues(s, response, weight, poles)
+        error = float(np.sqrt(np.mean(np.abs((model - response) / response) ** 2)))
+        if not np.isfinite(error):
+            continue
+        a_matrix, b = _state(poles)
+        zeros = _zeros(poles, c, d)
+        closed = np.linalg.eigvals(a_matrix - np.outer(b, c) / (1 + d))
+        gain = float((d + c @ np.linalg.solve(-a_matrix, b)).real)
+        candidate = Fit(poles * scale, zeros * scale, closed * scale, gain, error)
+        if best is None or error < best.error:
+            best = candidate
+        if error < TOLERANCE:
+            break
+    if best is None:
+        raise ValueError("no fit converged")
+    return best
+
+
+def _doublets(poles, zeros):
+    """Leave out pole-zero pairs closer than DOUBLET of the pole's magnitude, nearest first."""
+    poles, zeros = list(poles), list(zeros)
+    while poles and zeros:
+        distance, i, j = min((abs(p - z) / abs(p), i, j) for i, p in enumerate(poles) for j, z in enumerate(zeros))
+        if distance >= DOUBLET:
+            break
+        poles.pop(i)
+        zeros.pop(j)
+    return np.array(poles, dtype=complex), np.array(zeros, dtype=complex)
+
+
+def placement(frequency, response, order=None):
+    """A0, GB = A0 |p1|, the first non-dominant pole p2 and the first zero z1, each against GB."""
+    result = fit(frequency, response, order)
+    poles, zeros = _doublets(result.poles, result.zeros)
+    poles = poles[np.argsort(np.abs(poles))]
+    zeros = zeros[np.argsort(np.abs(zeros))]
+    if len(poles) < 2:
+        raise ValueError("the fit has fewer than two poles outside doublets")
+    if not len(zeros):
+        raise ValueError("the fit has no zero outside doublets")
+    a0 = abs(result.gain)
+    p1 = abs(poles[0])
+    if abs(poles[1]) < 10 * p1:
+        raise ValueError(f"no dominant pole: |p1| {p1:.4g} and |p2| {abs(poles[1]):.4g} rad/s")
+    gb = a0 * p1
+    p2 = poles[1]
+    q = abs(p2) / (-2 * p2.real) if p2.imag else 0.5
+    z1 = zeros[0]
+
+    # the closed loop's least damped pair below 10 GB sets the ring; a pair sitting on a zero of
+    # the loop has almost no residue and is left out
+    ring = [
+        p for p in result.closed
+        if p.imag > 0 and abs(p) < 10 * gb and not any(abs(p - z) < DOUBLET * abs(p) for z in result.zeros)
+    ]
+    ring = min(ring, key=lambda p: -p.real / abs(p)) if ring else None
+    return Placement(
+        a0_db=20 * math.log10(a0),
+        gb_hz=gb / (2 * math.pi),
+        p1_hz=p1 / (2 * math.pi),
+        p2_hz=abs(p2) / (2 * math.pi),
+        p2_q=q,
+        z1_hz=abs(z1) / (2 * math.pi),
+        z1_rhp=bool(z1.real > 0),
+        p2_gb=abs(p2) / gb,
+        z1_gb=abs(z1) / gb,
+        ring_half_ns=math.pi / ring.imag * 1e9 if ring is not None else math.nan,
+        ring_zeta=-ring.real / abs(ring) if ring is not None else math.nan,
+        order=len(result.poles),
+        error=result.error,
+    )
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="p2 and z1 against GB from an open-loop AC sweep")
+    parser.add_argument("sweep", nargs="?", help="wrdata file (default $SIGNOFF_DIR/ota_ol.txt)")
+    args = parser.parse_args(argv)
+    path = args.sweep or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ota_ol.txt")
+    try:
+        result = placement(*read_sweep(path))
+    except ValueError as error:
+        print(f"poles: {error}", file=sys.stderr)
+        return 1
+    # z1_gb is |z1| / GB in either half plane; z1_rhp = 1 marks a right-half-plane zero (s = +|z1|)
+    for name, value in [
+        ("fit_a0_db", result.a0_db),
+        ("gb_mhz", result.gb_hz / 1e6),
+        ("p1_khz", result.p1_hz / 1e3),
+        ("p2_mhz", result.p2_hz / 1e6),
+        ("p2_q", result.p2_q),
+        ("z1_mhz", result.z1_hz / 1e6),
+        ("z1_rhp", int(result.z1_rhp)),
+        ("ring_half_ns", result.ring_half_ns),
+        ("ring_zeta", result.ring_zeta),
+        ("fit_order", result.order),
+        ("fit_err", result.error),
+        ("p2_gb", result.p2_gb),
+        ("z1_gb", result.z1_gb),
+    ]:
+        if math.isfinite(value):
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

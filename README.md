@@ -94,7 +94,7 @@ sizing table that `ip/rh_ota.sp` cites.
 | sizing/ | square-law worked example, gm/ID tables swept from the kit, the OTA's first-cut sizing |
 | signoff/ | robin_hold.toml (kind models), the lock's copy robin_hold.limits.toml, pending |
 | tests/ | pytest |
-| doc/ | datasheet.md, design-notes.md (each design failure, its cause and fix), review.md (R1..R12) |
+| doc/ | datasheet.md, design-notes.md (each design failure, its cause and fix), design_review.rst (the review table: R1..R12, C1..C3, F1..F10, G1..G4) |
 
 Not built yet (listed in `signoff/pending`): the real-number model and its fit, the logic bench and the
 OpenROAD flow of rh_cal, the layout of rh_core, the planted faults, and the runs at the crossings.

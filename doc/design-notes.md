@@ -33,14 +33,81 @@ bench is named.
 - **Scc's on-resistance was underestimated.** 60 Ohm was assumed; a 20 um switch measured 413 Ohm,
   varying over the corners. Fix: 40 um (206 Ohm), with the rppd carrying most of the nulling resistance.
 - **GB too low at the slow corners.** Cc = 1.84 pF gave 29..30 MHz at ss_cold (bias at 0.57 x) and
-  40 MHz at ss_hot. Fix: Cc = 1.44 pF.
-- **Phase margin with Rz + Ron = 1/gm6.** The specification sizes the nulling resistor from 1/gm6 so
-  that z1 lies beyond 10 GB. In the loop bench (rh_top, Tian probe, schematic) that choice gave PM
-  52.3 deg at ff_cold and 55.6 deg at tt (Scc 80 um, Rz 120 Ohm), below the locked 55 deg at ff_cold.
-  Kept: Rz + Ron about 3.5/gm6 (810 Ohm), a left-half-plane zero near p2 (about 190 MHz, 3 GB), which
-  gives 66.1..67.6 deg at ff_cold and 70.5..71.5 deg at tt in the same bench. So z1 does not lie beyond
-  10 GB as the specification words it; this stands open in signoff/pending (compensation_z1) until a
-  second stage with p2 beyond 2.2 GB on its own (more gm6, or less load on mr) is tried.
+  40 MHz at ss_hot. Fix then: Cc = 1.44 pF. With today's bias 1.89 pF gives 40.9 MHz at ss_cold
+  (A0 p1 from ota_pz) and is the Cc now used (below).
+- **Phase margin with Rz + Ron = 1/gm6.** With Cc at 1.44 pF that choice gave PM 52.3 deg at ff_cold
+  (loop bench, schematic), so the first circuit kept Rz + Ron about 3.5/gm6 and z1 near p2. Settled
+  by the three attempts below.
+
+## Compensation placement (F4, G2)
+We read p2 and z1 from the OTA's own open-loop response at the loop bench's operating point (ota_pz:
+rh_top in track mode, the loop closed for DC only, the 2 pF CDAC on out), fitted by vector fitting in
+model/poles.py. p2 is the first pole above the dominant one and z1 the first zero, each leaving out
+pole-zero pairs closer than 15 % of the pole, and both are given against GB = A0 p1. z1_gb is the
+magnitude in either half plane; z1_rhp marks a right-half-plane zero. The ring's half period is
+pi / Im of the least damped closed-loop pair of the same fit.
+
+As built (Cc 1.44 pF, Rz + Ron(Scc) = 810 Ohm = 3.5/gm6) p2 and the Rz pole form a pair at 3.2..3.8 GB
+with a left-half-plane zero under it at 2.5..3.1 GB, so the specification's z1 beyond 10 GB is missed.
+Nulling alone (Rz 2u x 1.1u, Scc 160u: Rz + Ron = 1/gm6 at tt, 0.98..1.05 over the corners) moves z1
+out but leaves p2 at 1.7 GB and PM at 51.4 deg (ff_cold, vcm 2.4 V). We made three attempts from that
+nulled circuit, each with Rz + Ron = 1/gm6 in rppd and Scc at about a fifth of it.
+
+- (a) gm6 up to the power limit. M6 48 fingers (624 um), M7 84 fingers, M7c 168 um: I6 815 uA at tt.
+  Scc 240 um (Ron 34 Ohm), Rz rppd 4u x 1.55u (118 Ohm), Rz + Ron = 1.00/gm6 at tt. Cgs6 grows with
+  gm6 (1.08 pF), so p2 rises only 6 %: 1.76..1.97 GB. A pole-zero pair stays at 4.3/5.5 GB at tt,
+  so z1 reads 4.3 GB there (11.6..13.8 elsewhere); we did not retune Rz, since p2 already fails.
+- (b) Cc up to what ss_cold allows. 35.5 x 35.5 um, 1.89 pF: GB = A0 p1 40.9 MHz and SR 51 V/us at
+  ss_cold. p2 2.23..2.80 GB and z1 11.9..18.5 GB at every corner and vcm; PM 58.9..64.9 deg.
+- (c) Less capacitance on mr. M3, M4 and M6 at L = 0.45 um with W scaled by 0.75 (Cgg6 395 fF in
+  place of 720 fF). p2 rises 10 %: 1.84..1.93 GB. DC gain falls 7 dB (73.7 dB at ss_hot, vcm 2.4 V),
+  and z1 reads 7.0 GB (376 MHz) at ss_hot, the CDAC's load zero as in (d), no longer cancelled by the
+  mirror pole.
+
+| Attempt, vcm 1.9 V | p2/GB tt, ss_hot, ss_cold, ff_cold | z1/GB (L, R half plane) | PM ff_cold (3 vcm) | PM tt (3 vcm) | Ring half period | Settling, worst corner | Power tt |
+|---|---|---|---|---|---|---|---|
+| As built | 3.35, 3.43, 3.57, 3.24 | 2.81 L, 2.56 L, 2.81 L, 3.00 L | 66.5..67.9 | 71.0..71.9 | 4.8..8.4 ns | not run | 2.485 mW |
+| Nulled, Cc 1.44 pF | 1.72, 1.72, 1.79, 1.66 | 13.7 R, 15.3 R, 8.70 L, 12.4 R | 51.4..53.0 | 54.5..55.6 | 5.7..9.1 ns | not run | 2.485 mW * |
+| (a) gm6 x 1.5 | 1.82, 1.83, 1.97, 1.76 | 4.34 L, 13.8 L, 11.6 L, 13.3 L | 55.0..56.5 | 57.9..59.0 | 5.9..9.3 ns | 0.284 mV (ss_hot), 32.5 ns (ss_cold) | 3.38 mW |
+| (b) Cc 1.89 pF | 2.39, 2.37, 2.48, 2.33 | 16.0 R, 18.1 R, 11.9 L, 14.5 R | 58.9..60.4 | 61.5..62.6 | 7.0..11.6 ns | 0.146 mV (ss_hot), 34.8 ns (ss_cold) | 2.485 mW |
+| (c) L 0.45 um | 1.90, 1.89, 1.93, 1.84 | 18.3 R, 6.98 L, 19.0 R, 16.2 R | 56.2..57.8 | 59.3..60.4 | 5.7..9.3 ns | 0.084 mV (ss_hot), 35.6 ns (ss_cold) | 2.485 mW * |
+| (d) = (b) + (c) | 2.69, 2.63, 2.70, 2.62 | 20.4 L, 9.77 L, 22.4 R, 19.0 R | 63.2..64.7 | 65.8..66.9 | 7.3..12.6 ns | 0.123 mV (ss_hot), 33.8 ns (ss_cold) | 2.485 mW * |
+
+Power from tah at tt (schematic). The rows marked * draw the same supply current as (b) (ota_op, tt,
+750.8 uA) and were not run in tah.
+
+Runs: ota_pz and ota_op at the four corners, loop at the four corners and vcm 1.4, 1.9 and 2.4 V, all
+on schematics. Ring: closed-loop poles of the ota_pz fit, over the four corners (ff_cold shortest).
+Settling: the settle bench at ss_hot and ss_cold for (a) and (c), at all four corners for (b) and (d).
+Power: tah at tt (--samples 0) for the as-built circuit, (a) and (b). In the same tah runs the error
+after trim is 0.254 mV as built, 0.272 mV for (a) and 0.269 mV for (b) (err_max_mv, tt).
+
+Only (b) meets p2 >= 2.2 GB, z1 >= 10 GB, PM >= 55 deg and settling at every corner, and we take it.
+Its margins are small: p2 2.225 GB at ff_cold, vcm 2.4 V, and GB 39.6 MHz at ss_cold, vcm 1.4 V (the
+loop's UGF 37.0..38.4 MHz at the slow corners). A fourth run (d) that adds (c)'s shorter mirror and M6
+to (b) keeps p2 at 2.49..3.08 GB and PM at 63.2..69.0 deg, but gives up 7 dB of gain and reads z1 at
+9.6..9.8 GB at ss_hot (vcm 1.9 V), where the CDAC's load zero stands alone; Rz 2u x 1.0u (d2) does not
+move it (9.61 GB), which confirms that it is not the nulling zero. R12's 65 deg is reached only by (d),
+and not at ff_cold (63.2..64.7 deg).
+
+At PM 59..65 deg (b) rings with a half period of 7.0 ns (ff_cold) to 11.6 ns (ss_cold, ss_hot), damping
+0.65..0.72, and it is within 0.5 mV after 34.8 ns at worst (ss_cold), 20 ns inside the 55 ns.
+
+## The fit read z1 from the fit order (model/poles.py)
+- Seen: z1 of attempt (b) at ff_cold read 14.5 GB (right half plane) at orders 9, 10 and 12, and
+  9.2..10.8 GB (left) at orders 11, 13 and 14.
+- Cause: the CDAC's load zero sits 9..10 % below a pole near 10 GB. The lower orders merge the pair,
+  the higher ones resolve it, and 5 % did not count it as a doublet.
+- Fix: pairs within 15 % of the pole are doublets, and the order search stops at 1e-5 rms error in
+  place of 1e-4. z1 is then 14.5 GB (R) at orders 9..14. The as-built zero under p2 lies 23..40 %
+  from the pair at every corner and vcm, so it is still read.
+
+## Zeros of the fit at a relative degree above one (model/poles.py)
+- Seen: a known response with four poles and one zero at 2.8 GB reported its zero at 9 GB and
+  others near 1e6 GB.
+- Cause: the zeros were found by projecting out c b, which assumes a relative degree of one.
+- Fix: the zeros are the finite eigenvalues of the system pencil, found as 1/mu of M^-1 N; a test
+  with a complex p2 pair and a third pole covers it.
 
 ## rh_trimdac, rh_tgate, rh_hold
 Figures from hand-run block decks and the pedestal bench.
