@@ -7,8 +7,10 @@
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 
-* bias with its ok_h shifter, as in the IP
-Xb   avdd 0 nb ok_h rh_bias
+* bias with its ok_h shifter, as in the IP (vref from its 100 Ohm source)
+Vref vref_src 0 1.9
+Rref vref_src vref 100
+Xb   avdd 0 vref nb ok_h rh_bias
 Xok  avdd dvdd 0 nb ok_h bias_ok rh_lsdn
 * the shifter under test: OTA output source (PWL, set per run below) through 50 kOhm
 Vota ota 0 pwl(0 1.0 1u 1.0)

@@ -5,7 +5,8 @@
 * The design value is the current 20..30 us after the ramp's end (long settled), cross-checked
 * against the 5..20 uA bound so that a bias stuck at zero prints 1000.
 * Also prints ifinal_ua, ok_rise_v and bias_ok_rise_v (avdd at which ok_h / bias_ok rise;
-* 100 if never), t_ok_us (bias_ok after the ramp's end) and isup_ua (rh_bias supply, settled).
+* 100 if never), t_ok_us (bias_ok after the ramp's end), isup_ua (rh_bias supply, settled) and
+* ok_novref_v (the highest ok_h of a second rh_bias whose vref is absent).
 .include ../ip/rh_bias.sp
 .include ../ip/rh_lsdn.sp
 
@@ -16,9 +17,18 @@ Vdvdd dvdd 0 {dvdd}
 Vptr ptr 0 {tramp}
 Rptr ptr 0 1meg
 
+* vref: a regulated reference that follows avdd up to 1.9 V and is flat from there, through 100 Ohm
+Bref vref_src 0 V = min(v(avdd), 1.9)
+Rref vref_src vref 100
+
 * the bias, with its own supply sense
 Vbsup avdd avddb 0
-Xb   avddb 0 nb ok_h rh_bias
+Xb   avddb 0 vref nb ok_h rh_bias
+* a second bias with vref absent: its ok_h must stay low (ok_novref_v)
+Xbn  avdd 0 0 nbn okn rh_bias
+XCnn nbn 0 cparasitic C=50f
+XCon okn 0 cparasitic C=20f
+
 * bias_ok shifter and its flip-flop load
 Xok  avdd dvdd 0 nb ok_h bias_ok rh_lsdn
 Cff  bias_ok 0 5f
@@ -63,6 +73,8 @@ echo "isup_ua = $&isup_ua"
 let okhi = v(ok_h) gt (vddv / 2)
 let ok_rise_v = vecmin(v(avdd) + 100 * (1 - okhi))
 echo "ok_rise_v = $&ok_rise_v"
+let ok_novref_v = vecmax(v(okn))
+echo "ok_novref_v = $&ok_novref_v"
 let bokhi = v(bias_ok) gt (v(dvdd)[0] / 2)
 let bias_ok_rise_v = vecmin(v(avdd) + 100 * (1 - bokhi))
 echo "bias_ok_rise_v = $&bias_ok_rise_v"

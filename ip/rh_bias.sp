@@ -18,7 +18,7 @@
 *   crossings (hand runs): ss bcs -40 C 3.0 V 2.91 V; ff wcs 85 C 3.0 V 2.30 V.
 *   t_bias_us = 0 (in band before the ramp's end) at 1 us and 100 us ramps at all four corners.
 
-.subckt rh_bias avdd vss nb ok_h
+.subckt rh_bias avdd vss vref nb ok_h
 
 * ---- core: beta multiplier
 * M1: the reference diode itself, w=2u l=1u as the port definition asks; l=1u keeps Vt mismatch low.
@@ -44,37 +44,60 @@ XMSD x   nb  vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4
 *      without MSI the bias stays near 1 uA and t_bias_us reads 1000 (hand run, ss_cold).
 XMSI avdd x  nb  vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
-* ---- avdd level detector (node za low when avdd > about 2.6 V)
-* Divider of rhigh (1.36 kOhm/sq), about 1.2 MOhm, 2.7 uA at 3.3 V: tap = avdd x RB/(RT1+RT2+RB);
-* RB sets the rising trip (Vgs of MD at 2 uA, about 0.72 V at tt, over 0.274 = 2.62 V).
-XRT1 avdd h1  vss rhigh w=0.5u l=17u b=0
-XRT2 h1   tap vss rhigh w=0.5u l=295u b=0
-XRB  tap  vss vss rhigh w=0.5u l=118u b=0
-* MD: copy of M1 (w=2u l=1u) compares the tap with its Vgs at the 2 uA of MPA.
-XMD  za  tap vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-* MPA: pull-up of za, 1/5 of M4 (W/L 0.4 against 2): 2 uA at IREF.
-XMPA za  pb  avdd avdd sg13_hv_pmos w=2u l=5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-* MH: hysteresis, shorts RT1 (4 % of the divider) while ok_h = 1: the trip falls by 0.1 V once ok_h
-*     is up (2.62 -> 2.52 V at tt).
+* ---- avdd level detector (node zn low when avdd x RB/(RT1+RT2+RB) > vref)
+* The trip is tied to vref, the level the OTA's inputs sit at while trimming, so it tracks the
+* OTA's headroom (vref plus its pair's and mirror's drops) rather than a device threshold.
+* Divider of rhigh (1.36 kOhm/sq), about 590 kOhm, 5.6 uA at 3.3 V: tap = 0.70 avdd, trip 2.72 V.
+XRT1 avdd h1  vss rhigh w=0.5u l=15u b=0
+XRT2 h1   tap vss rhigh w=0.5u l=114u b=0
+XRB  tap  vss vss rhigh w=0.5u l=301u b=0
+* MCA/MCB: the pair that compares the tap with vref; w=8u l=2u holds its offset to a few mV
+*          (about 1.4 times that on avdd). MCB's side is the mirror's diode, za is MCA's drain.
+XMCA za  tap cs  vss sg13_hv_nmos w=8u l=2u ng=2 as=1.52p ad=1.68p ps=9.52u pd=9.68u
+XMCB zd  vref cs vss sg13_hv_nmos w=8u l=2u ng=2 as=1.52p ad=1.68p ps=9.52u pd=9.68u
+* MCL/MCR: PMOS mirror, l=4u against its own mismatch.
+XMCL zd  zd  avdd avdd sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+XMCR za  zd  avdd avdd sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+* MCT: tail, a long copy of M1 (l=5u): about 2 uA at IREF.
+XMCT cs  nb  vss vss sg13_hv_nmos w=2u l=5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* MCP/MCS: gain stage, since za only falls to about the pair's source (near 1 V): zo = 1 when za is
+*          low; MCS a long copy of M1, about 2 uA.
+XMCP zo  za  avdd avdd sg13_hv_pmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+XMCS zo  nb  vss vss sg13_hv_nmos w=2u l=5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+* zn = not zo (low when avdd is high enough)
+XMZP zn  zo  avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+XMZN zn  zo  vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+* MH: hysteresis, shorts RT1 while ok_h = 1: the trip falls by about 0.1 V once ok_h is up.
 XMH  h1  okb avdd avdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 
-* ---- ok_h logic on avdd: okr = NOR(x, za), then two inverters (sharp edges to the long ok_h net)
-* NOR: minimum hv devices, l=0.5u; PMOS in series doubled in width.
-XNP1 nr1 x   avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-XNP2 okr za  nr1  avdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* ---- vref present (node zv low when vref is above about 1.2 V)
+* With vref absent the pair alone would call any avdd good. MV is long and narrow, so its gate must
+* reach about 1.2 V before it sinks the 2 uA of MPV; at vref = 1.9 V it sinks about four times that.
+XMV  zv  vref vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* MPV: pull-up of zv, 1/5 of M4: 2 uA at IREF.
+XMPV zv  pb  avdd avdd sg13_hv_pmos w=2u l=5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+
+* ---- ok_h logic on avdd: okr = NOR(x, zn, zv), then two inverters (sharp edges to the long ok_h net)
+* NOR: minimum hv devices, l=0.5u; PMOS in series tripled in width.
+XNP1 nr1 x   avdd avdd sg13_hv_pmos w=1.5u l=0.5u ng=1 as=0.57p ad=0.57p ps=3.76u pd=3.76u
+XNP2 nr2 zn  nr1  avdd sg13_hv_pmos w=1.5u l=0.5u ng=1 as=0.57p ad=0.57p ps=3.76u pd=3.76u
+XNP3 okr zv  nr2  avdd sg13_hv_pmos w=1.5u l=0.5u ng=1 as=0.57p ad=0.57p ps=3.76u pd=3.76u
 XNN1 okr x   vss  vss  sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-XNN2 okr za  vss  vss  sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XNN2 okr zn  vss  vss  sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+XNN3 okr zv  vss  vss  sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 XI1P okb okr avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XI1N okb okr vss  vss  sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 XI2P ok_h okb avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 XI2N ok_h okb vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
-* ---- power-up state: x, za and okb are tied to avdd by cap_cmim (20 fF each, 3.7u x 3.7u, several
+* ---- power-up state: x, za, zn, zv and okb are tied to avdd by cap_cmim (20 fF each, 3.7u x 3.7u, several
 *      times the gate and junction load of each node), so during a fast avdd ramp they follow avdd
 *      (= "not ok", and x high = start-up on) before the weak pull-ups and the bias can set them;
 *      okr and ok_h sit on their load to vss. ok_h stays 0 until both checks are truly met.
 XCX  avdd x   cap_cmim w=3.7u l=3.7u
 XCZ  avdd za  cap_cmim w=3.7u l=3.7u
+XCV  avdd zv  cap_cmim w=3.7u l=3.7u
+XCN  avdd zn  cap_cmim w=3.7u l=3.7u
 XCO  avdd okb cap_cmim w=3.7u l=3.7u
 
 * ---- estimated wire loads

@@ -13,7 +13,7 @@
 .include rh_lscmp.sp
 
 .subckt rh_top avdd dvdd vss vin vref out fb trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok
-Xbias avdd vss nb ok_h rh_bias
+Xbias avdd vss vref nb ok_h rh_bias
 * Mode and gate-drive shifters (1.2 V -> 3.3 V).
 Xlstrk dvdd avdd vss trk trk_h trk_hb rh_lsup
 Xlstrr dvdd avdd vss trk_r trkr_h trkr_hb rh_lsup
