@@ -8,13 +8,17 @@
 #   make plots    the datasheet's curves (doc/*.png) from the decks of the last make signoff
 #   make slow_ramp  the whole IP with avdd ramping in 100 us to 3.0 V and to 3.6 V (tah at tt,
 #                 tramp = 100 us; about an hour each on one core), recorded runs outside CI
+#   make orders   the whole IP powered avdd first, with rst_n low mid-trim, and with avdd dipping to
+#                 2.3 V mid-trim (tt; 10 to 23 minutes each on one core), recorded runs outside CI
+#   make crossings  the blocks' shortest benches and tah at every crossing of signoff/crossings.toml
+#                 but tt (tah takes 3 to 5 CPU-minutes a corner), recorded runs outside CI
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout_png sim test deps signoff tables sizing slow_ramp plots clean
+.PHONY: all rtl layout layout_png sim test deps signoff tables sizing slow_ramp orders crossings plots clean
 
 all: rtl
 
@@ -55,6 +59,22 @@ plots:
 slow_ramp: rtl layout
 	$(SIGNOFF) sim signoff/robin_hold.toml tah_slow --corner tt --at tramp=1e-4 --at vdd=3.0 -j 1 --out build/runs/slow_ramp_3v0
 	$(SIGNOFF) sim signoff/robin_hold.toml tah_slow --corner tt --at tramp=1e-4 --at vdd=3.6 -j 1 --out build/runs/slow_ramp_3v6
+
+orders: rtl layout
+	$(SIGNOFF) sim signoff/robin_hold.toml order_avdd_first --corner tt -j 1 --out build/runs/orders/order_avdd_first
+	$(SIGNOFF) sim signoff/robin_hold.toml order_rst_mid --corner tt -j 1 --out build/runs/orders/order_rst_mid
+	$(SIGNOFF) sim signoff/robin_hold.toml order_ok_lost --corner tt -j 1 --out build/runs/orders/order_ok_lost
+
+CROSS_BENCHES := lsup lsdn cmp loop settle tah
+CROSS_CORNERS := ff_hot ss_bcs_cold ff_wcs_hot sf fs a36_d108 a30_d132
+
+# Every run goes ahead when one fails, so that the set is complete; the target fails at the end.
+crossings: rtl layout
+	@mkdir -p build/runs/crossings; status=0; \
+	for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+	  echo "== $$b $$c"; \
+	  $(SIGNOFF) sim signoff/crossings.toml $$b --corner $$c -j 2 --out build/runs/crossings/$${b}_$$c || status=1; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,22 +1,19 @@
 * rh_bias: constant-gm NMOS beta multiplier with start-up and bias-good detector (ok_h)
-* Ports: avdd vss nb ok_h
-*   nb   = gate of the diode-connected hv NMOS M1 (w=2u l=1u) that carries IREF = 10 uA at tt.
-*          Mirrors elsewhere use hv NMOS l=1u, 10 uA per 2 um of width.
-*   ok_h = 3.3 V logic: 1 when the bias current is up (above about 20 % of IREF) AND avdd is above
-*          about 2.6 V (trip below 3.0 V at every corner); 0 while avdd is absent or low.
+* nb   = gate of the diode-connected hv NMOS M1 (w=2u l=1u) that carries IREF = 10 uA at tt.
+*        Mirrors elsewhere use hv NMOS l=1u, 10 uA per 2 um of width.
+* ok_h = 3.3 V logic: 1 when the bias current is up (above about 20 % of IREF), vref is present and
+*        0.70 avdd exceeds vref; 0 while avdd or vref is absent.
 * Core law: IREF = 2/(kn' (W/L)1 R^2) (1 - 1/sqrt(K))^2 with K = 4, so IREF = 1/(2 kn' (W/L)1 R^2)
 * and gm1 = 1/R x 2(1-1/sqrt(K)) = 1/R, independent of the process: constant gm.
 * Diffusions (hv): one finger as=ad=w*0.38u, ps=pd=2*(w+0.38u); ng fingers of width wf: outer
 * strips wf*0.38u with perimeter 2*(wf+0.38u), shared inner strips wf*0.6u with perimeter 2*0.6u.
-* Supply current: core 2 x 10 uA, alive detector about 2 uA, avdd divider about 2.7 uA, level
-* detector 2 uA. Runs of benches/startup.sp (IREF read by a w=2u l=1u mirror at 1.2 V of drain):
-*   corner    IREF     supply   ok_h rises at (100 us ramp)
-*   tt        10.2 uA  26.6 uA  2.62 V     (falls at 2.52 V, hand run)
-*   ss_cold    7.1 uA  18.9 uA  2.84 V
-*   ss_hot    10.2 uA  25.5 uA  2.67 V
-*   ff_cold   10.2 uA  28.1 uA  2.54 V
-*   crossings (hand runs): ss bcs -40 C 3.0 V 2.91 V; ff wcs 85 C 3.0 V 2.30 V.
-*   t_bias_us = 0 (in band before the ramp's end) at 1 us and 100 us ramps at all four corners.
+* Runs of benches/startup.sp, 100 us ramp (IREF read by a w=2u l=1u mirror at 1.2 V of drain):
+*   corner    IREF     supply   ok_h rises at
+*   tt        10.2 uA  30.4 uA  2.726 V
+*   ss_cold    7.1 uA  21.3 uA  2.728 V
+*   ss_hot    10.2 uA  29.7 uA  2.726 V
+*   ff_cold   10.2 uA  31.5 uA  2.727 V
+*   t_bias_us = 0..0.008 at 1 us and 100 us ramps at all four corners.
 
 .subckt rh_bias avdd vss vref nb ok_h
 
@@ -70,9 +67,9 @@ XMZN zn  zo  vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u 
 * MH: hysteresis, shorts RT1 while ok_h = 1: the trip falls by about 0.1 V once ok_h is up.
 XMH  h1  okb avdd avdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 
-* ---- vref present (node zv low when vref is above about 1.2 V)
+* ---- vref present (node zv low when vref is above about 1.3 V)
 * With vref absent the pair alone would call any avdd good. MV is long and narrow, so its gate must
-* reach about 1.2 V before it sinks the 2 uA of MPV; at vref = 1.9 V it sinks about four times that.
+* reach about 1.3 V before it sinks the 2 uA of MPV; at vref = 1.9 V it sinks about four times that.
 XMV  zv  vref vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 * MPV: pull-up of zv, 1/5 of M4: 2 uA at IREF.
 XMPV zv  pb  avdd avdd sg13_hv_pmos w=2u l=5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u

@@ -12,7 +12,7 @@ from spicemeasure import run
 
 # ---- startup: t_bias_us, the last time the current is more than 5 % from its settled value after
 # the ramp's end, clamped at 0; 1000 when it never settles or settles outside 5..20 uA (R3).
-def startup_toy(current, tramp="1u", ok_h="0 0 1 0"):
+def startup_toy(current, tramp="1u", ok_h="0 0 1 0", okn="0 0 1 0"):
     return f"""
 .param tramp={tramp} vdd=3.3 dvdd=1.2
 Vavdd avdd 0 pwl(0 0 {{tramp}} {{vdd}})
@@ -25,6 +25,7 @@ Vsense s 0 0
 Isense 0 s PWL({current})
 Vok ok_h 0 PWL({ok_h})
 Vbok bias_ok 0 PWL({ok_h})
+Vokn okn 0 PWL({okn})
 .tran 10n {{tramp+30u}} 0 20n
 """
 
@@ -41,6 +42,13 @@ def test_startup_overshoot(tmp_path):
     # 12 uA at 2 us, back to 10 uA at 4 us: leaves the band (10.5 uA) last at 3.5 us, 2.5 us after the ramp.
     v = run(startup_toy("0 0 2u 12u 4u 10u 100u 10u"), "startup", tmp_path)
     assert v["t_bias_us"][0] == pytest.approx(2.5, abs=0.03)
+
+
+def test_startup_ok_without_vref(tmp_path):
+    # The second bias's ok_h (vref absent) glitches to 0.4 V at 20 us: the highest level is read.
+    v = run(startup_toy("0 0 3u 10u 100u 10u", okn="0 0 20u 0 20.1u 0.4 20.2u 0"), "startup", tmp_path)
+    assert v["ok_novref_v"][0] == pytest.approx(0.4, abs=0.01)
+    assert run(startup_toy("0 0 3u 10u 100u 10u"), "startup", tmp_path)["ok_novref_v"][0] == 0
 
 
 def test_startup_stuck_at_zero_and_low(tmp_path):
@@ -150,9 +158,9 @@ Vtrk trk_h 0 PULSE(0 3.3 0 0.2n 0.2n 64.0n 125n)
 
 
 @pytest.mark.parametrize("errors, worst", [
-    ([0.5, 1.7, 0.2, 0.9, 0.1, 0.3, 0.4, 0.6], 1.7),    # worst early
-    ([0.3, 0.2, 0.1, 0.4, -1.2, 0.3, 0.5, 2.3], 2.3),   # worst last, a negative one between
-    ([0.3, 0.2, 0.1, -1.9, 0.2, 0.3, 0.5, 0.4], 1.9),   # worst is below vin: a magnitude
+    ([0.5, 1.7, 0.2, 0.9], 1.7),     # worst early
+    ([0.3, -1.2, 0.1, 2.3], 2.3),    # worst last of the four, a negative one between
+    ([0.3, 0.2, 0.1, -1.9], 1.9),    # worst is below vin: a magnitude
 ])
 def test_tah_figures(tmp_path, errors, worst):
     v = run(tah_toy(errors), "tah", tmp_path)
@@ -168,14 +176,14 @@ def test_tah_figures(tmp_path, errors, worst):
 
 
 def test_tah_late_ready_voids_the_figures(tmp_path):
-    v = run(tah_toy([0.1] * 8, ready_at="3.8u"), "tah", tmp_path)
+    v = run(tah_toy([0.1] * 4, ready_at="3.8u"), "tah", tmp_path)
     assert v["err_max_mv"][-1] == 1000
     assert v["offset_mv"][-1] == 1000
 
 
 def test_tah_missing_input_fails(tmp_path):
     with pytest.raises(RuntimeError):
-        run(tah_toy([0.1] * 8).replace("Vready ready 0", "Vready rdy 0"), "tah", tmp_path)
+        run(tah_toy([0.1] * 4).replace("Vready ready 0", "Vready rdy 0"), "tah", tmp_path)
 
 
 # ---- settle: the error 55 ns after the hold edge, the last time out is 0.5 mV from final, and the
@@ -231,3 +239,84 @@ def test_noise_rc_is_ktc(tmp_path):
     v = run(toy, "noise", tmp_path)
     ktc = math.sqrt(1.380649e-23 * 300.15 / 1e-12) * 1e6
     assert v["vn_hold_uv"][0] == pytest.approx(ktc, rel=0.01)
+
+
+# ---- supply orders (order_avdd_first, order_rst_mid, order_ok_lost): ready, the trim code, the trims
+# started, the offset at the end and the unknown outputs, on one short timeline (tend = 4 us here).
+# ready rises at ready_at; trk_a sits 6 ns at 0.5 V (an x), cal_a 4 ns (too short to count), trkr_a
+# has 128 edges of 0.1 ns. Code 22 (t1, t2, t4); out ends 0.4 mV below vin.
+ORDER_TIMES = {
+    "order_avdd_first": (".param ta=0.125u te=0.625u td=1u tdu=1.05u tend=4u", 1.05e-6),
+    "order_rst_mid": (".param tlow=1u thigh=1.5u tend=4u", 1.5e-6),
+    "order_ok_lost": (".param tdip=1u tback=2u tend=4u", 2.0e-6),
+}
+
+
+def order_toy(bench, ready_at="3.0u"):
+    params, _ = ORDER_TIMES[bench]
+    first = bench == "order_avdd_first"
+    early_ready = "" if first else "0.3u 0 0.301u {dvdd} 0.8u {dvdd} 0.801u 0 "
+    early_cal = "" if first else "0.4u 0 0.401u {dvdd} 0.9u {dvdd} 0.901u 0 "
+    return f"""
+.param vdd=3.3 dvdd=1.2
+{params}
+Vready ready 0 PWL(0 0 {early_ready}{ready_at} 0 {{{ready_at}+1n}} {{dvdd}})
+Vcal cal 0 PWL(0 0 {early_cal}1.6u 0 1.601u {{dvdd}} 2.9u {{dvdd}} 2.901u 0)
+Vt0 t0 0 0
+Vt1 t1 0 {{dvdd}}
+Vt2 t2 0 {{dvdd}}
+Vt3 t3 0 0
+Vt4 t4 0 {{dvdd}}
+Vt5 t5 0 0
+Vvin vin 0 1.9
+Vout out 0 PWL(0 1.9 3.9u 1.9 3.91u 1.8996)
+Vtrka trk_a 0 PWL(0 0 2u 0 2.0001u 0.5 2.0061u 0.5 2.0062u 1)
+Vcala cal_a 0 PWL(0 0 2u 0 2.0001u 0.5 2.0041u 0.5 2.0042u 1)
+Vtrra trkr_a 0 PULSE(0 1 0 0.1n 0.1n 62.4n 125n)
+Vt5a t5_a 0 0
+Vt4a t4_a 0 1
+Vt3a t3_a 0 0
+Vt2a t2_a 0 1
+Vt1a t1_a 0 1
+Vt0a t0_a 0 0
+Vrdya rdy_a 0 1
+Vavdd avdd 0 PWL(0 0 0.125u 0 0.625u 3.3)
+Vbok bias_ok 0 PWL(0 1.2 1.44u 1.2 1.45u 0.002 1.95u 0.002 1.96u 1.2)
+Xdut nx toyx
+Rx nx 0 1k
+.subckt toyx p
+Rp p 0 1k
+Vtrk trk_h 0 PWL(0 0 0.3u 0 0.31u 0.2 0.32u 0 0.8u 0 0.81u -0.05 0.82u 0 1.2u 0 1.201u 3.3)
+Vtrkb trk_hb 0 PWL(0 0 0.62u 0 0.625u 3.27 1.2u 3.27 1.201u 0)
+Vtrr trkr_h 0 PWL(0 0 0.5u 0 0.51u -0.15 0.52u 0 1.2u 0 1.201u 3.3)
+Vtrrb trkr_hb 0 PWL(0 0 0.62u 0 0.625u 3.25 1.2u 3.25 1.201u 0)
+.ends
+"""
+
+
+@pytest.mark.parametrize("bench", list(ORDER_TIMES))
+def test_order_figures(tmp_path, bench):
+    v = run(order_toy(bench), bench, tmp_path)
+    recovered = ORDER_TIMES[bench][1]
+    assert v["ready_v"][0] == pytest.approx(1.2, abs=1e-6)
+    assert v["t_ready_us"][0] == pytest.approx((3.0005e-6 - recovered) * 1e6, abs=0.002)
+    assert v["trim_code"][0] == 22
+    assert v["trims"][0] == (1 if bench == "order_avdd_first" else 2)
+    assert v["offset_signed_mv"][-1] == pytest.approx(-0.4, abs=0.01)
+    assert v["offset_mv"][-1] == pytest.approx(0.4, abs=0.01)
+    assert v["x_outputs"][-1] == 1
+    if bench == "order_avdd_first":
+        # trk_h's bump in the ramp counts, its -0.05 V dip as a magnitude, its rise after td not;
+        # trk_hb is read from te only. The replica's drives likewise.
+        assert v["gate_pre_v"][0] == pytest.approx(0.2, abs=1e-3)
+        assert v["gateb_pre_v"][0] == pytest.approx(0.03, abs=1e-3)
+        assert v["replica_pre_v"][0] == pytest.approx(0.15, abs=1e-3)
+        assert v["replicab_pre_v"][0] == pytest.approx(0.05, abs=1e-3)
+    if bench == "order_ok_lost":
+        assert v["bias_ok_dip_v"][0] == pytest.approx(0.002, abs=1e-5)
+
+
+@pytest.mark.parametrize("bench", list(ORDER_TIMES))
+def test_order_late_ready_voids_the_offset(tmp_path, bench):
+    v = run(order_toy(bench, ready_at="3.6u"), bench, tmp_path)
+    assert v["offset_mv"][-1] == 1000

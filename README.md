@@ -22,8 +22,10 @@ logic, -40 to 85 C, signal 1.4 to 2.4 V, mid-scale reference 1.9 V.
 Normal mode (cal = 0): the main gate tracks vin while clk = 1 and the OTA follows the hold node in unity
 gain through Sfb (fb is a sense pin, tied to out at the CDAC). Trim mode (cal = 1): the main gate stays
 open, the replica gate samples vref onto the hold node, Scn ties (-) to vref and Sfb and Scc open, so the
-OTA compares a held vref sample, pedestal included, against vref; rh_cal's successive approximation sets
-the 6-bit trim code, MSB first, 8 cycles a bit. ready rises once the loop is closed again.
+OTA compares a held vref sample, pedestal included, against vref through an auto-zeroed comparator
+(rh_lscmp); rh_cal's successive approximation sets the 6-bit trim code, MSB first, 4 cycles a bit.
+ready rises once the loop is closed again. bias_ok rises once the bias runs and avdd exceeds
+vref / 0.70 (about 2.72 V).
 
 ## Results
 
@@ -72,29 +74,39 @@ residual offset after trim was at most 0.976 mV in the 42 samples that ran (limi
 ## Set-up
 
 Tools the project needs, as installed on this machine kind: ngspice 45 with its d_cosim Icarus
-interface, Icarus Verilog, Yosys, Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
-`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+interface, Icarus Verilog, KLayout (the kit's DRC and LVS decks), Python 3.11 with gdstk and klayout
+(installed by `make deps`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
+sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
+means that everything that failed stands in `signoff/pending`.
 
     make sim     # the whole IP at the typical corner: power-up, self-trim, track and hold (about 5 min)
-    make test    # installs what the tests need (pip), builds rh_cal, runs pytest; what .ci/run calls
+    make test    # installs what the tests need (pip), builds rh_cal and the GDS, runs pytest; what .ci/run calls
 
-`make signoff` runs `signoff run` on every configuration in `signoff/` (all benches at the four locked
-corners and the 16-sample mismatch run at three temperatures; see `.ci/run`). `make tables` sweeps the
-gm/ID tables in `sizing/tables/` again from the kit's models, and `make sizing` prints the OTA's first-cut
-sizing table that `ip/rh_ota.sp` cites.
+`make sim` and `make test` build the GDS of rh_ota and rh_trimdac first (`make layout`, into build/gds),
+since every bench simulates their extraction. `make signoff` runs `signoff run` on every configuration
+in `signoff/`: robin_hold.toml (all benches at the four locked corners and the 16-sample mismatch run
+at three temperatures), rh_ota.toml and rh_trimdac.toml (DRC, LVS and extraction of the drawn cells),
+and crossings.toml (ok_h's trip over mismatch at the crossings). Recorded runs outside CI:
+`make slow_ramp` (100 us supply ramps to 3.0 and 3.6 V, about an hour each on one core),
+`make crossings` (the blocks' short benches and tah at the crossings) and `make orders` (the other
+supply order, rst_n mid-trim, bias_ok lost mid-trim). `make layout_png` draws doc/rh_ota.png and
+doc/rh_trimdac.png from the built GDS. `make tables` sweeps the gm/ID tables in `sizing/tables/` again
+from the kit's models, and `make sizing` prints the OTA's first-cut sizing table that `ip/rh_ota.sp`
+cites.
 
 ## Layout of the project
 
 | Folder | What |
 |---|---|
-| ip/ | one block a file, hand-written SPICE: rh_bias, rh_ota, rh_trimdac, rh_tgate, rh_hold, rh_lsup, rh_lsdn; parents rh_core, rh_top |
+| ip/ | one block a file, hand-written SPICE: rh_bias, rh_ota, rh_trimdac, rh_tgate, rh_hold, rh_lsup, rh_lsdn, rh_lscmp; parents rh_core, rh_top |
 | rtl/ | rh_cal.sv, the trim logic (synthesisable SystemVerilog) |
-| benches/ | plain ngspice decks: startup, loop, settle, trim, tah, noise; block benches pedestal, lsdn, lsup |
+| benches/ | plain ngspice decks: startup, loop, settle, trim, tah, noise; block benches pedestal, lsdn, lsup, cmp, ota_pz, ota_dc; supply orders order_* |
+| layout/ | rh_layout.py (gdstk: rh_ota and rh_trimdac), rules.py (LU.b and the wide-metal spacing), plot.py |
+| model/ | poles.py, the pole-zero fit of the OTA's response (vector fitting) |
 | sizing/ | square-law worked example, gm/ID tables swept from the kit, the OTA's first-cut sizing |
-| signoff/ | robin_hold.toml (kind models), the lock's copy robin_hold.limits.toml, pending |
-| tests/ | pytest |
+| signoff/ | robin_hold.toml (kind models), the lock's copy robin_hold.limits.toml, rh_ota.toml and rh_trimdac.toml (kind analog), crossings.toml, pending |
+| tests/ | pytest; tests/faults/ holds the planted faults (patches) |
 | doc/ | datasheet.md, design-notes.md (each design failure, its cause and fix), design_review.rst (the review table: R1..R12, C1..C3, F1..F10, G1..G4) |
 
 Not built yet (listed in `signoff/pending`): the real-number model and its fit, the logic bench and the
-OpenROAD flow of rh_cal, the layout of rh_core, the planted faults, and the runs at the crossings.
+OpenROAD flow of rh_cal, and two of the four planted faults.

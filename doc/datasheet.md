@@ -27,19 +27,23 @@ cmp, bias_ok (out); the trim logic rh_cal (rtl/rh_cal.sv) sits beside it and dri
 
 ## Operation
 
-- Power-up: bias_ok rises once the constant-gm bias runs and avdd exceeds 2.54..2.84 V over the
-  corners (startup bench, 100 us ramp); it stays low while avdd is absent, whatever dvdd does.
-  rh_cal waits 8 cycles after bias_ok, trims 6 bits MSB first at 8 cycles a bit, closes the loop for
-  4 cycles and raises ready: about 7.6 us at 8 MHz after bias_ok. If bias_ok falls, rh_cal returns
-  to waiting at mid-code and trims again.
-- Known limit: on a slow supply ramp (100 us to 3.3 V) the trim runs while avdd still rises and is
-  wrong by about 6 mV (make slow_ramp, tt; open in signoff/pending). Until that is mended, hold rst_n
-  low until avdd has settled, or pulse rst_n after it, so that the trim runs at the final supply
-  (this follows from rh_cal's reset; it has not been simulated yet).
+- Power-up: bias_ok rises once the constant-gm bias runs, vref is present (above about 1.3 V: 1.26..1.30 V at tt, ss at -40 C and ff at 85 C, a DC sweep of rh_bias alone) and
+  avdd exceeds vref / 0.70, which is 2.71..2.74 V with vref at 1.9 V over the corners, the crossings
+  and the mismatch samples (startup bench, 100 us ramp). It stays low while avdd or vref is absent,
+  whatever dvdd does, and falls again about 0.1 V lower. rh_cal holds trk low until bias_ok is in,
+  waits 4 cycles, trims 6 bits MSB first at 4 cycles a bit, closes the loop for 4 cycles and raises
+  ready, about 4.3 us at 8 MHz after bias_ok. If bias_ok falls, rh_cal returns to waiting at
+  mid-code and trims again.
+- Reference while ready is low: before bias_ok rises vref may settle and slew freely (the benches'
+  reference follows avdd up to 1.9 V and is flat from there). From bias_ok's rise until ready, vref
+  must stay within 1.9 V +-50 mV and slew less than 1 mV/us. Each bit compares a sample of vref taken
+  about 62 ns earlier against vref itself, so 1 mV/us gives at most 0.06 mV of error, a small part of
+  the half-LSB step that centres each decision.
 - Trim: the main gate stays open, the replica gate (through 0.9 kOhm, the main path's source) samples
   vref onto the hold node once a bit while the OTA's first stage is equalised, and the open-loop OTA
-  compares the held sample, pedestal included, against vref for 560 ns. A half-LSB current on one side
-  centres each decision, so the residual is within half an LSB.
+  compares the held sample, pedestal included, against vref. The first stage's output is
+  AC-coupled to an auto-zeroed comparator (rh_lscmp), read 61.5 ns after the replica gate opens. A
+  half-LSB current on one side centres each decision, so the residual is within half an LSB.
 - Normal mode: track while clk = 1, hold while clk = 0, the OTA in unity gain drives out.
 
 ## Timing for the ADC

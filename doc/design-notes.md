@@ -93,6 +93,14 @@ and not at ff_cold (63.2..64.7 deg).
 At PM 59..65 deg (b) rings with a half period of 7.0 ns (ff_cold) to 11.6 ns (ss_cold, ss_hot), damping
 0.65..0.72, and it is within 0.5 mV after 34.8 ns at worst (ss_cold), 20 ns inside the 55 ns.
 
+Extracted (b) (ota_pz and loop with rh_ota and rh_trimdac from their layout, capacitance only, the
+circuits of commit fa13f4f): p2 2.26..2.82 GB, met; PM 57.3 deg (ff_cold, vcm 2.4 V) to 63.3 deg;
+DC gain at least 79.3 dB. z1 reads 9.87..9.99 GB at ff_cold over the three vcm, 10.73 GB at ss_hot
+and 10.8 GB at tt, where the schematic gave 14.5 GB at ff_cold. Which parasitic moves it was not
+isolated.
+The row compensation_z1 therefore stays in signoff/pending with the three attempts above, and the
+compensation of (b) stays.
+
 ## The fit read z1 from the fit order (model/poles.py)
 - Seen: z1 of attempt (b) at ff_cold read 14.5 GB (right half plane) at orders 9, 10 and 12, and
   9.2..10.8 GB (left) at orders 11, 13 and 14.
@@ -145,6 +153,25 @@ Figures from the startup and lsdn benches (signoff, four corners) and hand-run l
   startup's measure is therefore written as vector arithmetic in .control, checked by hand on known
   waveforms: a linear rise (2.85 us expected, 2.85 read), an overshoot (4.375 expected, 4.37 read), a
   current stuck at zero (1000 read) and the real bias with its start-up device removed (1000 read).
+
+## ok_h's trip against vref (F8, G4)
+- **The trip spread over 2.30..2.91 V.** The first detector compared a divider tap with the VGS of an
+  NMOS copy, so the trip moved with the threshold times the divider's 3.65 (2.30 V at ff, wcs, 85 C,
+  2.91 V at ss, bcs, -40 C, hand runs of the startup bench), and MD's own mismatch added about
+  +-54 mV at 3 sigma. No centring fitted the window between the OTA's need and 3.0 V.
+- **Fix:** the tap (0.70 avdd, rhigh) is compared with vref by an NMOS pair (w=8u l=2u) with a gain
+  stage and an inverter, so the trip is vref / 0.70 and follows the level that the OTA's inputs sit
+  at while trimming. A long NMOS (w=1u l=10u) on vref adds "vref present", so that an absent vref does
+  not pass every avdd as good. Supply 30.4 uA at tt (op), 4 uA more than before.
+- **First cut:** the pair's output only fell to about its source (1.02 V at tt, op), so the NOR's NMOS
+  on it was half on and the bias drew 42.7 uA. Fix: a PMOS gain stage (MCP) and an inverter.
+- **Runs** (startup bench, 100 us ramp, commit 7200be1's circuits, schematics): ok_h rises at
+  2.726..2.728 V at the four locked corners, 2.714..2.744 V over 30 mismatch samples at ss, bcs,
+  -40 C and 2.714..2.744 V over 30 at ff, wcs, 85 C (rows bias_ok_level_slow and _fast in
+  signoff/crossings.toml). On the 1 us ramp it rises at 2.94..2.97 V, behind the ramp by about 75 ns.
+  With vref absent ok_h stays below 20 mV (row bias_ok_novref).
+- **The dead start-up fault** (tests/faults/dead_startup.patch, MSI's gate on vss): t_bias_us reads
+  10.5 us at tt and 1000 at ss_cold by hand run, so bias_startup fails.
 
 ## The trim comparator (rh_ota in trim mode, rh_cal's timing)
 Runs: tah at tt on schematics, nominal and mismatch samples 1..3 at 27 C, with waveforms dumped from a
