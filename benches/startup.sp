@@ -1,12 +1,10 @@
-* rh_bias start-up bench: avdd ramps 0 -> vdd in tramp, dvdd up from t = 0; nb carries the gate loads
-* of the mirrors it feeds, ok_h drives the bias_ok shifter (rh_lsdn).
+* rh_bias start-up bench: avdd ramps 0 -> vdd in tramp, dvdd up from t = 0; nb carries the blocks it
+* feeds (rh_ota, rh_trimdac, rh_lscmp), ok_h drives the bias_ok shifter (rh_lsdn).
 * Prints t_bias_us: the last time after the ramp's end at which the reference current is more than
 * 5 % from its design value, clamped at 0; 1000 if it never settles or settles outside 5..20 uA.
 * The design value is the current 20..30 us after the ramp's end (long settled), cross-checked
 * against the 5..20 uA bound so that a bias stuck at zero prints 1000.
-* Also prints ifinal_ua, ok_rise_v and bias_ok_rise_v (avdd at which ok_h / bias_ok rise;
-* 100 if never), t_ok_us (bias_ok after the ramp's end), isup_ua (rh_bias supply, settled) and
-* ok_novref_v (the highest ok_h of a second rh_bias whose vref is absent).
+* Also prints ifinal_ua and isup_ua (rh_bias supply, settled). ok_h's trip is benches/ok_trip.sp.
 .include ../ip/rh_bias.sp
 .include ../ip/rh_lsdn.sp
 
@@ -24,19 +22,19 @@ Rref vref_src vref 100
 * the bias, with its own supply sense
 Vbsup avdd avddb 0
 Xb   avddb 0 vref nb ok_h rh_bias
-* a second bias with vref absent: its ok_h must stay low (ok_novref_v)
-Xbn  avdd 0 0 nbn okn rh_bias
-XCnn nbn 0 cparasitic C=50f
-XCon okn 0 cparasitic C=20f
-
 * bias_ok shifter and its flip-flop load
 Xok  avdd dvdd 0 nb ok_h bias_ok rh_lsdn
 Cff  bias_ok 0 5f
-* nb loads: gates of the mirrors it feeds (hv NMOS l=1u, drains to avdd):
-* OTA tail 28u, OTA second-stage sink 112u, trim DAC and lsdn mirrors 12u (about 150 um of gate)
-XL1 avdd nb 0 0 sg13_hv_nmos w=28u l=1u ng=14 as=8.72p ad=8.4p ps=16.72u pd=8.4u
-XL2 avdd nb 0 0 sg13_hv_nmos w=112u l=1u ng=16 as=34.72p ad=33.6p ps=37.92u pd=9.6u
-XL3 avdd nb 0 0 sg13_hv_nmos w=12u l=1u ng=2 as=4.56p ad=3.6p ps=25.52u pd=1.2u
+* nb's consumers as rh_top wires them, in normal mode at mid-code: the OTA in unity gain at vref
+* with the CDAC on out, the trim DAC on its mirror, the comparator's shifter
+.include ../ip/rh_ota.sp
+.include ../ip/rh_trimdac.sp
+.include ../ip/rh_lscmp.sp
+Xota avdd 0 vref out out vref nb 0 avdd avdd ml mr rh_ota
+XCl  out 0 cap_cmim w=36.5u l=36.5u
+Xdac avdd 0 nb ml mr 0 avdd 0 avdd 0 avdd 0 avdd 0 avdd avdd 0 0 avdd rh_trimdac
+Xcmp avdd dvdd 0 nb out 0 avdd cmpo rh_lscmp
+Cffc cmpo 0 5f
 * nb wire run to the OTA, the trim DAC and the shifters
 XCnb nb 0 cparasitic C=50f
 * the reference current as a consumer sees it: a w=2u l=1u mirror (10 uA at IREF) with its drain
@@ -44,7 +42,8 @@ XCnb nb 0 cparasitic C=50f
 Vsense dvdd dsense 0
 XMS dsense nb 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
-.tran 10n {tramp+30u} 0 20n
+.param tmax={max(20n, tramp/1000)}
+.tran 10n {tramp+30u} 0 {tmax}
 
 .control
 set num_threads=1
@@ -54,7 +53,6 @@ let tw1 = tr + 20u
 let tw2 = tr + 30u
 meas tran ifinal avg i(vsense) from=$&tw1 to=$&tw2
 meas tran isup avg i(vbsup) from=$&tw1 to=$&tw2
-let vddv = vecmax(v(avdd))
 let ifin = ifinal
 * last sample at which |i - ifinal| > 5 % of ifinal (i = 0 at t = 0, so one always exists)
 let bad = abs(i(vsense) - ifin) gt (0.05 * abs(ifin))
@@ -69,18 +67,5 @@ let ifinal_ua = ifin * 1e6
 echo "ifinal_ua = $&ifinal_ua"
 let isup_ua = isup * 1e6
 echo "isup_ua = $&isup_ua"
-* avdd is monotonic: the lowest avdd with ok_h high is the avdd at which it rose
-let okhi = v(ok_h) gt (vddv / 2)
-let ok_rise_v = vecmin(v(avdd) + 100 * (1 - okhi))
-echo "ok_rise_v = $&ok_rise_v"
-let ok_novref_v = vecmax(v(okn))
-echo "ok_novref_v = $&ok_novref_v"
-let bokhi = v(bias_ok) gt (v(dvdd)[0] / 2)
-let bias_ok_rise_v = vecmin(v(avdd) + 100 * (1 - bokhi))
-echo "bias_ok_rise_v = $&bias_ok_rise_v"
-* time from the ramp's end to bias_ok = 1 (clamped at 0; 1000 if it never rises)
-let tok = vecmin(time + 1 * (1 - bokhi))
-let t_ok_us = ((tok - tr) * 1e6) * ((tok - tr) gt 0) * (tok lt 0.5) + 1000 * (tok ge 0.5)
-echo "t_ok_us = $&t_ok_us"
 .endc
 .end

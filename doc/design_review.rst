@@ -25,7 +25,7 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
      - tah (hard order) with rows order_bias_ok_low and order_ready_low; the other order, rst_n
        mid-trim and bias_ok lost mid-trim: benches order_avdd_first, order_rst_mid, order_ok_lost
        (make orders); make slow_ramp
-     - see F1 and signoff/pending (supply_orders)
+     - orders done at tt (recorded in doc/design-notes.md); the slow ramp see F1
    * - R2
      - slew and bandwidth at ss_cold
      - tail 140 uA, Cc 1.89 pF, sink cascode
@@ -87,7 +87,7 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
    * - C1
      - a slow avdd ramp trims before the OTA works
      - ok_h against a headroom replica (F8); a regulated reference in the benches (F1)
-     - make slow_ramp; startup's ok_rise_v
+     - make slow_ramp; ok_trip's ok_rise_v
      - see F1, F8
    * - C2
      - bias_ok = 1 with avdd absent
@@ -110,7 +110,8 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
        first track phase
      - cmp bench at the 4-cycle bit (row cmp_centred, at most 0.3 mV); offset_trimmed; tah prints
        signed offsets
-     - done
+     - centred within 0.29..0.33 mV extracted: cmp_centred open at ss_hot and ss_cold
+       (signoff/pending); offset_trimmed see F5
    * - F3
      - pedestal with ideal, simultaneous edges; rh_lsup's phases 0.34..0.71 ns apart
      - both phases of rh_lsup from node z, matched paths; the pedestal bench drives each gate
@@ -129,9 +130,9 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
      - see signoff/pending
    * - F6
      - startup proved against half of nb's load
-     - the startup bench loads nb with rh_ota, rh_trimdac and both down-shifters as rh_top wires
-       them
-     - bias_startup at both ramps and every corner, and at the crossings
+     - the startup bench loads nb with rh_ota, rh_trimdac, rh_lscmp and rh_lsdn as rh_top wires
+       them, the drawn blocks extracted
+     - bias_startup at both ramps and every corner
      - done
    * - F7
      - loop's operating point converged only by the transient fallback
@@ -140,9 +141,11 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
      - done
    * - F8
      - ok_h's trip near 3.0 V at ss, bcs, -40 C; its offset in no mismatch run
-     - ok_h trips on avdd against vref plus a replica of the OTA's headroom
-     - signoff/crossings.toml: ok_rise_v over 16 samples at ss, bcs, -40 C (at most 2.95 V) and at
-       ff, wcs, 85 C (at least 2.5 V)
+     - ok_h trips where 0.70 avdd exceeds vref (the level the OTA's inputs sit at while trimming),
+       and only with vref present
+     - signoff/crossings.toml: ok_trip's ok_rise_v over 30 samples at ss, bcs, -40 C (at most
+       2.95 V) and at ff, wcs, 85 C (at least 2.4 V, where the cmp bench still centres within
+       0.3 mV); row bias_ok_novref
      - done
    * - F9
      - review table under another name
@@ -158,7 +161,7 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
      - the comparator needs its bits
      - the auto-zeroed rh_lscmp decides in 62 ns
      - cmp bench at the bit time chosen; CI time
-     - done
+     - fast enough for CI; centring as F2
    * - G2
      - z1 beyond 10 GB costs phase
      - three recorded attempts (gm6, Cc, less capacitance on mr); Cc 1.89 pF kept
@@ -173,5 +176,5 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
    * - G4
      - ok_h's trip spread over process and mismatch
      - as F8
-     - signoff/crossings.toml rows at the two crossings, 16 samples each
+     - signoff/crossings.toml rows at the two crossings, 30 samples each
      - done

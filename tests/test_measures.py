@@ -12,6 +12,7 @@ from spicemeasure import run
 
 # ---- startup: t_bias_us, the last time the current is more than 5 % from its settled value after
 # the ramp's end, clamped at 0; 1000 when it never settles or settles outside 5..20 uA (R3).
+# ok_trip runs on the same toy: the avdd at which ok_h and bias_ok rise, and ok_h without vref.
 def startup_toy(current, tramp="1u", ok_h="0 0 1 0", okn="0 0 1 0"):
     return f"""
 .param tramp={tramp} vdd=3.3 dvdd=1.2
@@ -46,9 +47,9 @@ def test_startup_overshoot(tmp_path):
 
 def test_startup_ok_without_vref(tmp_path):
     # The second bias's ok_h (vref absent) glitches to 0.4 V at 20 us: the highest level is read.
-    v = run(startup_toy("0 0 3u 10u 100u 10u", okn="0 0 20u 0 20.1u 0.4 20.2u 0"), "startup", tmp_path)
+    v = run(startup_toy("0 0 3u 10u 100u 10u", okn="0 0 20u 0 20.1u 0.4 20.2u 0"), "ok_trip", tmp_path)
     assert v["ok_novref_v"][0] == pytest.approx(0.4, abs=0.01)
-    assert run(startup_toy("0 0 3u 10u 100u 10u"), "startup", tmp_path)["ok_novref_v"][0] == 0
+    assert run(startup_toy("0 0 3u 10u 100u 10u"), "ok_trip", tmp_path)["ok_novref_v"][0] == 0
 
 
 def test_startup_stuck_at_zero_and_low(tmp_path):
@@ -60,8 +61,21 @@ def test_startup_settled_before_ramp_end_is_zero(tmp_path):
     # A good bias on a 100 us ramp settles before the ramp ends: 0, not a negative time.
     v = run(startup_toy("0 0 10u 10u 200u 10u", tramp="100u", ok_h="0 0 80u 0 80.01u 3.3"), "startup", tmp_path)
     assert v["t_bias_us"][0] == 0
-    # ok_h rises at 80 us of a 100 us ramp to 3.3 V: avdd = 2.64 V (one 20 ns step is 0.66 mV).
+
+
+def test_ok_trip_rise(tmp_path):
+    # ok_h and bias_ok rise at 80 us of a 100 us ramp to 3.3 V: avdd = 2.64 V (one 20 ns step is
+    # 0.66 mV), before the ramp's end, so t_ok_us is 0.
+    v = run(startup_toy("0 0 10u 10u 200u 10u", tramp="100u", ok_h="0 0 80u 0 80.01u 3.3"), "ok_trip", tmp_path)
     assert v["ok_rise_v"][0] == pytest.approx(2.64, abs=0.002)
+    assert v["bias_ok_rise_v"][0] == pytest.approx(2.64, abs=0.002)
+    assert v["t_ok_us"][0] == 0
+
+
+def test_ok_trip_never(tmp_path):
+    v = run(startup_toy("0 0 10u 10u 200u 10u", tramp="100u", ok_h="0 0 1 0"), "ok_trip", tmp_path)
+    assert v["ok_rise_v"][0] == 100
+    assert v["t_ok_us"][0] == 1000
 
 
 def test_startup_missing_input_fails(tmp_path):

@@ -148,6 +148,14 @@ Figures from the startup and lsdn benches (signoff, four corners) and hand-run l
   Fix: 6 um pull-downs and a 6 fF power-up capacitor: 1.46 ns worst.
 - **startup's reference current read 11.5 uA** with the sense mirror's drain at avdd (channel-length
   modulation). Fix: the sense device's drain sits on 1.2 V, as the mirrors it stands for.
+- **startup loaded nb with about 150 um of gate** (F6), where rh_ota, the trim DAC's 64 unit stacks
+  (256 um at l=1u) and the two shifters hang about 400 um on it. Fix: the bench instantiates rh_ota
+  (unity gain at vref, the CDAC on out), rh_trimdac at mid-code, rh_lscmp and rh_lsdn as rh_top wires
+  them, with the drawn blocks extracted. t_bias_us reads 0 at tt and 0.033 us at ss_cold on the 1 us
+  ramp (circuits of commit 7200be1, rh_ota and rh_trimdac extracted). The two ramps then took 3.5 CPU-minutes
+  at a 20 ns largest step; the step is now tramp/1000 (the 100 us run 45 s at tt), and ok_h's trip,
+  which does not depend on nb's load, moved to its own light bench, ok_trip, so that its mismatch
+  rows stay cheap.
 - **Bench arithmetic.** Under signoff, .meas results are not vectors inside .control, and a
   `when ... cross=last` measure fails (and voids the run) where the current settles without overshoot.
   startup's measure is therefore written as vector arithmetic in .control, checked by hand on known
@@ -165,13 +173,15 @@ Figures from the startup and lsdn benches (signoff, four corners) and hand-run l
   not pass every avdd as good. Supply 30.4 uA at tt (op), 4 uA more than before.
 - **First cut:** the pair's output only fell to about its source (1.02 V at tt, op), so the NOR's NMOS
   on it was half on and the bias drew 42.7 uA. Fix: a PMOS gain stage (MCP) and an inverter.
-- **Runs** (startup bench, 100 us ramp, commit 7200be1's circuits, schematics): ok_h rises at
+- **Runs** (startup bench, 100 us ramp, commit 7200be1's circuits; rh_bias is schematic): ok_h rises at
   2.726..2.728 V at the four locked corners, 2.714..2.744 V over 30 mismatch samples at ss, bcs,
   -40 C and 2.714..2.744 V over 30 at ff, wcs, 85 C (rows bias_ok_level_slow and _fast in
-  signoff/crossings.toml). On the 1 us ramp it rises at 2.94..2.97 V, behind the ramp by about 75 ns.
+  signoff/crossings.toml, now read by the ok_trip bench). On the 1 us ramp it rises at 2.94..2.97 V,
+  behind the ramp by about 75 ns.
   With vref absent ok_h stays below 20 mV (row bias_ok_novref).
 - **The dead start-up fault** (tests/faults/dead_startup.patch, MSI's gate on vss): t_bias_us reads
-  10.5 us at tt and 1000 at ss_cold by hand run, so bias_startup fails.
+  10.5 us at tt and 1000 at ss_cold by hand run with the old light loads, and 1000 at tt at both
+  ramps with the real loads, so bias_startup fails.
 
 ## The trim comparator (rh_ota in trim mode, rh_cal's timing)
 Runs: tah at tt on schematics, nominal and mismatch samples 1..3 at 27 C, with waveforms dumped from a
