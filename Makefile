@@ -30,6 +30,10 @@ rtl: build/rtl/rh_cal
 
 layout: deps
 	$(PYTHON) -m layout.rh_layout build/gds
+	$(SIGNOFF) extract signoff/rh_ota.toml rh_ota
+	$(SIGNOFF) extract signoff/rh_trimdac.toml rh_trimdac
+	$(PYTHON) -m layout.merge build/extracted/rh_ota.spice build/extracted/rh_ota.merged.spice
+	$(PYTHON) -m layout.merge build/extracted/rh_trimdac.spice build/extracted/rh_trimdac.merged.spice
 
 layout_png: layout
 	$(PYTHON) layout/plot.py build/gds doc

@@ -3,7 +3,7 @@ tah: Robin-Hold powers up, trims itself with rh_cal acting (d_cosim, Icarus), th
 * Order (R1): dvdd and the clock first, rst_n released at 0.25 us, avdd absent until ta = 0.625 us and then
 * ramping 0 -> vdd in tramp (1 us; a multiple of 125 ns), ending at te = ta + tramp. bias_ok and ready
 * must stay low while avdd is absent (0.35..0.6 us). Then WAIT (code 32, normal mode: offset_raw_mv),
-* the trim, and the loop closed again (ready), which must come 0.5 us before tconv = te + 5 us.
+* the trim, and the loop closed again (ready), which must come 0.5 us before tconv = te + 4.875 us.
 * vin = vref = 1.9 V until tconv (offset_mv at the end of the last hold phase before it), then four
 * conversions with 1 V steps both ways: held 2.4 V with the CDAC reset to 1.4 V, then held 1.4 V with
 * it reset to 2.4 V, and so on. err_max_mv = worst |out 55 ns after the hold edge - vin at the hold
@@ -17,7 +17,7 @@ tah: Robin-Hold powers up, trims itself with rh_cal acting (d_cosim, Icarus), th
 .param vdd=3.3 dvdd=1.2
 * The timeline: tramp is the only parameter (make slow_ramp runs it at 100 us).
 .param tramp=1u
-.param ta=0.625u te={ta+tramp} tconv={te+5u}
+.param ta=0.625u te={ta+tramp} tconv={te+4.875u}
 * the reference and the signal follow avdd up to 1.9 V and stay there, as from a regulator
 .param tr19={ta+tramp*1.9/vdd}
 
@@ -72,13 +72,13 @@ XCrdy ready 0 cparasitic C=10f
 * ---- The CDAC (the ADC's, the buffer's load): 2 pF cap_cmim behind a 3.3 V transmission gate
 * (about 100 Ohm), reset during the track phase to vrst, 1 V from the value that is held next.
 * Connected from 4 ns after the hold edge (t_nov) to 0.5 ns before the next track phase.
-* The ADC converts only once the buffer is ready: it starts 0.5 us before tconv (ready must have
-* risen by then). The reset level is 1.9 V until tconv, then 1.4 V, 2.4 V, 1.4 V.. (the opposite of
+* The ADC converts only once the buffer is ready: it starts two cycles before tconv (ready must have
+* risen 0.5 us before tconv). The reset level is 1.9 V until tconv, then 1.4 V, 2.4 V, 1.4 V.. (the opposite of
 * the value held next).
 * The ADC's switch drivers run from avdd: 0..1 shapes scaled by v(avdd), so no gate sits above an
 * unpowered avdd before the ramp (at ff_cold that state stopped the simulator).
-Vcon conp 0 PULSE(0 1 {tconv-500n+66.5n} 0.3n 0.3n 57.7n 125n)
-Vrs rsp 0 PULSE(1 0 {tconv-500n+64.3n} 0.3n 0.3n 61.7n 125n)
+Vcon conp 0 PULSE(0 1 {tconv-250n+66.5n} 0.3n 0.3n 57.7n 125n)
+Vrs rsp 0 PULSE(1 0 {tconv-250n+64.3n} 0.3n 0.3n 61.7n 125n)
 Bcon con 0 V = v(avdd)*v(conp)
 Bconb conb 0 V = v(avdd)*(1 - v(conp))
 Brs rs 0 V = v(avdd)*v(rsp)

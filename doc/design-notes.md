@@ -271,18 +271,33 @@ offset, at the bit's read time), tah at tt.
 - **A late ready voided err_max_mv but not offset_mv.** tah printed offset_mv before the check that
   sets both to 1000 when ready comes less than 0.5 us before the conversions. Found by the known-answer
   test of tah's measures (tests/test_measures.py, late ready); fix: offset_mv is printed after it.
-- **The shifters' floating nodes stop the simulator (open).** abstol at 10 pA (in signoff's options)
+- **The shifters' floating nodes stopped the simulator (F5).** abstol at 10 pA (in signoff's options)
   got ff_cold through, but the first full run (commit 6d0a04c's circuits) still lost 6 of 48 mismatch
   samples at tt to 'timestep too small' at node xdut.xlstrk.y, 1.2 ns after a clock edge with avdd
   absent. Cause, by reading the waveforms: with avdd at 0 the latch nodes of rh_lsup float, and MN1's
-  falling gate kicks y below ground until its drain junction clamps it. Tried: about 2 fF neutralisers
-  (cap_cmim 1.2 x 1.2 um) from inb to y and from in to z. The failing sample and ff_cold then ran
-  through to 1.6 us, but the second full run lost ff_cold at 10.4 us and one -40 C sample, again 1.2 ns
-  after a clock edge, and the trim bench's operating point at ss_cold no longer converged: the tiny
-  cap_cmim (each with the kit's 55 mOhm series resistor) add stiff nodes that switch at every edge.
-  Reverted; the neutraliser is to be tried as MOS capacitance (a half-size copy of the pull-down's
-  overlap) in the next step. Until then offset_trimmed stands in signoff/pending with the 42 samples
-  that ran.
+  falling gate kicks y below ground until its drain junction clamps it. Tried first: about 2 fF
+  neutralisers (cap_cmim 1.2 x 1.2 um) from inb to y and from in to z; the failing sample then ran,
+  but the second full run lost ff_cold at 10.4 us and one -40 C sample, and the trim bench's operating
+  point at ss_cold no longer converged (the tiny cap_cmim, each with the kit's 55 mOhm series
+  resistor, add stiff nodes that switch at every edge). Reverted. Fix: rh_cal holds trk low until the
+  synchronised bias_ok is high, so no shifter input moves while avdd may be absent, and abstol is back
+  to ngspice's default (section above).
+
+## CI time: the extracted netlists
+- **tah took 12.7 CPU-minutes a run** (tt, commit 4fbf866's circuits, 763 s; 52 runs in CI), where
+  the CI budget leaves about 3. Magic extracts every gate finger as its own device: the trim DAC's
+  64 unit columns of ten series elements came out as 676 devices and rh_ota as 162, 838 of the 929
+  in tah's netlist, and ngspice's time per step grows with the device count (19.5 k accepted steps,
+  3.2 iterations each).
+- **Fix:** layout/merge.py merges fingers on the same four nets with the same length into one device
+  with the summed width, junctions and finger count, as the schematic writes them, and keeps every
+  extracted capacitor; make layout runs it on signoff's own extraction, and robin_hold.toml and
+  crossings.toml simulate the merged netlists (rh_ota 24 devices, rh_trimdac 86). tah at tt, one
+  thread: 207 s, with the same figures as Magic's netlist (t_ready 4.1265 us, code 31, offset before
+  and after trim 0.717 and 0.077 mV, err_max 0.189 mV, gate_open 1.671 ns, power 2.4985 mW). The kind
+  analog configurations still simulate Magic's netlist.
+- **Not taken:** reltol 1e-3 halves the time (393 s) but moves the offsets by 40 to 60 uV.
+  For scale, tah with both blocks schematic took 195 s.
 
 ## Open: the trim on a slow supply ramp
 - **Seen:** make slow_ramp (tah with avdd ramping 0 -> 3.3 V in 100 us, tt, commit ecf0d5e's
