@@ -83,7 +83,8 @@ means that everything that failed stands in `signoff/pending`.
     make test    # installs what the tests need (pip), builds rh_cal and the GDS, runs pytest; what .ci/run calls
 
 `make sim` and `make test` build the GDS of rh_ota and rh_trimdac first (`make layout`, into build/gds),
-since every bench simulates their extraction. `make signoff` runs `signoff run` on every configuration
+extract them with `signoff extract` and merge each extracted netlist's parallel fingers into one device
+(build/extracted/*.merged.spice), since every bench simulates their extraction. `make signoff` runs `signoff run` on every configuration
 in `signoff/`: robin_hold.toml (all benches at the four locked corners and the 16-sample mismatch run
 at three temperatures), rh_ota.toml and rh_trimdac.toml (DRC, LVS and extraction of the drawn cells),
 and crossings.toml (ok_h's trip over mismatch at the crossings). Recorded runs outside CI:
@@ -101,11 +102,11 @@ cites.
 | ip/ | one block a file, hand-written SPICE: rh_bias, rh_ota, rh_trimdac, rh_tgate, rh_hold, rh_lsup, rh_lsdn, rh_lscmp; parents rh_core, rh_top |
 | rtl/ | rh_cal.sv, the trim logic (synthesisable SystemVerilog) |
 | benches/ | plain ngspice decks: startup, loop, settle, trim, tah, noise; block benches pedestal, lsdn, lsup, cmp, ota_pz, ota_dc; supply orders order_* |
-| layout/ | rh_layout.py (gdstk: rh_ota and rh_trimdac), rules.py (LU.b and the wide-metal spacing), plot.py |
+| layout/ | rh_layout.py (gdstk: rh_ota and rh_trimdac), merge.py (the extracted netlists' parallel fingers merged for simulation), rules.py (LU.b and the wide-metal spacing), plot.py |
 | model/ | poles.py, the pole-zero fit of the OTA's response (vector fitting) |
 | sizing/ | square-law worked example, gm/ID tables swept from the kit, the OTA's first-cut sizing |
 | signoff/ | robin_hold.toml (kind models), the lock's copy robin_hold.limits.toml, rh_ota.toml and rh_trimdac.toml (kind analog), crossings.toml, pending |
-| tests/ | pytest; tests/faults/ holds the planted faults (patches) |
+| tests/ | pytest; tests/cases/ holds the test inputs written here, tests/faults/ the planted faults (patches) |
 | doc/ | datasheet.md, design-notes.md (each design failure, its cause and fix), design_review.rst (the review table: R1..R12, C1..C3, F1..F10, G1..G4) |
 
 Not built yet (listed in `signoff/pending`): the real-number model and its fit, the logic bench and the

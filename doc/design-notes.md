@@ -183,6 +183,18 @@ Figures from the startup and lsdn benches (signoff, four corners) and hand-run l
   10.5 us at tt and 1000 at ss_cold by hand run with the old light loads, and 1000 at tt at both
   ramps with the real loads, so bias_startup fails.
 
+## Supply orders (R1)
+Runs: make orders at tt (benches order_avdd_first, order_rst_mid, order_ok_lost; commit 4fbf866's
+circuits, rh_ota and rh_trimdac extracted, the rest schematic; 10 to 23 CPU-minutes each).
+- **avdd first, dvdd 1 us later:** while dvdd is absent the main and replica gates stay off (their
+  NMOS drives at most 0.24 V, their PMOS drives within 0.1 mV of avdd once avdd is up). The trim then
+  runs once: code 31, offset after trim 0.071 mV, ready 4.70 us after avdd's ramp, no unknown output.
+- **rst_n low in the middle of the trim:** rh_cal restarts at mid-code and trims again (two trims):
+  code 31, 0.071 mV, ready 4.45 us after rst_n returns, no unknown output.
+- **avdd dipping to 2.3 V for 2 us mid-trim:** bias_ok falls (it reads 0.5 nV during the dip), rh_cal
+  returns to waiting at mid-code and trims again once avdd is back: code 31, 0.071 mV, ready 4.13 us
+  after avdd's return, no unknown output.
+
 ## The trim comparator (rh_ota in trim mode, rh_cal's timing)
 Runs: tah at tt on schematics, nominal and mismatch samples 1..3 at 27 C, with waveforms dumped from a
 copy of the run's deck.
@@ -293,11 +305,18 @@ offset, at the bit's read time), tah at tt.
   with the summed width, junctions and finger count, as the schematic writes them, and keeps every
   extracted capacitor; make layout runs it on signoff's own extraction, and robin_hold.toml and
   crossings.toml simulate the merged netlists (rh_ota 24 devices, rh_trimdac 86). tah at tt, one
-  thread: 207 s, with the same figures as Magic's netlist (t_ready 4.1265 us, code 31, offset before
+  thread: 207 s (reltol 1e-4), with the same figures as Magic's netlist (t_ready 4.1265 us, code 31, offset before
   and after trim 0.717 and 0.077 mV, err_max 0.189 mV, gate_open 1.671 ns, power 2.4985 mW). The kind
   analog configurations still simulate Magic's netlist.
-- **Not taken:** reltol 1e-3 halves the time (393 s) but moves the offsets by 40 to 60 uV.
-  For scale, tah with both blocks schematic took 195 s.
+- **Then ss_cold took 9.8 CPU-minutes** (587 s, merged netlists), three times tt, so the 52 runs
+  still did not fit (the samples at -40 C were not timed on their own).
+- **Fix:** tah alone runs at reltol 1e-3 (1e-4 in every other bench), and its conversions start two
+  cycles earlier (tconv = te + 4.875 us, the ADC from two cycles before it). tah at tt: 126 s; ss_cold:
+  367 s. Against reltol 1e-4 (same circuits, merged netlists): tt offset before trim 0.661 against
+  0.717 mV, after trim 0.039 against 0.076 mV, err_max 0.187 against 0.190 mV, code 31 both; ss_cold
+  0.343 against 0.377 mV, -0.193 against -0.172 mV, err_max 0.145 against 0.089 mV, code 31 both.
+  The 20 to 60 uV are small beside the 1.5 mV and 2 mV limits. The trapezoidal method took 19 % less
+  than gear at ss_cold but was not taken: gear is what every other run of the project used.
 
 ## Open: the trim on a slow supply ramp
 - **Seen:** make slow_ramp (tah with avdd ramping 0 -> 3.3 V in 100 us, tt, commit ecf0d5e's
