@@ -1,13 +1,5 @@
 cmp: Robin-Hold's trim comparator, its threshold in trim mode against the unity-gain offset
-* rh_top at a fixed code. Normal mode (cal = 0, trk = 1, vin = vref = 1.9 V through their sources,
-* the CDAC on out): the operating point gives the unity-gain input offset v(hold) - v(out) at codes
-* 32 and 31; their mean is what trim mode at code 32 must see, since the half-LSB unit moves the
-* trim-mode balance by half a step (ug_off_mv).
-* Trim mode (cal = 1, trk = 0, code 32): the replica gate samples vref and the second stage is
-* equalised (trk_r high from the start, so the operating point is defined), then vref steps by s, so
-* that the comparator sees d = v(hold) - v(vref). cmp is read tdec after the port's trk_r edge, when
-* rh_cal's first synchroniser flop takes it. A bisection over s finds the d at which cmp turns
-* (cmp_thr_mv); cmp_err_mv = |cmp_thr_mv - ug_off_mv|.
+
 .include ../ip/rh_top.sp
 .param vdd=3.3 dvdd=1.2
 .param calon=0 s=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=1

@@ -1,8 +1,5 @@
 dac_unit: rh_trimdac's unit current against the bias reference, codes 0 and 63
-* Two copies of rh_trimdac on one nb, made by a 10 uA reference into the bias's own diode
-* (w=2u l=1u), with ml and mr held at 2.2 V, the mirror nodes' operating point. Code 63 sinks
-* 63 Iu from mr, code 0 sinks 63 Iu from ml, so Iu = (dI(63) - dI(0)) / 126 with dI = I(mr) - I(ml).
-* unit_ratio = Iu / (IREF / 50), the unit's W/L against the diode's.
+
 .include ../ip/rh_trimdac.sp
 .param vdd=3.3 iref=10u
 

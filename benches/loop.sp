@@ -1,10 +1,4 @@
 loop: Robin-Hold's loop gain in unity gain, probed inside the closed loop (Tian's method)
-* rh_top in track mode (trk = 1, cal = 0, code 32), vin = vcm through 1 kOhm, the CDAC's 2 pF cap_cmim
-* on out behind its 3.3 V transmission gate (on). The loop out -> fb -> Sfb -> (-) is broken between
-* out and fb by the probe: Vi (+ at fb) in series and Ii into fb; two AC runs (Vi = 1, then Ii = 1),
-* T = -1/(1 - 1/(2 (i1 vx2 - vx1 i2) + vx1 + i2)), vx = v(fb), i = i(Vi).
-* Prints gain_db (T at 1 Hz), ugf_mhz, pm_deg (180 + phase of T at |T| = 1) and vplus_v, the (+)
-* operating point (the hold node), with vplus_err_mv = |vplus_v - vcm| (R7).
 
 .include ../ip/rh_top.sp
 .param vdd=3.3 dvdd=1.2 vcm=1.9

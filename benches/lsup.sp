@@ -1,9 +1,6 @@
 * rh_lsup bench: 1.2 V -> 3.3 V shifter driving about 20 fF on out and outb (a tgate's gates)
-* in comes from two dvdd inverters (kit lv devices, inv_1 size) with 100 ps source edges.
-* Prints tpd_rise_ns, tpd_fall_ns (in at dvdd/2 to out at vdd/2), istat_ua (worst of the two static
-* states, avdd + dvdd), out_nodvdd_v / outb_nodvdd_v (a second shifter with dvdd = 0 while avdd
-* ramps 0 -> vdd in 1 us; out must stay low, outb high).
-* Kit models for hand runs (a signoff run drops these and sets its corner's):
+
+* kit models for hand runs; signoff drops them and sets its corner's
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ

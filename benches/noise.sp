@@ -1,10 +1,4 @@
 noise: Robin-Hold's hold-phase output noise, an estimate from .noise in track mode
-* ngspice has no periodic noise analysis and its devices are silent in transient, so this is an
-* estimate: rh_top in track mode (trk = 1, cal = 0, code 32) with vin = 1.9 V through its 1 kOhm
-* source and the CDAC on out. The output noise of the track-mode circuit, integrated from 1 Hz to
-* 10 GHz, holds the noise that the hold capacitor samples (source, gate and OTA input, filtered by the
-* hold node: its kT/C) and the OTA's own noise in unity gain, both of which the held output carries.
-* Prints vn_hold_uv (rms, uV).
 
 .include ../ip/rh_top.sp
 .param vdd=3.3 dvdd=1.2

@@ -1,7 +1,5 @@
 * rh_bias's bias-good trip: avdd ramps 0 -> vdd in tramp with vref regulated, dvdd up from t = 0
-* Prints ok_rise_v and bias_ok_rise_v (avdd at which ok_h and bias_ok rise; 100 if never), t_ok_us
-* (bias_ok after the ramp's end; 1000 if never) and ok_novref_v (the highest ok_h of a second rh_bias
-* whose vref is absent). The trip does not depend on nb's load, which is lumped here.
+
 .include ../ip/rh_bias.sp
 .include ../ip/rh_lsdn.sp
 

@@ -1,8 +1,5 @@
 ota_dc: rh_ota's DC loop gain in unity gain, with its own bias
-* rh_ota in normal mode (cal_h = 0, Sfb and Scc closed, Seq off) follows inp = 1.9 V from a
-* 1 kOhm source; nb comes from rh_bias, out carries the CDAC's 2 pF. ml and mr carry no trim DAC.
-* The loop out -> fb -> Sfb -> inn is broken between out and fb by Tian's probe, as in the loop
-* bench: T = -1/(1 - 1/(2 (i1 vx2 - vx1 i2) + vx1 + i2)), vx = v(fb), i = i(Vi).
+
 .include ../ip/rh_bias.sp
 .include ../ip/rh_ota.sp
 .param vdd=3.3 vcm=1.9

@@ -1,7 +1,4 @@
 ota_pz: rh_ota's open-loop response at the loop bench's operating point, for its poles and zeros
-* rh_top in track mode as in benches/loop.sp. The loop out -> fb stays closed at DC through Lfb and
-* is open for AC: fb is driven through Cdrv, and A(s) = -v(out)/v(fb) carries the 2 pF CDAC load,
-* Sfb and the (-) input as inside the loop. model/poles.py fits A(s) from ota_ol.txt.
 
 .include ../ip/rh_top.sp
 .param vdd=3.3 dvdd=1.2 vcm=1.9

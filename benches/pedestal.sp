@@ -1,15 +1,5 @@
 * pedestal: Robin-Hold sampling gate pedestal and on-resistance (rh_tgate, rh_hold)
-* Three main-path copies, vin = 1.4, 1.9, 2.4 V through 1 kOhm into rh_tgate (main) -> rh_hold. Each hold
-* node also carries the OTA input gate (20 um x 1 um hv NMOS, source follower on a 60 uA mirror sink as
-* one side of the tail) and the replica gate (a second rh_tgate from vref = 1.9 V through 100 Ohm, held
-* open). The main gates open at the hold edge (50 ns), each driven through rh_lsup; the held
-* error against the input is read 20 ns after the edge.
-* A fourth copy runs the trim mode: the main gate held open and the replica gate sampling vref; its
-* pedestal is what the trim removes.
-* Six more gates held on, between two ideal levels 10 mV apart at 1.4..2.4 V, give Ron.
-* Prints: ped_1p4_mv ped_1p9_mv ped_2p4_mv (magnitudes), ped_rel_max_mv = worst |ped(vin) - ped(1.9 V)|,
-* ped_rep_mv (replica, trim mode), ped_trim_max_mv = worst |ped(vin) - ped_rep| (left after the trim),
-* ron_max_kohm (worst of the six).
+
 .include ../ip/rh_tgate.sp
 .include ../ip/rh_hold.sp
 

@@ -1,13 +1,4 @@
 settle: Robin-Hold's hold settling into the 2 pF CDAC, reset 1 V away, both directions
-* rh_top in normal mode (cal = 0, code 32); avdd ramps up in 0.5 us and the bias settles by 2 us.
-* Two conversions, each a 62.5 ns track phase then a 250 ns hold phase (long, so that the final value
-* is the settled one): held 2.4 V with the CDAC reset to 1.4 V (out recovers upwards), then held 1.4 V
-* with it reset to 2.4 V (downwards). The CDAC connects t_nov = 4 ns after clk's falling edge at the
-* port (the hold edge) and stays on for the rest of the hold phase.
-* Prints, once for each direction (the row takes the worse):
-*   err_55ns_mv  |out(hold edge + 55 ns) - final|, final = out 240 ns after the hold edge
-*   t_settle_ns  last time |out - final| > 0.5 mV, from the hold edge
-*   sr_vus       slew rate of the recovery, between 75 % and 25 % of the jump that the CDAC causes
 
 .include ../ip/rh_top.sp
 .param vdd=3.3 dvdd=1.2

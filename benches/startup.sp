@@ -1,10 +1,5 @@
-* rh_bias start-up bench: avdd ramps 0 -> vdd in tramp, dvdd up from t = 0; nb carries the blocks it
-* feeds (rh_ota, rh_trimdac, rh_lscmp), ok_h drives the bias_ok shifter (rh_lsdn).
-* Prints t_bias_us: the last time after the ramp's end at which the reference current is more than
-* 5 % from its design value, clamped at 0; 1000 if it never settles or settles outside 5..20 uA.
-* The design value is the current 20..30 us after the ramp's end (long settled), cross-checked
-* against the 5..20 uA bound so that a bias stuck at zero prints 1000.
-* Also prints ifinal_ua and isup_ua (rh_bias supply, settled). ok_h's trip is benches/ok_trip.sp.
+* rh_bias start-up bench: avdd ramps 0 -> vdd in tramp, nb loaded by the blocks it feeds
+
 .include ../ip/rh_bias.sp
 .include ../ip/rh_lsdn.sp
 

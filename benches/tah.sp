@@ -1,17 +1,4 @@
 tah: Robin-Hold powers up, trims itself with rh_cal acting (d_cosim, Icarus), then tracks and holds
-* The whole IP on transistors (rh_top) with the trim logic rh_cal co-simulated beside it.
-* Order (R1): dvdd and the clock first, rst_n released at 0.25 us, avdd absent until ta = 0.625 us and then
-* ramping 0 -> vdd in tramp (1 us; a multiple of 125 ns), ending at te = ta + tramp. bias_ok and ready
-* must stay low while avdd is absent (0.35..0.6 us). Then WAIT (code 32, normal mode: offset_raw_mv),
-* the trim, and the loop closed again (ready), which must come 0.5 us before tconv = te + 4.875 us.
-* vin = vref = 1.9 V until tconv (offset_mv at the end of the last hold phase before it), then four
-* conversions with 1 V steps both ways: held 2.4 V with the CDAC reset to 1.4 V, then held 1.4 V with
-* it reset to 2.4 V, and so on. err_max_mv = worst |out 55 ns after the hold edge - vin at the hold
-* edge|, the hold edge being clk's falling edge at the port.
-* Sources and loads: vin through 1 kOhm, vref through 100 Ohm, clk and rst_n through kit buffers,
-* rh_cal's outputs through kit buffers on dvdd, the CDAC a 2 pF cap_cmim behind a 3.3 V transmission
-* gate with its reset gate, connected t_nov = 4 ns after the hold edge until the next track phase;
-* the ADC samples only once ready is high.
 
 .include ../ip/rh_top.sp
 .param vdd=3.3 dvdd=1.2

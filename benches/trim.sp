@@ -1,8 +1,4 @@
 trim: Robin-Hold's trim span in track mode at vref, codes 0, 32 and 63
-* Three copies of rh_top in unity gain (trk = 1, cal = 0), each with vin = vref = 1.9 V through its
-* 1 kOhm source, the CDAC (2 pF behind its gate) on out, and one code driven through kit buffers.
-* In unity gain out - vin is the input-referred offset, so the span from mid-code to each end is
-* span_mv = |out(code) - out(32)| for codes 63 and 0 (printed twice). trim_step_mv is the mean step.
 
 .include ../ip/rh_top.sp
 .param vdd=3.3 dvdd=1.2

@@ -1,11 +1,3 @@
-"""Draw the datasheet's curves (doc/loop_tt.png, doc/tah_tt.png) from the decks of a signoff run.
-
-Run `make signoff` (or `signoff run signoff/robin_hold.toml`) first: this script takes the decks that
-signoff wrote for loop at tt, vcm 1.9 V, and for tah at tt, adds lines that write the waveforms, runs
-them again with ngspice in build/plots/, and plots. The PNGs are generated files; `make plots` makes
-them again.
-"""
-
 import os
 import re
 import shutil
@@ -22,10 +14,19 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "robin_hold"
 OUT = ROOT / "build" / "plots"
+DOC = ROOT / "doc"
 
 
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.exit("plots: no git commit to name the run by")
+    return done.stdout.strip()
+
+
+# The PNGs are generated files: this script reruns the decks of the last signoff run (loop at tt,
+# vcm 1.9 V, and tah at tt) with lines that write the waveforms, in build/plots/.
 def rerun(source, name, edit):
-    """Copy a run's folder, edit its deck, run ngspice there; return the folder."""
     if not (source / "run.sp").is_file():
         sys.exit(f"plots: {source}/run.sp is missing: run `make signoff` first")
     folder = OUT / name
@@ -54,9 +55,10 @@ def loop_plot():
     b.axhline(-180, color="grey", lw=0.5)
     b.set_ylabel("phase of T (deg)")
     b.set_xlabel("frequency (Hz)")
-    a.set_title("Loop gain in unity gain, CDAC on: loop bench, tt, vcm 1.9 V, schematic", fontsize=8)
+    a.set_title(f"Loop gain, unity gain, CDAC on: loop bench, tt, vcm 1.9 V,\n"
+                f"rh_ota and rh_trimdac extracted, commit {commit()}", fontsize=8)
     fig.tight_layout()
-    fig.savefig(ROOT / "docs" / "loop_tt.png", dpi=90)
+    fig.savefig(DOC / "loop_tt.png", dpi=90)
 
 
 def tah_plot():
@@ -78,9 +80,10 @@ def tah_plot():
     b.step(t, code, where="post")
     b.set_ylabel("trim code")
     b.set_xlabel("time (us)")
-    a.set_title("Power-up, self-trim and conversions: tah bench, tt, schematic", fontsize=8)
+    a.set_title(f"Power-up, self-trim and conversions: tah bench, tt,\n"
+                f"rh_ota and rh_trimdac extracted, commit {commit()}", fontsize=8)
     fig.tight_layout()
-    fig.savefig(ROOT / "docs" / "tah_tt.png", dpi=90)
+    fig.savefig(DOC / "tah_tt.png", dpi=90)
 
 
 if __name__ == "__main__":

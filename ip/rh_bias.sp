@@ -1,19 +1,4 @@
-* rh_bias: constant-gm NMOS beta multiplier with start-up and bias-good detector (ok_h)
-* nb   = gate of the diode-connected hv NMOS M1 (w=2u l=1u) that carries IREF = 10 uA at tt.
-*        Mirrors elsewhere use hv NMOS l=1u, 10 uA per 2 um of width.
-* ok_h = 3.3 V logic: 1 when the bias current is up (above about 20 % of IREF), vref is present and
-*        0.70 avdd exceeds vref; 0 while avdd or vref is absent.
-* Core law: IREF = 2/(kn' (W/L)1 R^2) (1 - 1/sqrt(K))^2 with K = 4, so IREF = 1/(2 kn' (W/L)1 R^2)
-* and gm1 = 1/R x 2(1-1/sqrt(K)) = 1/R, independent of the process: constant gm.
-* Diffusions (hv): one finger as=ad=w*0.38u, ps=pd=2*(w+0.38u); ng fingers of width wf: outer
-* strips wf*0.38u with perimeter 2*(wf+0.38u), shared inner strips wf*0.6u with perimeter 2*0.6u.
-* Runs of benches/startup.sp, 100 us ramp (IREF read by a w=2u l=1u mirror at 1.2 V of drain):
-*   corner    IREF     supply   ok_h rises at
-*   tt        10.2 uA  30.4 uA  2.726 V
-*   ss_cold    7.1 uA  21.3 uA  2.728 V
-*   ss_hot    10.2 uA  29.7 uA  2.726 V
-*   ff_cold   10.2 uA  31.5 uA  2.727 V
-*   t_bias_us = 0..0.008 at 1 us and 100 us ramps at all four corners.
+* rh_bias: constant-gm NMOS beta multiplier with start-up and the bias-good detector ok_h
 
 .subckt rh_bias avdd vss vref nb ok_h
 

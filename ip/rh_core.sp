@@ -1,12 +1,4 @@
-* rh_core: the OTA with its trim DAC and the six trim-bit level shifters (the block drawn later).
-* Ports: avdd dvdd vss   supplies (3.3 V analog, 1.2 V logic, ground)
-*        inp             (+) input, the hold node
-*        out fb          output; feedback sense (tied to out at the load)
-*        vref            mid-scale reference ((-) input while trimming, through Scn)
-*        nb              bias from rh_bias
-*        cal_h cal_hb    trim mode, 3.3 V logic
-*        eq_hb           0 while the OTA's first stage is equalised (trim mode, track phase), 3.3 V
-*        t0..t5          trim code, 1.2 V logic (t5 = MSB)
+* rh_core: the OTA with its trim DAC and the six trim-bit level shifters
 .include rh_ota.sp
 .include rh_trimdac.sp
 .include rh_lsup.sp

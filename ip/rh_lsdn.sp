@@ -1,20 +1,4 @@
-* rh_lsdn: 3.3 V -> 1.2 V regenerative level shifter (non-inverting: out = 1 when in is high)
-* Ports: avdd dvdd vss nb in out
-*   in  : avdd-domain signal (OTA output in comparator mode, or ok_h); it drives a gate only.
-*   nb  : bias from rh_bias (hv NMOS l=1u, 10 uA per 2 um); sets the pull-up of stage A.
-*   out : dvdd logic.
-* Stage A: NMOS common source MNI with a diode MND in its source (level shift), against a PMOS
-*   pull-up mirrored from nb: trip in = Vgs(MNI) + Vgs(MND) at about 0.5 uA, near the 1.9 V
-*   mid-scale, so the comparator-mode error (1.9 V - Vtrip)/A0 stays at 0.15 mV or less at A0 = 3000.
-*   benches/lsdn.sp: trip 1.49 V tt, 1.67 V ss_cold, 1.51 V ss_hot, 1.48 V ff_cold; hysteresis
-*   42..61 mV; out at the rails for in = trip +-0.15 V through 50 kOhm; out = 0 with avdd = 0.
-*   in low (0 V, or avdd absent/low) -> MNI off -> a pulled to avdd -> b = 0 -> c = dvdd -> out = 0:
-*   fail-safe at every avdd, with or without the bias.
-*   Static current: 1.3 uA from avdd with in low at tt (hand run); the 0.5 uA pull-up adds with in high.
-* Hysteresis: while a is high (b low) a second weak pull-up MPH is switched in through MPS, so in must
-*   rise further before a falls and fall further before it rises: dI/gm, 42..61 mV over the four
-*   corners, well inside +-0.15 V, so a slow input never leaves a or out at mid-level.
-* Diffusions: one finger as=ad=w*0.38u, ps=pd=2*(w+0.38u).
+* rh_lsdn: 3.3 V to 1.2 V regenerative level shifter, out = 1 when in is high; 0 while avdd is absent
 
 .subckt rh_lsdn avdd dvdd vss nb in out
 * MNI: input NMOS w=2u l=1u, weak inversion at 0.5 uA for high gm/I (steep trip).

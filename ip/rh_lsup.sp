@@ -1,16 +1,4 @@
-* rh_lsup: 1.2 V -> 3.3 V level shifter, out follows in, outb its complement
-* Ports: dvdd avdd vss in out outb
-* Cross-coupled hv PMOS latch (MP1/MP2) with hv NMOS pull-downs driven by in (MN1) and by its
-* dvdd-inverted copy inb (MN2). Each latch PMOS has a series limiter (MPL1/MPL2) whose gate is the
-* input of the same side's pull-down: while a pull-down is on, its limiter sees Vsg = avdd - dvdd
-* instead of avdd, so the weak hv NMOS (about 0.3 V of overdrive at dvdd 1.08 V, sf, -40 C) wins
-* against the latch at avdd 3.6 V without a large pull-down.
-* Power-up with dvdd absent: CY (cap_cmim from y to avdd) lifts y with avdd while both pull-downs are
-* off, so the latch settles y high, z low: out low, outb high; weak NMOS keepers (MK1/MK2) hold the
-* low side. A dvdd that is lost after it was up leaves the last state (no detector, no static current).
-* No static current: in steady state one side of the latch is off and every gate is at a rail.
-* Diffusions: hv one finger as=ad=w*0.38u, ps=pd=2*(w+0.38u); 2 fingers of wf: drain the shared inner
-* strip wf*0.6u (perimeter 1.2u), source the two outer strips; lv as=ad=w*0.34u, ps=pd=2*(w+0.34u).
+* rh_lsup: 1.2 V to 3.3 V level shifter, out follows in; out low while dvdd is absent
 
 .subckt rh_lsup dvdd avdd vss in out outb
 * input inverter on dvdd, lv devices (its gate sees 1.2 V only), about inv_1 size.

@@ -1,17 +1,5 @@
-* rh_ota: two-stage Miller OTA of Robin-Hold (sg13_hv, avdd 3.0..3.6 V)
-* NMOS pair (inp = (+), the hold node; inn = (-)), PMOS mirror (ml diode side, mr first-stage
-* output; both ports for the trim DAC), PMOS common-source second stage, cascoded NMOS sink,
-* Cc cap_cmim with rppd Rz. "Sizing table, row X" = output of `python3 -m sizing.ota` (gm/ID
-* tables of the kit's models at tt 27 C, |VDS| 1 V). Bias: every NMOS current source copies nb
-* (rh_bias diode w=2u l=1u at 10 uA) with l=1u fingers of 2 um, the reference's own finger.
-* Supply current about 700 uA at tt: tail 140, second stage 545, cascode bias 10 (hand-run op).
-* Modes (cal_h/cal_hb, 3.3 V logic):
-*   cal_h = 0: Sfb closes fb -> inn (unity gain through the load), Scc closes mr -> Cc+Rz.
-*   cal_h = 1: Scn ties inn to vref, Sfb and Scc open, Shd holds the free end of Cc+Rz (node cx)
-*              at avdd; open-loop comparator, out high when v(inp) > v(vref) + offset.
-*              eq_hb = 0 (the replica gate's track phase): Seq ties mr to out, so that each
-*              decision starts from the second stage's balance.
-* Junctions: diffusion strips of wf x 0.38 um, inner strips shared (sizing.ota.junctions).
+* rh_ota: two-stage Miller OTA, NMOS pair, PMOS mirror and second stage, cascoded NMOS sink
+* Sizing table rows cited below are the output of `python3 -m sizing.ota`.
 
 .subckt rh_ota avdd vss inp fb out vref nb cal_h cal_hb eq_hb ml mr
 

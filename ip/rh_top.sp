@@ -1,10 +1,4 @@
-* rh_top: Robin-Hold, the analog IP (everything but the trim logic rh_cal, which sits beside it).
-* Ports: avdd dvdd vss   3.0-3.6 V analog supply, 1.08-1.32 V logic supply, ground
-*        vin vref         signal input (1.4-2.4 V); mid-scale reference (1.9 V, used while trimming)
-*        out fb           buffer output to the CDAC; feedback sense, tied to out at the CDAC
-*        trk trk_r cal    1.2 V: main gate on, replica gate on, trim mode (from rh_cal)
-*        t0..t5           1.2 V trim code (t5 = MSB)
-*        cmp bias_ok      1.2 V outputs: comparator decision (out high), bias and supply good
+* rh_top: Robin-Hold's analog part (rh_cal, the trim logic, sits beside it)
 .include rh_core.sp
 .include rh_bias.sp
 .include rh_tgate.sp

@@ -1,26 +1,14 @@
-* rh_trimdac: Robin-Hold 6-bit offset trim DAC on the OTA's first-stage mirror nodes ml and mr.
-* Bit k sinks 2^k Iu from mr when tk_h = 1 (moves out UP) and from ml when tk_h = 0 (moves out DOWN),
-* so the differential current I(mr) - I(ml) = (2c - 63) Iu, a code step of 2 Iu. A half-LSB unit (one
-* Iu) sinks from ml while cal_h = 1, centring every trim decision: (2c - 64) Iu, zero at c = 32; while
-* cal_h = 0 it is dumped to avdd, so the normal-mode code is unchanged. 64 Iu flow at all times.
-*
-* Unit current Iu = IREF / 48 = 0.21 uA at tt (hand-run decks, ml = mr = 2.2 V): with gm1 about 600 uS
-* the span is 63 Iu / gm1 = +-22 mV input-referred, and the total 64 Iu = 13.4 uA (<= 50 uA).
-* Unit source: a series stack of ten sg13_hv_nmos w=0.4u l=1u from nb (gate of the bias's w=2u l=1u
-* diode). Each element is the diode's own length, so the ratio tracks it: Iu / (IREF/50) = 1.02..1.14
-* at tt, ss_cold, ss_hot and ff_cold, against 0.68..0.94 for one w=0.5u l=12.5u device of the same
-* nominal W/L (whose threshold differs from the l=1u diode's). Bit k repeats the unit as 2^k fingers of
-* 0.4 um in each element of one stack, so all bits share one finger and one length (unit array).
-* Switches: single hv NMOS, w=0.5u l=0.45u, gates at tk_h / tk_hb (avdd swing). The mirror nodes sit
-* near 2.2 V; an on switch passes the sink current as a cascode: with mr at 2.2 V its source (bit 5)
-* sits at 1.74 V at ss_cold, 3.0 V (2.02 V at tt), far above the stack's 0.3 V or so, and I(mr) moves
-* 0.4 % (ss_cold) to 1 % (ff_cold) as mr goes from 1.6 to 2.8 V. Off switches see 0 V on the gate.
-* Junctions: stack elements with nf fingers of 0.4 um: (nf + 1) diffusions of 0.38 um shared between
-* source and drain: as = ad = 0.4u x 0.38u x (nf + 1) / 2, ps = pd = (0.4u + 0.38u) (nf + 1).
-
+* rh_trimdac: 6-bit offset trim DAC on the OTA's mirror nodes ml and mr
+* Bit k sinks 2^k Iu from mr when tk_h = 1 (out up) and from ml when tk_h = 0, a code step of 2 Iu.
+* While cal_h = 1 a half-LSB unit sinks 1 Iu from ml, which centres each trim decision; 64 Iu flow at
+* all times.
 
 .subckt rh_trimdac avdd vss nb ml mr t0_h t0_hb t1_h t1_hb t2_h t2_hb t3_h t3_hb t4_h t4_hb t5_h t5_hb cal_h cal_hb
-* one binary-weighted unit source: ten l=1u elements in series, nf fingers of w=0.4u each
+* UNIT SOURCE
+* Iu = IREF / 48, 0.21 uA at tt: span 63 Iu / gm1 = +-22 mV, 13.4 uA in all.
+* Ten l=1u elements in series, each the bias diode's own length, so Iu tracks IREF over the corners
+* (1.02..1.14 x, against 0.68..0.94 x for one w=0.5u l=12.5u device). Bit k has 2^k fingers of 0.4 um
+* in each element: one finger and one length for the whole array.
 .subckt rh_trimdac_stk d g s params: nf=1
 XE1  d  g e1 s sg13_hv_nmos w={nf*0.4u} l=1u ng={nf} as={0.152p*(nf+1)/2} ad={0.152p*(nf+1)/2} ps={0.78u*(nf+1)} pd={0.78u*(nf+1)}
 XE2  e1 g e2 s sg13_hv_nmos w={nf*0.4u} l=1u ng={nf} as={0.152p*(nf+1)/2} ad={0.152p*(nf+1)/2} ps={0.78u*(nf+1)} pd={0.78u*(nf+1)}
@@ -33,6 +21,8 @@ XE8  e7 g e8 s sg13_hv_nmos w={nf*0.4u} l=1u ng={nf} as={0.152p*(nf+1)/2} ad={0.
 XE9  e8 g e9 s sg13_hv_nmos w={nf*0.4u} l=1u ng={nf} as={0.152p*(nf+1)/2} ad={0.152p*(nf+1)/2} ps={0.78u*(nf+1)} pd={0.78u*(nf+1)}
 XE10 e9 g s  s sg13_hv_nmos w={nf*0.4u} l=1u ng={nf} as={0.152p*(nf+1)/2} ad={0.152p*(nf+1)/2} ps={0.78u*(nf+1)} pd={0.78u*(nf+1)}
 .ends rh_trimdac_stk
+* BITS
+* Switches: hv NMOS w=0.5u l=0.45u, a cascode for the unit; I(mr) moves 0.4..1 % for mr 1.6..2.8 V.
 * bit 0: 1 Iu
 XU0  u0 nb vss rh_trimdac_stk nf=1
 XSR0 mr t0_h  u0 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u

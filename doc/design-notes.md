@@ -20,6 +20,35 @@ netlist (all on schematics so far).
 - Seen: `let code = (v(t0) > 0.6) ...` failed with "ambiguous output redirect".
 - Fix: comparisons in .control use gt, lt (benches tah and settle).
 
+## How the blocks work
+- **rh_bias.** nb is the gate of the diode M1 (w=2u l=1u), which carries IREF = 10 uA at tt; every
+  NMOS current source elsewhere copies it with l=1u fingers of 2 um, 10 uA each. With K = 4,
+  IREF = 1/(2 kn' (W/L)1 R^2) and gm1 = 1/R, independent of the process. ok_h is 1 when the bias
+  current is above about 20 % of IREF, vref is present and 0.70 avdd exceeds vref. startup bench,
+  100 us ramp, commit 7200be1: IREF 10.2 uA tt, 7.1 ss_cold, 10.2 ss_hot, 10.2 ff_cold; supply 30.4,
+  21.3, 29.7, 31.5 uA; t_bias_us 0..0.008 us at both ramps.
+- **rh_ota.** NMOS pair (inp, the hold node; inn), PMOS mirror (ml the diode side, mr the first
+  stage's output; both go to the trim DAC), PMOS common-source second stage, cascoded NMOS sink, Cc
+  (cap_cmim) with Rz (rppd). Supply about 700 uA at tt: tail 140, second stage 545, cascode bias 10.
+  With cal_h = 0, Sfb closes fb to inn (unity gain through the load) and Scc closes mr to Cc and Rz.
+  With cal_h = 1, Scn ties inn to vref, Sfb and Scc open and Shd holds Cc's free end (cx) at avdd:
+  an open-loop comparator, out high when inp exceeds vref plus the offset. While eq_hb = 0 (the
+  replica gate's track phase) Seq ties mr to out, so each decision starts from the second stage's
+  balance. The sizing table rows that the netlist cites are the output of `python3 -m sizing.ota`
+  (gm/ID tables of the kit's models at tt, 27 C, |VDS| 1 V).
+- **rh_lsup.** A cross-coupled hv PMOS latch with hv NMOS pull-downs driven by in and by its
+  dvdd-inverted copy. Each latch PMOS has a series limiter whose gate is the input of the same side's
+  pull-down, so while a pull-down is on its limiter sees avdd - dvdd rather than avdd, and the weak hv
+  NMOS (about 0.3 V of overdrive at dvdd 1.08 V, sf, -40 C) wins at avdd 3.6 V without a large
+  pull-down. With dvdd absent, CY (cap_cmim from y to avdd) lifts y with avdd, so the latch settles
+  with out low, and weak keepers hold the low side. A dvdd lost after it was up leaves the last state.
+  No static current flows.
+- **rh_lsdn.** Stage A is an NMOS common source with a diode in its source against a pull-up mirrored
+  from nb, so the trip is Vgs + Vgs at about 0.5 uA, near the 1.9 V mid-scale (lsdn bench: 1.49 V tt,
+  1.67 V ss_cold, 1.51 V ss_hot, 1.48 V ff_cold). An input that is low or an absent avdd leaves out at
+  0 with or without the bias. While a is high a second weak pull-up is switched in, a hysteresis of
+  42..61 mV, so a slow input never leaves out at mid-level. Static current 1.3 uA at tt with in low.
+
 ## rh_ota
 Figures from hand-run block decks (OTA alone, an ideal 10 uA into the nb diode as its bias) unless a
 bench is named.
@@ -125,7 +154,12 @@ Figures from hand-run block decks and the pedestal bench.
   largest at 1.4 V under a 3.6 V gate. Fix: dummies at 0.64 x (the least spread in a scan of the
   ratio) and the NMOS narrowed to 2.5 um: 0.35 mV worst (pedestal bench, four corners).
 - **Ron margin at ss_hot.** A 5 um PMOS gave 2.72 kOhm and a 6.6 ns acquisition time constant
-  against 7 ns. Fix: 5.5 um: 2.49 kOhm, 6.2 ns.
+  against 7 ns. Fix: 5.5 um: 2.49 kOhm, 6.2 ns (worst at vin = 2.0 V, where the PMOS alone conducts;
+  2.12 kOhm ss_cold, 1.54 tt, 0.84 ff_cold).
+- **The pedestal needs both phases together.** 0.3 ns of skew between en_h and en_hb moved it up to
+  0.47 mV (en_hb late) or 0.69 mV (en_hb early) at ff_cold; with the sizes kept, it moves at most
+  0.36 mV over 1.4..2.4 V for 0.3, 0.4 and 0.5 ns edges. This is why rh_lsup takes both phases from
+  one node (F3). The NMOS and PMOS residual charges cancel near 1.9 V (-0.19 mV tt, -0.27 mV ss_hot).
 - **The replica gate did not see the main gate's source.** vref comes through 100 Ohm, vin through
   1 kOhm, so the replica's pedestal at 1.9 V differed from the main gate's and up to 0.575 mV (ss_hot)
   was left after trim. Fix: a 0.9 kOhm rppd in series with the replica gate in rh_top; with it the two
@@ -268,6 +302,90 @@ offset, at the bit's read time), tah at tt.
   pedestal_after_trim reads 0.575 mV against its 0.5 mV (0.31 mV tt, 0.33 mV ss_cold, 0.39 mV
   ss_hot). Dummies at 0.55 x and 0.75 x, and a 2 um NMOS, were worse (0.91..1.25 mV at ff_cold);
   halving the shifter's output drivers changed nothing (0.580 mV). Listed in signoff/pending.
+
+## How the benches measure
+- **cmp.** rh_top at a fixed code. Normal mode (cal = 0, trk = 1, vin = vref = 1.9 V through their
+  sources, the CDAC on out): the operating point gives the unity-gain input offset v(hold) - v(out)
+  at codes 32 and 31; their mean is what trim mode at code 32 must see, since the half-LSB unit
+  moves the trim-mode balance by half a step (ug_off_mv). Trim mode (cal = 1, trk = 0, code 32): the
+  replica gate samples vref and the second stage is equalised (trk_r high from the start, so the
+  operating point is defined), then vref steps by s, so that the comparator sees d = v(hold) -
+  v(vref). cmp is read tdec after the port's trk_r edge, when rh_cal's first synchroniser flop takes
+  it. A bisection over s finds the d at which cmp turns (cmp_thr_mv); cmp_err_mv = |cmp_thr_mv -
+  ug_off_mv|.
+- **dac_unit.** Two copies of rh_trimdac on one nb, made by a 10 uA reference into the bias's own
+  diode (w=2u l=1u), with ml and mr held at 2.2 V, the mirror nodes' operating point. Code 63 sinks
+  63 Iu from mr, code 0 sinks 63 Iu from ml, so Iu = (dI(63) - dI(0)) / 126 with dI = I(mr) - I(ml).
+  unit_ratio = Iu / (IREF / 50), the unit's W/L against the diode's.
+- **loop.** rh_top in track mode (trk = 1, cal = 0, code 32), vin = vcm through 1 kOhm, the CDAC's 2
+  pF cap_cmim on out behind its 3.3 V transmission gate (on). The loop out -> fb -> Sfb -> (-) is
+  broken between out and fb by the probe: Vi (+ at fb) in series and Ii into fb; two AC runs (Vi =
+  1, then Ii = 1), T = -1/(1 - 1/(2 (i1 vx2 - vx1 i2) + vx1 + i2)), vx = v(fb), i = i(Vi). Prints
+  gain_db (T at 1 Hz), ugf_mhz, pm_deg (180 + phase of T at |T| = 1) and vplus_v, the (+) operating
+  point (the hold node), with vplus_err_mv = |vplus_v - vcm| (R7).
+- **lsup.** in comes from two dvdd inverters (kit lv devices, inv_1 size) with 100 ps source edges.
+  Prints tpd_rise_ns, tpd_fall_ns (in at dvdd/2 to out at vdd/2), istat_ua (worst of the two static
+  states, avdd + dvdd), out_nodvdd_v and outb_nodvdd_v (a second shifter with dvdd = 0 while avdd
+  ramps 0 -> vdd in 1 us; out must stay low, outb high).
+- **noise.** ngspice has no periodic noise analysis and its devices are silent in transient, so this
+  is an estimate: rh_top in track mode (trk = 1, cal = 0, code 32) with vin = 1.9 V through its 1
+  kOhm source and the CDAC on out. The output noise of the track-mode circuit, integrated from 1 Hz
+  to 10 GHz, holds the noise that the hold capacitor samples (source, gate and OTA input, filtered
+  by the hold node: its kT/C) and the OTA's own noise in unity gain, both of which the held output
+  carries. Prints vn_hold_uv (rms, uV).
+- **ok_trip.** Prints ok_rise_v and bias_ok_rise_v (avdd at which ok_h and bias_ok rise; 100 if
+  never), t_ok_us (bias_ok after the ramp's end; 1000 if never) and ok_novref_v (the highest ok_h of
+  a second rh_bias whose vref is absent). The trip does not depend on nb's load, which is lumped
+  here.
+- **ota_dc.** rh_ota in normal mode (cal_h = 0, Sfb and Scc closed, Seq off) follows inp = 1.9 V
+  from a 1 kOhm source; nb comes from rh_bias, out carries the CDAC's 2 pF. ml and mr carry no trim
+  DAC. The loop out -> fb -> Sfb -> inn is broken between out and fb by Tian's probe, as in the loop
+  bench: T = -1/(1 - 1/(2 (i1 vx2 - vx1 i2) + vx1 + i2)), vx = v(fb), i = i(Vi).
+- **ota_pz.** rh_top in track mode as in benches/loop.sp. The loop out -> fb stays closed at DC
+  through Lfb and is open for AC: fb is driven through Cdrv, and A(s) = -v(out)/v(fb) carries the 2
+  pF CDAC load, Sfb and the (-) input as inside the loop. model/poles.py fits A(s) from ota_ol.txt.
+- **pedestal.** Three main-path copies, vin = 1.4, 1.9, 2.4 V through 1 kOhm into rh_tgate (main) ->
+  rh_hold. Each hold node also carries the OTA input gate (20 um x 1 um hv NMOS, source follower on
+  a 60 uA mirror sink as one side of the tail) and the replica gate (a second rh_tgate from vref =
+  1.9 V through 100 Ohm, held open). The main gates open at the hold edge (50 ns), each driven
+  through rh_lsup; the held error against the input is read 20 ns after the edge. A fourth copy runs
+  the trim mode: the main gate held open and the replica gate sampling vref; its pedestal is what
+  the trim removes. Six more gates held on, between two ideal levels 10 mV apart at 1.4..2.4 V, give
+  Ron. Prints: ped_1p4_mv ped_1p9_mv ped_2p4_mv (magnitudes), ped_rel_max_mv = worst |ped(vin) -
+  ped(1.9 V)|, ped_rep_mv (replica, trim mode), ped_trim_max_mv = worst |ped(vin) - ped_rep| (left
+  after the trim), ron_max_kohm (worst of the six).
+- **settle.** rh_top in normal mode (cal = 0, code 32); avdd ramps up in 0.5 us and the bias settles
+  by 2 us. Two conversions, each a 62.5 ns track phase then a 250 ns hold phase (long, so that the
+  final value is the settled one): held 2.4 V with the CDAC reset to 1.4 V (out recovers upwards),
+  then held 1.4 V with it reset to 2.4 V (downwards). The CDAC connects t_nov = 4 ns after clk's
+  falling edge at the port (the hold edge) and stays on for the rest of the hold phase. Prints, once
+  for each direction (the row takes the worse): err_55ns_mv  |out(hold edge + 55 ns) - final|, final
+  = out 240 ns after the hold edge t_settle_ns  last time |out - final| > 0.5 mV, from the hold edge
+  sr_vus       slew rate of the recovery, between 75 % and 25 % of the jump that the CDAC causes
+- **startup.** rh_bias with its real loads: nb feeds rh_ota, rh_trimdac and rh_lscmp, ok_h drives
+  the bias_ok shifter (rh_lsdn). Prints t_bias_us: the last time after the ramp's end at which the
+  reference current is more than 5 % from its design value, clamped at 0; 1000 if it never settles
+  or settles outside 5..20 uA. The design value is the current 20..30 us after the ramp's end,
+  cross-checked against the 5..20 uA bound so that a bias stuck at zero prints 1000. Also prints
+  ifinal_ua and isup_ua (rh_bias supply, settled).
+- **tah.** The whole IP on transistors (rh_top) with the trim logic rh_cal co-simulated beside it.
+  Order (R1): dvdd and the clock first, rst_n released at 0.25 us, avdd absent until ta = 0.625 us
+  and then ramping 0 -> vdd in tramp (1 us; a multiple of 125 ns), ending at te = ta + tramp.
+  bias_ok and ready must stay low while avdd is absent (0.35..0.6 us). Then WAIT (code 32, normal
+  mode: offset_raw_mv), the trim, and the loop closed again (ready), which must come 0.5 us before
+  tconv = te + 4.875 us. vin = vref = 1.9 V until tconv (offset_mv at the end of the last hold phase
+  before it), then four conversions with 1 V steps both ways: held 2.4 V with the CDAC reset to 1.4
+  V, then held 1.4 V with it reset to 2.4 V, and so on. err_max_mv = worst |out 55 ns after the hold
+  edge - vin at the hold edge|, the hold edge being clk's falling edge at the port. Sources and
+  loads: vin through 1 kOhm, vref through 100 Ohm, clk and rst_n through kit buffers, rh_cal's
+  outputs through kit buffers on dvdd, the CDAC a 2 pF cap_cmim behind a 3.3 V transmission gate
+  with its reset gate, connected t_nov = 4 ns after the hold edge until the next track phase; the
+  ADC samples only once ready is high.
+- **trim.** Three copies of rh_top in unity gain (trk = 1, cal = 0), each with vin = vref = 1.9 V
+  through its 1 kOhm source, the CDAC (2 pF behind its gate) on out, and one code driven through kit
+  buffers. In unity gain out - vin is the input-referred offset, so the span from mid-code to each
+  end is span_mv = |out(code) - out(32)| for codes 63 and 0 (printed twice). trim_step_mv is the
+  mean step.
 
 ## Benches
 - **tah at ff_cold stopped with "timestep too small"** on the CDAC's reset-level source, first before
