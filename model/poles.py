@@ -1,5 +1,3 @@
-"""Poles and zeros of an amplifier's open-loop response, fitted from its AC sweep by vector fitting."""
-
 import argparse
 import math
 import os

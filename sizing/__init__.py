@@ -1,1 +1,0 @@
-"""Robin-Hold sizing: square-law hand formulas and gm/ID look-up tables swept from the kit."""

@@ -1,10 +1,3 @@
-"""gm/ID look-up on the tables that sizing/sweep.py writes from the kit's models.
-
-A table holds, for one device, corner and L, rows of |VGS|, ID/W (A/um), gm/ID (1/V),
-fT = gm / (2 pi Cgg) (Hz) and gm/gds at |VDS| = 1 V, VSB = 0. Look-ups interpolate linearly
-in gm/ID (which falls monotonically with |VGS| above weak inversion).
-"""
-
 from pathlib import Path
 
 import numpy as np

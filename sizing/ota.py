@@ -1,18 +1,3 @@
-"""First-cut sizing of rh_ota (two-stage Miller, NMOS pair, PMOS second stage) from the gm/ID tables.
-
-Run from the repository root:  python3 -m sizing.ota
-The printed rows (M1 ... Scc) are what ip/rh_ota.sp cites as "sizing table, row ...".
-
-Design equations (small signal, Miller with nulling resistor):
-  GB  = gm1 / (2 pi Cc)                     SR+ = Itail / Cc
-  A0  = gm1/(gds2+gds4) * gm6/(gds6+gds7)
-  p2  = gm6 Cc / (C1 C2 + Cc (C1 + C2))     C1 = first-stage output, C2 = output node
-  z1  = 1 / (Cc (1/gm6 - Rz_total))         Rz_total = Rz + Ron(Scc), about 1/gm6 (z1 far away)
-  mirror pole  pm = gm3 / (Cgg3 + Cgg4)
-  PM  ~ 90 - atan(GB/p2) - atan(GB/pm) + atan(GB/(2 pm)) + atan(GB/zload)
-with the load zero zload = 1/(2 pi 100 Ohm 2 pF) of the CDAC behind its switch.
-"""
-
 import math
 
 import numpy as np

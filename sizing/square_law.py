@@ -1,11 +1,8 @@
-"""Square-law hand formulas of the two-stage Miller op-amp.
-
-They reproduce the classic worked example (known-answer test in tests/test_sizing.py, after
-"Classic hand-calculation design of a two-stage op-amp", translated title). Square law is wrong by
-large factors on the thick-oxide sg13_hv devices; the real sizing uses the gm/ID tables (sizing.gmid).
-"""
-
 import math
+
+# The classic worked example of a two-stage op-amp, reproduced by tests/test_sizing.py ("Classic
+# hand-calculation design of a two-stage op-amp", translated title). Square law is far off on the
+# thick-oxide sg13_hv devices, so the real sizing uses the gm/ID tables (sizing.gmid).
 
 
 def cc_min(cl, ratio=0.22):

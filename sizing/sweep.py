@@ -1,16 +1,3 @@
-"""Sweep gm/ID, ID/W, fT and gm/gds of sg13_hv_nmos and sg13_hv_pmos with ngspice.
-
-For each device and gate length the deck holds VDS (|VDS| for PMOS) at 1 V and VSB at 0, sweeps
-|VGS| and reads the PSP operating point (ids, gm, gds, cgg, vth) of the kit's model. One CSV per
-device, corner and L is written to sizing/tables/, its first line a comment naming the command.
-The swept device is one 10 um finger: narrow fingers differ (a 2 um finger of sg13_hv_nmos at
-l=1u carries about 13 % more per um at the same VGS), so copies of a reference use its finger.
-
-Usage (from the repository root, PDK_ROOT set):
-    python3 -m sizing.sweep                 # tt, 27 C, all devices and lengths
-    python3 -m sizing.sweep --corner ss --temp -40
-"""
-
 import argparse
 import math
 import os
@@ -24,7 +11,9 @@ import numpy as np
 
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 LENGTHS_UM = (0.45, 0.6, 0.8, 1.0, 1.5, 2.0)
-W_UM = 10.0          # sweep width; ID/W is per um so the width drops out
+# One 10 um finger. Narrow fingers differ (a 2 um sg13_hv_nmos finger at l=1u carries about 13 % more
+# per um), so a copy of a reference uses the reference's own finger.
+W_UM = 10.0
 VDS = 1.0            # |VDS| of the sweep, V
 VGS_START, VGS_STOP, VGS_STEP = 0.20, 2.00, 0.02
 HV_EXT_UM = 0.38     # hv diffusion extension beside a contact (junction areas)
@@ -95,7 +84,7 @@ def write_table(path, rows, command):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Sweep gm/ID tables of sg13_hv_nmos and sg13_hv_pmos with ngspice.")
     ap.add_argument("--corner", default="tt", choices=("tt", "ss", "ff", "sf", "fs"))
     ap.add_argument("--temp", type=float, default=27.0)
     ap.add_argument("--out", type=Path, default=TABLE_DIR)

@@ -1,10 +1,3 @@
-"""Run a bench's own measurement code (its .control block and .csparam cards) on a toy circuit.
-
-The benches in benches/ measure in ngspice's control language. These tests take that code out of the
-deck unchanged and run it on a small circuit of ideal sources whose figures are known, so that the
-arithmetic of each measure (a factor, an edge, a sign, the worst of several) is checked by itself.
-"""
-
 import os
 import re
 import subprocess

@@ -1,8 +1,3 @@
-"""Known-answer tests of the benches' own measurement code (their .control blocks, run unchanged on
-toy circuits of ideal sources): each figure against a value worked out by hand, tight enough to catch
-a factor of 2, a swapped edge or sign; worst-of picks with the worst first and last; inputs that are
-missing, which must fail."""
-
 import math
 
 import pytest

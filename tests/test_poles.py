@@ -1,5 +1,3 @@
-"""Known-answer tests of model.poles: p2 and z1 against GB from responses with known poles and zeros."""
-
 import math
 
 import numpy as np

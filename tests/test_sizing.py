@@ -1,5 +1,3 @@
-"""Tests of the sizing code: square-law known answer, gm/ID look-up, worst-of picker, loader."""
-
 import math
 
 import pytest
