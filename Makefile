@@ -1,18 +1,3 @@
-# Robin-Hold: build, simulate and test.
-#   make sim      the whole IP at the typical corner (tah: power-up, self-trim, track and hold),
-#                 the nominal part only (the mismatch samples run in make signoff)
-#   make test     install what the tests need, build, run pytest (what .ci/run calls)
-#   make signoff  the project's sign-off, every configuration in signoff/ (minutes; see README)
-#   make tables   sweep the gm/ID tables in sizing/tables/ again from the kit's models
-#   make sizing   print the OTA's first-cut sizing table that ip/rh_ota.sp cites
-#   make plots    the datasheet's curves (doc/*.png) from the decks of the last make signoff
-#   make slow_ramp  the whole IP with avdd ramping in 100 us to 3.0 V and to 3.6 V (tah at tt,
-#                 tramp = 100 us; about an hour each on one core), recorded runs outside CI
-#   make orders   the whole IP powered avdd first, with rst_n low mid-trim, and with avdd dipping to
-#                 2.3 V mid-trim (tt; 10 to 23 minutes each on one core), recorded runs outside CI
-#   make crossings  the blocks' shortest benches and tah at every crossing of signoff/crossings.toml
-#                 but tt (tah takes 3 to 5 CPU-minutes a corner), recorded runs outside CI
-
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
