@@ -22,8 +22,7 @@ set_false_path -hold -from $asynchronous
 # trk and trk_r are clk ANDed with a flop that changes on clk's fall. No register follows the gate,
 # so OpenSTA infers no gating check: check the enable against the gate's clock pin by hand. A data
 # check is zero-cycle, so the setup side moves to the next rise and the hold side to the same fall.
-# write_sdc puts the multicycles ahead of the checks, so the flow's later reads warn STA-1551 and
-# still apply them.
+# OpenSTA warns that B is no valid endpoint (STA-1551) and applies the multicycles all the same.
 proc clock_gate {port} {
   set driver [get_pins -of_objects [get_nets $port] -filter "direction == output"]
   set cell [get_cells -of_objects $driver]
