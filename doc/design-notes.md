@@ -387,6 +387,25 @@ offset, at the bit's read time), tah at tt.
   end is span_mv = |out(code) - out(32)| for codes 63 and 0 (printed twice). trim_step_mv is the
   mean step.
 
+## rh_cal through the OpenROAD flow
+rh_cal synthesises to 133 cells (27 flops) and is placed in a 100 um core, the least that the
+platform's power ring takes. The flow bench (flow/run.py, command bench flow) runs it to detailed
+routing with both library corners and reads the routed timing at each corner with the 5 % derates.
+- **The trk and trk_r gates had no timing check.** OpenSTA infers a clock-gating check only where a
+  register follows the gate, and trk goes straight to a port, so a track flop that changed while clk
+  was still high at the AND gate would have gone unseen. Fix: data checks from the gate's clock pin to
+  its enable in flow/rh_cal.sdc, setup against the next rise and hold against the same fall. After
+  routing they read 61.8 ns (setup, slow) and 0.27 ns (hold, fast).
+- **The clock tree put two buffer levels ahead of the two gates.** The clock tree synthesis step treats
+  the gates as a separate sink group and built a root and a leaf buffer for them, so clk's fall reached
+  trk 0.52 ns after the port at the slow corner (1.08 V, 125 C, 5 % derate). tah's gate_open reads
+  2.57 ns at ss_hot against its 3 ns, with the bridges (0.10 ns) and a kit buf_2 standing in for this
+  path. Fix: flow/post_cts.tcl removes those buffers, so the gates hang on clk itself. The path now
+  takes 0.30 ns (AND gate 0.11 ns, output buffer 0.18 ns).
+- **Open:** no row holds the routed path yet. A row flow.clk_trk_ns of at most 0.53 ns (the 0.43 ns
+  that gate_open leaves plus the bridges' 0.10 ns, with the buf_2 counted as zero) keeps gate_open
+  within 3 ns without relying on the Liberty figure for the buf_2 (0.18 ns at the slow corner).
+
 ## Benches
 - **tah at ff_cold stopped with "timestep too small"** on the CDAC's reset-level source, first before
   the ramp (both CDAC switches off, the CDAC floating), then with the CDAC held in reset, then during
