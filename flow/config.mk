@@ -16,8 +16,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # FLOORPLAN
 # The power ring needs a core of 100 um or more, 20 um inside the die.
-export DIE_AREA      = 0 0 140 140
-export CORE_AREA     = 20 20 120 120
+export DIE_AREA      = 0 0 141.12 147.42
+export CORE_AREA     = 20.16 22.68 120.96 124.74
 export PLACE_DENSITY = 0.5
 export MAKE_TRACKS   = $(FLOW_DIR)tracks.tcl
 
