@@ -93,7 +93,8 @@ and crossings.toml (ok_h's trip over mismatch at the crossings). Recorded runs o
 supply order, rst_n mid-trim, bias_ok lost mid-trim). `make layout_png` draws doc/rh_ota.png and
 doc/rh_trimdac.png from the built GDS. `make tables` sweeps the gm/ID tables in `sizing/tables/` again
 from the kit's models, and `make sizing` prints the OTA's first-cut sizing table that `ip/rh_ota.sp`
-cites.
+cites. `python3 -m flow.run` takes rh_cal through the stock OpenROAD flow on ihp-sg13g2 to detailed
+routing in build/flow (about a CPU-minute) and prints the flow bench's figures.
 
 ## Layout of the project
 
@@ -101,6 +102,7 @@ cites.
 |---|---|
 | ip/ | one block a file, hand-written SPICE: rh_bias, rh_ota, rh_trimdac, rh_tgate, rh_hold, rh_lsup, rh_lsdn, rh_lscmp; parents rh_core, rh_top |
 | rtl/ | rh_cal.sv, the trim logic (synthesisable SystemVerilog) |
+| flow/ | the stock OpenROAD flow for rh_cal: config.mk, rh_cal.sdc, hooks for tracks, routing, the clock tree and the final reports; run.py runs it and reads its reports |
 | benches/ | plain ngspice decks: startup, loop, settle, trim, tah, noise; block benches pedestal, lsdn, lsup, cmp, ota_pz, ota_dc; supply orders order_* |
 | layout/ | rh_layout.py (gdstk: rh_ota and rh_trimdac), merge.py (the extracted netlists' parallel fingers merged for simulation), rules.py (LU.b and the wide-metal spacing), plot.py |
 | model/ | poles.py, the pole-zero fit of the OTA's response (vector fitting) |
