@@ -46,7 +46,8 @@ foreach port {trk trk_r} {
 }
 
 # OUTPUTS
-# cal, trim and ready go to the level shifters, which take up to 2 ns.
+# cal and trim go to the level shifters, which take up to 2 ns. ready leaves the IP with the same
+# budget.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set_output_delay {*}$outside -max 2.0 [get_ports {cal trim[*] ready}]
