@@ -397,14 +397,18 @@ routing with both library corners and reads the routed timing at each corner wit
   its enable in flow/rh_cal.sdc, setup against the next rise and hold against the same fall. After
   routing they read 61.8 ns (setup, slow) and 0.27 ns (hold, fast).
 - **The clock tree put two buffer levels ahead of the two gates.** The clock tree synthesis step treats
-  the gates as a separate sink group and built a root and a leaf buffer for them, so clk's fall reached
+  the gates as a sink group of their own and built a root buffer and a leaf buffer for each, so clk's fall reached
   trk 0.52 ns after the port at the slow corner (1.08 V, 125 C, 5 % derate). tah's gate_open reads
   2.57 ns at ss_hot against its 3 ns, with the bridges (0.10 ns) and a kit buf_2 standing in for this
   path. Fix: flow/post_cts.tcl removes those buffers, so the gates hang on clk itself. The path now
   takes 0.30 ns (AND gate 0.11 ns, output buffer 0.18 ns).
-- **Open:** no row holds the routed path yet. A row flow.clk_trk_ns of at most 0.53 ns (the 0.43 ns
-  that gate_open leaves plus the bridges' 0.10 ns, with the buf_2 counted as zero) keeps gate_open
-  within 3 ns without relying on the Liberty figure for the buf_2 (0.18 ns at the slow corner).
+- **Open:** no row holds the routed path yet. In tah the path is the two bridges (0.10 ns to the
+  kit buffer's input threshold) and the buf_2, which a hand run (buf_2 into rh_lsup, schematic,
+  ss_hot) puts at 0.17 ns, so 0.27 ns of tah's 2.57 ns. The same run gives rh_lsup's input 19 fF,
+  as the SDC assumes (20 fF). A row flow.clk_trk_ns of at most 0.70 ns (0.43 + 0.27) keeps
+  gate_open within 3 ns, and the routed 0.30 ns gives about 2.60 ns. Counting the buf_2 as zero would
+  make it 0.53 ns. Note that the flow's slow corner is 125 C against tah's 85 C, so the routed figure
+  errs on the long side.
 
 ## Benches
 - **tah at ff_cold stopped with "timestep too small"** on the CDAC's reset-level source, first before
