@@ -105,7 +105,7 @@ def clock_output_delays(text):
         end = endpoint and re.search(rf"^\s*(\S+)\s+(\S+) v {re.escape(endpoint.group(1))} \(out\)$",
                                      path, re.M)
         if not (endpoint and corner and start and end):
-            raise ReportError("clock output report: a path without clk's fall in, its port out and its corner")
+            raise ReportError("clock output report: a path without clk's fall, its port or its corner")
         if corner.group(1) != "slow":
             raise ReportError(f"clock output report: a path at the {corner.group(1)} corner")
         port = endpoint.group(1)

@@ -398,9 +398,9 @@ routing with both library corners and reads the routed timing at each corner wit
   routing they read 61.8 ns (setup, slow) and 0.27 ns (hold, fast).
 - **The clock tree put two buffer levels ahead of the two gates.** The clock tree synthesis step
   treats the gates as a sink group of their own and built a root buffer and a leaf buffer for each,
-  so clk's fall reached trk 0.52 ns after the port at the slow corner (1.08 V, 125 C, 5 % derate). tah's gate_open reads
-  2.57 ns at ss_hot against its 3 ns, with the bridges (0.10 ns) and a kit buf_2 standing in for this
-  path. Fix: flow/post_cts.tcl removes those buffers, so the gates hang on clk itself. The path now
+  so clk's fall reached trk 0.52 ns after the port at the slow corner (1.08 V, 125 C, 5 % derate).
+  tah's gate_open reads 2.57 ns at ss_hot against its 3 ns, with the bridges (0.10 ns) and a kit
+  buf_2 standing in for this path. Fix: flow/post_cts.tcl removes those buffers, so the gates hang on clk itself. The path now
   takes 0.30 ns (AND gate 0.11 ns, output buffer 0.18 ns).
 - **Open:** no row holds the routed path yet. In tah the path is the two bridges (0.10 ns to the
   kit buffer's input threshold) and the buf_2, which a hand run (buf_2 into rh_lsup, schematic,
