@@ -16,7 +16,7 @@ STAGE = Path("ihp-sg13g2") / "rh_cal" / "base"
 CORNERS = ("slow", "fast")
 CLOCK_OUTPUTS = ("trk", "trk_r")
 DERATES = ("set_timing_derate -early 0.9500", "set_timing_derate -late 1.0500")
-TIMEOUT_S = 1800  # about 1 CPU-minute on this block
+TIMEOUT_S = 1800  # the flow takes about a minute here
 
 
 class ReportError(Exception):
