@@ -3,11 +3,13 @@ trim: Robin-Hold's trim span in track mode at vref, codes 0, 32 and 63
 .include ../ip/rh_top.sp
 .param vdd=3.3 dvdd=1.2
 
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
-Vsig vin_src 0 1.9
-Vref vref_src 0 1.9
-Vhi hi 0 {dvdd}
+* The supplies ramp up and the offsets are read once the bias has settled: the operating point of
+* three copies with their bias detectors failed to converge at ss_hot and ss_cold.
+Vavdd avdd 0 PWL(0 0 0.5u {vdd})
+Vdvdd dvdd 0 PWL(0 0 0.2u {dvdd})
+Vsig vin_src 0 PWL(0 0 {0.5u*1.9/vdd} 1.9)
+Vref vref_src 0 PWL(0 0 {0.5u*1.9/vdd} 1.9)
+Vhi hi 0 PWL(0 0 0.2u {dvdd})
 Vlo lo 0 0
 Xbtrk trk hi dvdd 0 sg13g2_buf_2
 Xbtrr trk_r lo dvdd 0 sg13g2_buf_2
@@ -38,10 +40,17 @@ XCb2 ok2 0 cparasitic C=5f
 XCd2 out2 0 cap_cmim w=36.5u l=36.5u
 
 .control
-op
-let off0_mv = (v(out0) - v(vin0))*1e3
-let off32_mv = (v(out1) - v(vin1))*1e3
-let off63_mv = (v(out2) - v(vin2))*1e3
+save v(out0) v(vin0) v(out1) v(vin1) v(out2) v(vin2)
+tran 1n 3.5u 0 10n
+meas tran o0 find v(out0) at=3.5u
+meas tran i0 find v(vin0) at=3.5u
+meas tran o1 find v(out1) at=3.5u
+meas tran i1 find v(vin1) at=3.5u
+meas tran o2 find v(out2) at=3.5u
+meas tran i2 find v(vin2) at=3.5u
+let off0_mv = (o0 - i0)*1e3
+let off32_mv = (o1 - i1)*1e3
+let off63_mv = (o2 - i2)*1e3
 print off0_mv
 print off32_mv
 print off63_mv

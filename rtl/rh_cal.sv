@@ -99,13 +99,14 @@ module rh_cal #(
   assign bit_next = ok_s && ((state == S_WAIT && count == 4'(WAIT_CYCLES - 1)) ||
                              (state == S_TRIM && count == 4'(BIT_CYCLES - 1) && bit_idx != 3'd0));
 
+  // An unknown ok_s must close the gates like a low one, so it takes the else branch here too.
   always_ff @(negedge clk or negedge rst_sync_n)
     if (!rst_sync_n) {cal, samp, track} <= 3'b000;
-    else begin
-      cal   <= ok_s && (cal_p || bit_next);
+    else if (ok_s) begin
+      cal   <= cal_p || bit_next;
       samp  <= bit_next;
-      track <= ok_s && !(cal_p || bit_next);
-    end
+      track <= !(cal_p || bit_next);
+    end else {cal, samp, track} <= 3'b000;
 
   assign trim  = code;
   assign trk   = clk & track;
