@@ -20,7 +20,7 @@ TEMPERATURES = {
 }
 
 # Offsets as fractions of the span from mid-code to an end (32 steps), across and beyond it.
-OFFSET_FRACTIONS = (-1.5, -1.04, -0.97, -0.62, -0.27, -0.04, 0.11, 0.38, 0.71, 0.96, 1.03, 1.5)
+OFFSET_FRACTIONS = (-1.5, -1.04, -0.97, -0.62, -0.04, 0.38, 0.96, 1.03, 1.5)
 
 RESET_PHASES = (
     "stopped_from_power_up",
