@@ -178,11 +178,15 @@ def test_reset_planted_unknown_is_caught(tmp_path, capsys, old, new):
     assert unknowns > 0
 
 
-def test_nominal_case_on_the_model(tmp_path, capsys):
-    status = run_logic.main(["--out", str(tmp_path), "--case", "nominal_27c", "--no-reset"])
+# An offset half a span beyond either end must leave the code at that end: +1.5 span at code 0,
+# -1.5 span at code 63 (a higher code moves out up). Runs the model.
+@pytest.mark.parametrize("name, code", [("offset_27c_+1.50span", 0), ("offset_27c_-1.50span", 63)])
+def test_offset_beyond_the_span_on_the_model(tmp_path, capsys, name, code):
+    status = run_logic.main(["--out", str(tmp_path), "--case", name, "--no-reset"])
     printed = capsys.readouterr().out
     assert status == 0, printed
-    assert "case nominal_27c pass" in printed
+    assert f"case {name} pass" in printed, printed
+    assert f"; code {code};" in printed
     assert "failures = 0" in printed
 
 

@@ -311,6 +311,7 @@ module tb_rh_cal;
       cdac = vref;
       adc_on = 1'b1;
       if ($realtime < t_end) #(t_end - $realtime + 2000.0);
+      if (ready_rises != 1) fail("restart", $sformatf("ready rose %0d times", ready_rises));
       check_residual();
       check_running();
 
@@ -371,6 +372,8 @@ module tb_rh_cal;
       ramp(vdd, 200.0);
       t_end = $realtime;
       wait_ready(t_end, READY_LIMIT_NS + 1000.0);
+      if (ready_rises != (case_name == "ok_lost_trim" ? 1 : 2))
+        fail("restart", $sformatf("ready rose %0d times", ready_rises));
       cdac = vref;
       adc_on = 1'b1;
       check_residual();
