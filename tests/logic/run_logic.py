@@ -89,6 +89,7 @@ def all_cases():
     typical = TEMPERATURES["27c"]
     cases += [
         Case("cmp_unknown", typical, "cmp_unknown"),
+        Case("ok_unknown", typical, "ok_unknown"),
         Case("rst_mid_trim", typical, "rst_mid_trim"),
         Case("ok_lost_trim", typical, "ok_lost_trim"),
         Case("ok_lost_conversion", typical, "ok_lost_conversion"),

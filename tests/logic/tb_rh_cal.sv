@@ -18,15 +18,17 @@ module tb_rh_cal;
   logic clk = 1'b0, clk_run = 1'b1;
   logic rst_n;                      // unknown until the logic supply is up
   logic cmp_x = 1'b0;
+  logic ok_x = 1'b0;
 
   // DEVICES
   wire        trk, trk_r, cal, ready, cmp_model, bias_ok;
   wire  [5:0] trim;
   wire        cmp = cmp_x ? 1'bx : cmp_model;
+  wire        ok_in = ok_x ? 1'bx : bias_ok;
   real        out;
 
   rh_cal dut (
-      .clk(clk), .rst_n(rst_n), .cmp(cmp), .bias_ok(bias_ok),
+      .clk(clk), .rst_n(rst_n), .cmp(cmp), .bias_ok(ok_in),
       .trk(trk), .trk_r(trk_r), .cal(cal), .trim(trim), .ready(ready)
   );
 
@@ -331,6 +333,22 @@ module tb_rh_cal;
       repeat (4) @(negedge clk);
       $display("code %0d", trim);
     if (cmp_x_sampled == 0) fail("cmp_x", "no clock edge saw cmp unknown");
+      check_running();
+
+    // bias_ok unknown for one clock period once it has risen, as a mid-level at the bridge.
+    end else if (case_name == "ok_unknown") begin
+      fork
+        power_up(vdd, t_ramp, t_start);
+        begin
+          wait (bias_ok === 1'b1);
+          @(posedge clk);
+          @(negedge clk) ok_x = 1'b1;
+          @(negedge clk) ok_x = 1'b0;
+        end
+      join
+      wait_ready(t_end, READY_LIMIT_NS + 1000.0);
+      repeat (4) @(negedge clk);
+      $display("code %0d", trim);
       check_running();
 
     // rst_n low for three cycles from a track phase in the third bit.
