@@ -190,5 +190,32 @@ def test_offset_beyond_the_span_on_the_model(tmp_path, capsys, name, code):
     assert "failures = 0" in printed
 
 
+# Patched copies of rh_cal, each a deliberate test bug that one of the bench's checks must catch on
+# the nominal case: the main gate ungated by bias_ok, the gate flops on the rising edge, the replica
+# gate open while the main gate tracks.
+MUTANTS = [
+    ("      track <= ok_s && !(cal_p || bit_next);", "      track <= !(cal_p || bit_next);",
+     "trk_until_ok"),
+    ("  always_ff @(negedge clk or negedge rst_sync_n)", "  always_ff @(posedge clk or negedge rst_sync_n)",
+     "cal_clk_low"),
+    ("  assign trk_r = clk & samp;", "  assign trk_r = clk & (samp | track);", "trk_trk_r"),
+]
+
+
+@pytest.mark.parametrize("old, new, check", MUTANTS)
+def test_checks_catch_planted_sequencing_bugs(tmp_path, capsys, old, new, check):
+    text = RTL.read_text()
+    assert text.count(old) == 1
+    copy = tmp_path / "rh_cal.sv"
+    copy.write_text(f"// Deliberate test bug for the logic bench's {check} check.\n"
+                    + text.replace(old, new))
+    status = run_logic.main(["--rtl", str(copy), "--out", str(tmp_path), "--case", "nominal_27c",
+                             "--no-reset"])
+    printed = capsys.readouterr().out
+    assert status == 0, printed
+    assert f"FAIL {check} " in printed
+    assert "failures = 1" in printed
+
+
 def test_tools_present():
     assert shutil.which("iverilog") and shutil.which("vvp")
