@@ -36,17 +36,17 @@ def kit_cells(names):
     return "\n".join(blocks) + "\n"
 
 
-def deck_copy(bench, header, netlist, folder, params, anchor, extra):
+def deck_copy(bench, header, netlist, folder, params, inserts):
     """benches/BENCH.sp with the corner's header and the extracted netlist ahead of the parents.
 
-    The deck's own .param line is replaced by PARAMS (the header sets vdd and dvdd), and the lines
-    EXTRA go after the first control line that matches ANCHOR."""
+    The deck's own .param line is replaced by PARAMS (the header sets vdd and dvdd). INSERTS maps a
+    pattern to lines that go after the first line matching it; each pattern must match."""
     source = ROOT / "benches" / f"{bench}.sp"
     lines = source.read_text().splitlines()
     title, body = lines[0], lines[1:]
     out = [title, f".include {header}", f".include {netlist}", f".include {folder / 'kit_cells.spice'}"]
     replaced = False
-    inserted = False
+    pending = dict(inserts)
     for line in body:
         if line.startswith(".include ../ip/"):
             line = f".include {ROOT / 'ip' / line.split('/')[-1]}"
@@ -54,11 +54,11 @@ def deck_copy(bench, header, netlist, folder, params, anchor, extra):
             line = ".param " + " ".join(params) if params else "*"
             replaced = True
         out.append(line)
-        if not inserted and re.match(anchor, line):
-            out.extend(extra)
-            inserted = True
-    if not replaced or not inserted:
-        raise BenchError(f"{source}: no .param line or no line matching {anchor!r}")
+        for pattern in list(pending):
+            if re.match(pattern, line):
+                out.extend(pending.pop(pattern))
+    if not replaced or pending:
+        raise BenchError(f"{source}: no .param line, or no line matching {', '.join(pending)}")
     path = folder / f"{bench}_model.sp"
     path.write_text("\n".join(out) + "\n")
     return path
@@ -97,12 +97,13 @@ def run_transistors(folder):
             raise BenchError(f"${name} is not a file: {value!r}")
     (folder / "kit_cells.spice").write_text(kit_cells(KIT_CELLS))
 
-    loop = deck_copy("loop", header, netlist, folder, [f"vcm={VCM}"], r"^let tl\b",
-                     ["set wr_singlescale", "set wr_vecnames", "wrdata loop_t.txt real(tl) imag(tl)"])
-    settle_deck = deck_copy("settle", header, netlist, folder, [], r"^tran\b",
-                            ["set wr_singlescale", "set wr_vecnames", "wrdata settle_out.txt v(out) v(trk) v(cdac)"])
-    trim = deck_copy("trim", header, netlist, folder, [], r"^op\b", [])
-    return ngspice(loop, folder), ngspice(settle_deck, folder), ngspice(trim, folder)
+    wrdata = ["set wr_singlescale", "set wr_vecnames"]
+    loop = deck_copy("loop", header, netlist, folder, [f"vcm={VCM}"],
+                     {r"^let tl\b": wrdata + ["wrdata loop_t.txt real(tl) imag(tl)"]})
+    settle_deck = deck_copy("settle", header, netlist, folder, [],
+                            {r"^save\b": ["save v(xdut.hold)"],
+                             r"^tran\b": wrdata + ["wrdata settle_out.txt v(out) v(trk) v(cdac) v(xdut.hold)"]})
+    return ngspice(loop, folder), ngspice(settle_deck, folder)
 
 
 def figure(figures, name, count):
@@ -113,17 +114,16 @@ def figure(figures, name, count):
 
 
 # FIT
-def fit_corner(folder, loop_figures, settle_figures, trim_figures):
+def fit_corner(folder, loop_figures, settle_figures):
     values = dict(fit.DESIGN)
     loop = fit.fit_loop(*fit.poles.read_sweep(folder / "loop_t.txt"))
     values.update({name: loop[name] for name in ("a0", "gb", "p2", "z1")})
     edges = figure(settle_figures, "th", 2)
     values.update(fit.fit_step(folder / "settle_out.txt", edges, figure(settle_figures, "vfin", 2),
                                figure(settle_figures, "sr_vus", 2), values["cload"]))
-    values["vos"] = figure(trim_figures, "off32_mv", 1)[0] * 1e-3
-    values["lsb"] = figure(trim_figures, "trim_step_mv", 1)[0] * 1e-3
+    values["vos"] = fit.offset(folder / "settle_out.txt", edges, figure(settle_figures, "vfin", 2), values["a0"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    fit.write_params(folder / "params.txt", values, f"fitted at {corner} from loop, settle and trim on transistors")
+    fit.write_params(folder / "params.txt", values, f"fitted at {corner} from loop and settle on transistors")
     return values, loop, edges
 
 
@@ -188,12 +188,12 @@ def main():
     try:
         if not vdd:
             raise BenchError("$SIGNOFF_VDD is not set")
-        loop_figures, settle_figures, trim_figures = run_transistors(folder)
-        values, loop, edges = fit_corner(folder, loop_figures, settle_figures, trim_figures)
+        loop_figures, settle_figures = run_transistors(folder)
+        values, loop, edges = fit_corner(folder, loop_figures, settle_figures)
         transistors = figure(settle_figures, "t_settle_ns", 2)
         time_s, out = settle.read_waveform(folder / "settle_out.txt")
         peak = settle.overshoot(time_s, out, edges[0], +1)
-        note = f"fitted at {os.environ.get('SIGNOFF_CORNER', '?')} from loop, settle and trim on transistors"
+        note = f"fitted at {os.environ.get('SIGNOFF_CORNER', '?')} from loop and settle on transistors"
         engine = Model(folder, edges, float(vdd))
         overshoot_error = fit_integrator(engine, values, peak, note)
         time_s, out = engine.run(values, note)
@@ -213,12 +213,14 @@ def main():
         ("gb_mhz", values["gb"] / 1e6),
         ("p2_mhz", values["p2"] / 1e6),
         ("z1_mhz", values["z1"] / 1e6),
+        ("p2_gb", values["p2"] / values["gb"]),
         ("fit_err", loop["error"]),
         ("sr_up_vus", values["sr_up"] / 1e6),
         ("sr_dn_vus", values["sr_dn"] / 1e6),
         ("sr_int_vus", values["sr_int"] / 1e6),
         ("cout_pf", values["cout"] * 1e12),
         ("overshoot_err_mv", overshoot_error * 1e3),
+        ("ped_mv", values["ped"] * 1e3),
         ("vos_mv", values["vos"] * 1e3),
         ("lsb_mv", values["lsb"] * 1e3),
         ("cpu_s", child_cpu() + time.process_time()),

@@ -15,7 +15,7 @@ from model import poles, settle  # noqa: E402
 
 # name: (unit, meaning) in the order that the parameter file lists them
 NAMES = {
-    "vos": ("V", "input-referred offset at code 32, out - vin in unity gain"),
+    "vos": ("V", "input-referred offset at code 32, out - hold at 2.4 and 1.4 V less the gain error"),
     "lsb": ("V/code", "trim step, positive when a higher code moves out up"),
     "a0": ("V/V", "dc loop gain"),
     "gb": ("Hz", "A0 p1"),
@@ -23,10 +23,10 @@ NAMES = {
     "z1": ("Hz", "zero of the crossover-band fit, negative in the right half plane"),
     "sr_up": ("V/s", "output slew up, the second stage's (settle step)"),
     "sr_dn": ("V/s", "output slew down, the second stage's (settle step)"),
-    "sr_int": ("V/s", "first stage's slew, Itail / Cc (settle deck's track phase)"),
+    "sr_int": ("V/s", "first stage's slew, fitted to the first overshoot of the upward settle step"),
     "t_bit": ("s", "comparator read time after trk_r falls"),
     "vth_cmp": ("V", "trim-mode threshold minus the unity-gain balance"),
-    "ped": ("V", "pedestal on the hold node at each gate's opening"),
+    "ped": ("V", "pedestal on the hold node at each gate's opening (mean of 2.4 and 1.4 V)"),
     "ok_rise": ("ratio", "bias_ok rises when ok_rise x avdd > vref (vref present)"),
     "ok_hyst": ("V", "bias_ok falls ok_hyst below the rising level"),
     "cload": ("F", "CDAC"),
@@ -36,10 +36,12 @@ NAMES = {
 }
 
 # Values taken from the blocks' own benches and design figures, not rerun at each corner.
+# The trim deck's operating point falls back to a transient one at ss_cold (11 CPU-minutes), so the
+# trim step is the tt figure of benches/trim.sp (trim_step_mv) and is not fitted per corner.
 DESIGN = {
+    "lsb": 0.646e-3,
     "t_bit": 61.5e-9,    # rh_cal's 4-cycle bit
     "vth_cmp": 0.29e-3,  # cmp bench, tt, extracted (cmp_err_mv 0.292, a magnitude)
-    "ped": 0.0,          # the trim takes out the pedestal at 1.9 V; its spread is pedestal_after_trim
     "ok_rise": 0.70,
     "ok_hyst": 0.1,
     "cload": 2.0e-12,    # cap_cmim 36.5 x 36.5 um
@@ -173,12 +175,14 @@ def fit_loop(frequency, response, band=BAND):
 
 # SETTLE STEP
 def fit_step(path, edges, finals, slews, cload):
-    """Slews and out's own capacitance from the settle deck's waveform (time, out, trk, cdac).
+    """Slews, out's own capacitance and the pedestal from the settle deck's waveform (time, out, trk,
+    cdac, hold).
 
-    sr_up and sr_dn are the deck's own sr_vus (first conversion upwards, second downwards); sr_int is
-    the steepest fall of out while it tracks the 1 V input step of the second conversion; cout comes
-    from the charge-sharing extreme after each connection."""
-    time, out, cdac = settle.read_waveform(path, columns=(1, 3))
+    sr_up and sr_dn are the deck's own sr_vus (first conversion upwards, second downwards); sr_int
+    starts as the steepest fall of out while it tracks the 1 V input step of the second conversion
+    (the bench then fits it to the first overshoot); cout comes from the charge-sharing extreme after
+    each connection; ped is the hold node's step across each hold edge, averaged."""
+    time, out, cdac, hold = settle.read_waveform(path, columns=(1, 3, 4))
     if len(edges) != 2 or len(finals) != 2 or len(slews) != 2:
         raise ValueError("the settle deck gave not two hold edges, finals and slews")
     track = (time > edges[0] + 250e-9) & (time < edges[1])
@@ -197,12 +201,29 @@ def fit_step(path, edges, finals, slews, cload):
         if abs(jump) < 0.05 or abs(level - final) < 0.2:
             raise ValueError(f"no charge-sharing jump after the hold edge at {edge:.4g} s")
         capacitance.append(cload * (level - extreme) / jump)
+    steps = [float(np.interp(edge + 3e-9, time, hold) - np.interp(edge - 1e-9, time, hold)) for edge in edges]
     values = {"sr_up": slews[0] * 1e6, "sr_dn": slews[1] * 1e6, "sr_int": sr_int,
               "cout": float(np.mean(capacitance))}
     for name, value in values.items():
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} = {value:.4g} from the settle step is not a positive number")
+    if not all(math.isfinite(step) and abs(step) < 0.05 for step in steps):
+        raise ValueError(f"the hold node's steps at the hold edges {steps} are no pedestal")
+    values["ped"] = float(np.mean(steps))
     return values
+
+
+def offset(path, edges, finals, a0):
+    """Input-referred offset: out's final value over the loop's gain less the hold node's, averaged
+    over the two held levels of the settle step."""
+    time, hold = settle.read_waveform(path, columns=(4,))
+    offsets = []
+    for edge, final in zip(edges, finals):
+        held = float(np.interp(edge + settle.FINAL_AT, time, hold))
+        offsets.append(final * (1 + 1 / a0) - held)
+    if not all(math.isfinite(v) and abs(v) < 0.05 for v in offsets):
+        raise ValueError(f"offsets {offsets} from the settle step are not an offset")
+    return float(np.mean(offsets))
 
 
 def main(argv=None):

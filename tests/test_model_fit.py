@@ -103,3 +103,50 @@ def test_overshoot_both_signs():
     peak = math.exp(-3.95 / 8) * math.sin(2 * math.pi * 3.95 / 20)
     assert settle.overshoot(time, 1.9 + 0.1 * ring, 100e-9, +1) == pytest.approx(0.1 * peak, rel=0.01)
     assert settle.overshoot(time, 1.9 - 0.1 * ring, 100e-9, -1) == pytest.approx(-0.1 * peak, rel=0.01)
+
+
+# SETTLE STEP FIGURES
+def synthetic_settle(path):
+    """Edges at 100 and 400 ns; CDAC at 1.4 then 2.4 V joins 4 ns after each and moves out by 0.6 V
+    (cout = 2 pF x 0.4 / 0.6); out falls 1 V at 50 V/us in the second track phase; the hold node
+    steps 0.3 mV at each edge."""
+    time = np.arange(0, 700e-9, 0.05e-9)
+    out = np.full_like(time, 2.4)
+    cdac = np.where(time < 360e-9, 1.4, 2.4)
+    hold = np.where(time < 360e-9, 2.4, 1.4) + np.where((time > 100e-9) & (time < 360e-9), 0.3e-3, 0.0)
+    hold = hold + np.where(time > 400e-9, 0.3e-3, 0.0)
+    first = (time > 104e-9) & (time < 360e-9)
+    out[first] = 2.4 - 0.6 * np.exp(-(time[first] - 104e-9) / 3e-9)
+    ramp = (time >= 360e-9) & (time < 380e-9)
+    out[ramp] = 2.4 - 50e6 * (time[ramp] - 360e-9)
+    out[time >= 380e-9] = 1.4
+    second = time > 404e-9
+    out[second] = 1.4 + 0.6 * np.exp(-(time[second] - 404e-9) / 3e-9)
+    rows = [f"{t:.6e} {o:.9f} 0 {c:.6f} {h:.9f}" for t, o, c, h in zip(time, out, cdac, hold)]
+    path.write_text(" time v(out) v(trk) v(cdac) v(xdut.hold)\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_settle_step_figures(tmp_path):
+    path = synthetic_settle(tmp_path / "settle_out.txt")
+    values = fit.fit_step(path, [100e-9, 400e-9], [2.4, 1.4], [300.0, 120.0], 2e-12)
+    assert values["sr_up"] == pytest.approx(300e6)
+    assert values["sr_dn"] == pytest.approx(120e6)
+    assert values["sr_int"] == pytest.approx(50e6, rel=0.01)
+    assert values["cout"] == pytest.approx(2e-12 * 0.4 / 0.6, rel=0.02)
+    assert values["ped"] == pytest.approx(0.3e-3, rel=0.01)
+
+
+def test_settle_step_without_a_jump_fails(tmp_path):
+    path = synthetic_settle(tmp_path / "settle_out.txt")
+    with pytest.raises(ValueError, match="no charge-sharing jump"):
+        fit.fit_step(path, [130e-9, 400e-9], [2.4, 1.4], [300.0, 120.0], 2e-12)
+    with pytest.raises(ValueError, match="not two"):
+        fit.fit_step(path, [100e-9], [2.4], [300.0], 2e-12)
+
+
+def test_offset_from_the_settle_step(tmp_path):
+    # out settles at 2.4 and 1.4 V on a hold node 0.3 mV higher: with A0 1e4 the offsets are
+    # 2.4e-4 - 3e-4 and 1.4e-4 - 3e-4, mean -0.11 mV
+    path = synthetic_settle(tmp_path / "settle_out.txt")
+    assert fit.offset(path, [100e-9, 400e-9], [2.4, 1.4], 1e4) == pytest.approx(-0.11e-3, abs=1e-6)
