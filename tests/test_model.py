@@ -115,3 +115,11 @@ def test_parameter_file_round_trip(tmp_path):
     del values["gb"]
     with pytest.raises(ValueError, match="missing gb"):
         fit.write_params(tmp_path / "q.txt", values)
+
+
+# TRACK AND HOLD
+def test_hold_keeps_the_sample_plus_the_pedestal(tmp_path):
+    # held at 1.9 V with a 1 mV pedestal; vin moves to 2.4 V after the hold edge and must not show
+    time, out, _, _ = simulate(tmp_path, CASES / "model_ped.txt", 1.9, 2.4, stop=300.0, trim_mode=2)
+    assert out[-1] == pytest.approx(1.901, abs=1e-6)
+    assert np.interp(99.0, time, out) == pytest.approx(1.9, abs=1e-6)

@@ -39,9 +39,12 @@ module tb_model_cases;
     cal = 0;
     trim = code;
 
-    // a step on vin at 100 ns, or a trim decision on the hold node at vin1 against vref
+    // a step on vin at 100 ns, a hold edge (trim_mode 2), or a trim decision against vref (1)
     #100;
-    if (trim_mode) begin
+    if (trim_mode == 2) begin
+      trk = 0;
+      #1 vin = vin1;
+    end else if (trim_mode) begin
       trk = 0;
       cal = 1;
       #10 trk_r = 1;

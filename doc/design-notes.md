@@ -471,3 +471,43 @@ routing with both library corners and reads the routed timing at each corner wit
 - **Fix:** not yet; candidates are a bias_ok level closer to 3.0 V with a check that avdd has
   stopped rising (a second detector), or finding and removing the comparator's supply dependence.
   The case stays in signoff/pending (slow_ramp).
+
+## The real-number model (model/rh_tah.sv)
+The model holds three states: the hold node, the first stage as a Miller integrator, and out. In
+unity gain, with e = hold + vos + lsb (code - 32) - out:
+
+- d integ/dt = 2 pi gb e - (2 pi gb / a0) integ, limited to +-sr_int
+- d out/dt = 2 pi p2 (integ - out) + (p2 / z1) d integ/dt, limited to +sr_up and -sr_dn
+- at the CDAC's connection out jumps to (cout out + cload cdac) / (cout + cload); integ keeps its value
+
+Each 10 ps step is a Heun (trapezoidal predictor-corrector) update of these equations. The hold node
+follows vin or vref through 1 kOhm plus ron onto chold and takes ped at each gate's opening. In trim
+mode the comparator decides on hold + vos + lsb (code - 32) - vref + vth_cmp when trk_r falls, and cmp
+shows it t_bit later.
+
+The model bench (`python3 -m model.bench`, bench model) runs the loop and settle decks on transistors
+at the corner, with the extracted rh_ota and rh_trimdac ahead of the parents. It fits a0, gb, p2 and z1
+to the in-loop T(s) at vcm 1.9 V over 0.1 to 3 times the loop's ugf, and takes sr_up, sr_dn, cout, ped
+and vos from the settle step. It then fits sr_int so that the model's first overshoot after the upward
+step equals the transistors', and runs the settle step on the model in Icarus.
+
+We noted the following on the way:
+
+- **The output's slew is not Itail / Cc.** The settle deck's sr_vus reads 383 V/us up and 134 V/us
+  down at tt, against Itail / Cc of about 74 V/us. The CDAC's charge barely changes the Miller
+  capacitor's charge, so the second stage pulls out back on its own (down at the sink's 560 uA). The
+  model therefore limits out's rate by sr_up and sr_dn, and the integrator's by sr_int.
+- **sr_int from the track phase left the model 6 ns late.** Taking sr_int as out's steepest slope
+  while it tracks the 1 V input step (69 V/us at tt) gave a first overshoot of 97 mV against 75 mV on
+  transistors and a model settling time of 28.1 ns against 22.0 ns. During the recovery part of the
+  tail current charges mr as well as Cc. Fix: sr_int is fitted to the overshoot (44 V/us at tt),
+  which leaves 1.7 ns.
+- **z1 was read 2 pi too far out.** The fit divided the zero by 2 pi gb where the model uses
+  2 pi z1, so z1 read -3.03 GHz for -483 MHz at tt. A known-answer test of three zeros covers it.
+- **The trim deck's operating point falls back to a transient one at ss_cold** (11 CPU-minutes
+  before we stopped it). The bench takes vos from the settle step and keeps lsb at the tt value of
+  benches/trim.sp (0.646 mV), so the trim step is not fitted per corner.
+
+Known limits: the downward step's undershoot is 130 mV on the model against 194 mV on transistors
+(tt), and the settling time can jump by half a ring period where an extremum of the ring sits near
+0.5 mV (R12). vth_cmp, t_bit, ok_rise, ok_hyst, chold and ron are design figures, not fitted.
