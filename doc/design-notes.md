@@ -491,6 +491,20 @@ to the in-loop T(s) at vcm 1.9 V over 0.1 to 3 times the loop's ugf, and takes s
 and vos from the settle step. It then fits sr_int so that the model's first overshoot after the upward
 step equals the transistors', and runs the settle step on the model in Icarus.
 
+Model bench at the four corners (commit b947064's bench, circuits of 562fd26, rh_ota and rh_trimdac
+extracted, one run each with `signoff sim ... model --corner C -j 1`):
+
+| Corner | t_settle model, up / down (ns) | transistors, up / down (ns) | dt_settle_ns | gb (MHz) | p2 / gb | z1 (MHz) | sr_up / sr_dn / sr_int (V/us) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 23.74 / 30.25 | 22.02 / 31.02 | 1.73 | 52.5 | 2.00 | -483 | 383 / 134 / 44.1 | 108 |
+| ss_hot | 28.20 / 29.29 | 25.81 / 31.12 | 2.39 | 41.9 | 2.10 | -494 | 238 / 122 / 44.0 | 84 |
+| ss_cold | 28.43 / 31.92 | 25.47 / 34.89 | 2.97 | 41.5 | 2.14 | -437 | 269 / 84 / 28.4 | 261 |
+| ff_cold | 24.26 / 26.94 | 22.71 / 27.86 | 1.56 | 66.2 | 1.87 | -517 | 532 / 143 / 43.4 | 171 |
+
+Almost all of the CPU time is the settle deck on transistors; the model's eleven runs in Icarus take
+about 15 s. The half-Cc fault (tests/faults/half_cc.patch, tt) leaves dt_settle_ns at 1.93 ns, since
+the model follows the changed circuit, but gb reads 103 MHz, p2 / gb 0.78 and sr_int 99 V/us.
+
 We noted the following on the way:
 
 - **The output's slew is not Itail / Cc.** The settle deck's sr_vus reads 383 V/us up and 134 V/us
