@@ -20,7 +20,7 @@ module tb_model_cases;
     .out(out), .cmp(cmp), .bias_ok(bias_ok)
   );
 
-  always #0.1 $fwrite(file, "%.4f %.9f %0d %0d\n", $realtime, out, cmp, bias_ok);
+  always #0.1 if (file) $fwrite(file, "%.4f %.9f %0d %0d\n", $realtime, out, cmp, bias_ok);
 
   initial begin
     if (!$value$plusargs("vin0=%f", vin0) || !$value$plusargs("vin1=%f", vin1) ||
