@@ -13,6 +13,8 @@ Rptr ptr 0 1meg
 * vref: a regulated reference that follows avdd up to 1.9 V and is flat from there, through 100 Ohm
 Bref vref_src 0 V = min(v(avdd), 1.9)
 Rref vref_src vref 100
+* vref's wire load, as in rh_top: without it the trip of ok_h stopped the simulator at ff_cold
+XCwr vref 0 cparasitic C=12f
 
 * the bias, with its own supply sense
 Vbsup avdd avddb 0

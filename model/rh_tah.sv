@@ -146,14 +146,16 @@ module rh_tah #(parameter string PARAM_FILE = "model/params/tt.txt") (
   // TRIM CODE TO OFFSET
   always @(trim) if (!$isunknown(trim)) vos_trim = vos + lsb * ($itor(trim) - 32.0);
 
-  // PEDESTAL AT EACH GATE'S OPENING
+  // PEDESTAL AT EACH GATE'S OPENING, TRIM COMPARATOR
+  // The replica's pedestal lands before the decision, in one block, so their order is fixed. While
+  // trimming, the half-LSB unit on ml moves the balance down by half a step, which centres the search.
   always @(negedge trk) if (!trk_r) hold = hold + ped;
-  always @(negedge trk_r) if (!trk) hold = hold + ped;
-
-  // TRIM COMPARATOR
-  always @(negedge trk_r) if (cal === 1'b1) begin
-    decision = (hold + vos_trim - vref + vth_cmp) > 0;
-    t_read = $realtime + t_bit * 1e9;
+  always @(negedge trk_r) begin
+    if (!trk) hold = hold + ped;
+    if (cal === 1'b1) begin
+      decision = (hold + vos_trim - lsb / 2 - vref + vth_cmp) > 0;
+      t_read = $realtime + t_bit * 1e9;
+    end
   end
   always @(posedge trk_r) t_read = -1;
   always @(cal) if (cal !== 1'b1) begin

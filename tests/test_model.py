@@ -74,14 +74,15 @@ def test_slew_limited_ramp_both_ways(tmp_path):
 
 
 # TRIM COMPARATOR
-def test_comparator_decides_on_offset_plus_threshold_and_reads_t_bit_later(tmp_path):
-    # code 32: error 0 + vth_cmp 0.2 mV > 0, so cmp = 1, 20 ns after trk_r falls (130 ns)
-    time, _, cmp, bias_ok = simulate(tmp_path, CASES / "model_linear.txt", 1.9, 1.9, stop=200.0, trim_mode=1)
+def test_comparator_decides_on_offset_half_lsb_and_threshold_and_reads_t_bit_later(tmp_path):
+    # code 33: +1 mV - 0.5 mV (the half-LSB unit) + vth_cmp 0.2 mV > 0, so cmp = 1, 20 ns after trk_r
+    # falls (130 ns)
+    time, _, cmp, bias_ok = simulate(tmp_path, CASES / "model_linear.txt", 1.9, 1.9, code=33, stop=200.0, trim_mode=1)
     assert np.all(cmp[time < 149.5] == 0)
     assert np.all(cmp[time > 150.5] == 1)
     assert np.all(bias_ok[time > 1] == 1)
-    # code 31: -1 mV + 0.2 mV < 0, so cmp stays 0
-    _, _, cmp, _ = simulate(tmp_path, CASES / "model_linear.txt", 1.9, 1.9, code=31, stop=200.0, trim_mode=1)
+    # code 32: 0 - 0.5 mV + 0.2 mV < 0, so cmp stays 0 (it would be 1 without the half-LSB unit)
+    _, _, cmp, _ = simulate(tmp_path, CASES / "model_linear.txt", 1.9, 1.9, code=32, stop=200.0, trim_mode=1)
     assert np.all(cmp == 0)
 
 

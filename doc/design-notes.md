@@ -458,6 +458,13 @@ routing with both library corners and reads the routed timing at each corner wit
   0.343 against 0.377 mV, -0.193 against -0.172 mV, err_max 0.145 against 0.089 mV, code 31 both.
   The 20 to 60 uV are small beside the 1.5 mV and 2 mV limits. The trapezoidal method took 19 % less
   than gear at ss_cold but was not taken: gear is what every other run of the project used.
+- **Then CI took 224 CPU-minutes** (commit 9685978, 58 minutes on 8 cores): tah's 16 samples at
+  -40 C took 5.2 minutes each and the cold corners 7 to 9, against 2.5 to 3.6 at 27 and 85 C, with
+  the same number of steps. At -40 C ngspice's default sparse solver spends far longer on each step.
+- **Fix:** every configuration selects KLU as ngspice's linear solver (option klu). The figures are
+  the same to the printed digit (tah at tt and ss_cold at reltol 1e-3 and 1e-4: offsets, code,
+  err_max, gate_open), and the time falls to 90 s for tah at ss_cold (reltol 1e-3; 367 s before),
+  92 s at tt (126 s), and 22 s for the trim deck at ss_cold (221 s).
 
 ## Open: the trim on a slow supply ramp
 - **Seen:** make slow_ramp (tah with avdd ramping 0 -> 3.3 V in 100 us, tt, commit ecf0d5e's
