@@ -459,8 +459,9 @@ routing with both library corners and reads the routed timing at each corner wit
   The 20 to 60 uV are small beside the 1.5 mV and 2 mV limits. The trapezoidal method took 19 % less
   than gear at ss_cold but was not taken: gear is what every other run of the project used.
 - **Then CI took 224 CPU-minutes** (commit 9685978, 58 minutes on 8 cores): tah's 16 samples at
-  -40 C took 5.2 minutes each and the cold corners 7 to 9, against 2.5 to 3.6 at 27 and 85 C, with
-  the same number of steps. At -40 C ngspice's default sparse solver spends far longer on each step.
+  -40 C took 5.2 minutes each and the cold corners 7 to 9, against 2.5 to 3.6 at 27 and 85 C (wall
+  time of each run in a loaded CI). At ss_cold tah took 9.9 k accepted steps at reltol 1e-3, 7.6 ms
+  an iteration, against 2.7 ms at tt: the default sparse solver spends far longer on each step.
 - **Fix:** every configuration selects KLU as ngspice's linear solver (option klu). The figures are
   the same to the printed digit (tah at tt and ss_cold at reltol 1e-3 and 1e-4: offsets, code,
   err_max, gate_open), and the time falls to 90 s for tah at ss_cold (reltol 1e-3; 367 s before),
