@@ -467,19 +467,24 @@ routing with both library corners and reads the routed timing at each corner wit
   err_max, gate_open), and the time falls to 90 s for tah at ss_cold (reltol 1e-3; 367 s before),
   92 s at tt (126 s), and 22 s for the trim deck at ss_cold (221 s).
 
-## Open: the trim on a slow supply ramp
+## The trim on a slow supply ramp (F1, C1)
 - **Seen:** make slow_ramp (tah with avdd ramping 0 -> 3.3 V in 100 us, tt, commit ecf0d5e's
-  circuits): bias_ok rose at about 2.6 V, the trim ran while avdd climbed from 2.65 to 2.87 V, ready
-  rose 13 us before the ramp's end, and the part settled on code 40 where the 1 us ramp gives 30:
-  5.96 mV after trim, err_max 5.69 mV.
-- **Cause, so far:** the normal-mode offset at that avdd is close to its 3.3 V value (offset_raw_mv
-  0.64 mV during WAIT at about 2.6 V), so the comparator mode misjudges at low avdd, by about 8 LSB.
-  Not yet found which part (the replica's gate drive, rh_lsdn's trip against out's swing, or the
-  output stage's headroom in comparator mode).
-- **Fix:** not yet; candidates are a bias_ok level closer to 3.0 V with a check that avdd has
-  stopped rising (a second detector), or finding and removing the comparator's supply dependence.
-  The case stays in signoff/pending (slow_ramp).
+  circuits): bias_ok rose at about 2.6 V, the trim ran while avdd climbed from 2.65 to 2.87 V, and the
+  part settled on code 40 where the 1 us ramp gives 30: 5.96 mV after trim, err_max 5.69 mV. The
+  reference then followed avdd (F1), and ok_h's trip sat where the OTA did not yet work (C1).
+- **Fix:** the benches' reference follows avdd up to 1.9 V and is flat from there, and ok_h trips
+  where 0.70 avdd exceeds vref (section on ok_h's trip).
+- **Runs:** make slow_ramp (tah_slow, tt, 100 us ramp, reltol 1e-4, commit 562fd26; rh_ota and
+  rh_trimdac extracted, the rest schematic), recorded outside CI:
 
+  | Ramp to | Code | Offset before trim | After trim | err_max | ready | gate_open | Power |
+  |---|---|---|---|---|---|---|---|
+  | 3.0 V | 31 | 0.403 mV | -0.270 mV | 0.170 mV | 5.0 us before the ramp's end | 1.60 ns | 2.21 mW |
+  | 3.6 V | 31 | 0.430 mV | 0.413 mV | 0.061 mV | 20.0 us before the ramp's end | 1.70 ns | 2.80 mW |
+
+  Both trims end on the code of the 1 us ramp, within the 1.5 mV and 2 mV limits, with ready long
+  before the 15 us allowed. In both the trim starts while avdd still climbs, at about 2.75 V
+  (cal rises at 92.1 and 77.1 us).
 ## The real-number model (model/rh_tah.sv)
 The model holds three states: the hold node, the first stage as a Miller integrator, and out. In
 unity gain, with e = hold + vos + lsb (code - 32) - out:
