@@ -194,7 +194,7 @@ def test_offset_beyond_the_span_on_the_model(tmp_path, capsys, name, code):
 # the nominal case: the main gate ungated by bias_ok, the gate flops on the rising edge, the replica
 # gate open while the main gate tracks.
 MUTANTS = [
-    ("      track <= ok_s && !(cal_p || bit_next);", "      track <= !(cal_p || bit_next);",
+    ("    end else {cal, samp, track} <= 3'b000;", "    end else {cal, samp, track} <= 3'b001;",
      "trk_until_ok"),
     ("  always_ff @(negedge clk or negedge rst_sync_n)", "  always_ff @(posedge clk or negedge rst_sync_n)",
      "cal_clk_low"),
