@@ -91,8 +91,11 @@ XCdac cdac 0 cap_cmim w=36.5u l=36.5u
 save v(out) v(vin) v(clk) v(xdut.trk_h) v(cal) v(ready) v(bias_ok) v(cmp) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vavdd) i(vdvdd)
 let tstop = tconvv + 0.51u
 * reltol 1e-3 (1e-4 elsewhere) halves this deck's CPU time, which the 52 runs of CI need; at tt and
-* ss_cold it moves the offsets by 20 to 60 uV and err_max by 60 uV (doc/design-notes.md).
+* ss_cold it moves the offsets by 20 to 60 uV and err_max by 60 uV. KLU gives the same figures as the
+* default solver in a quarter of the time at -40 C; elsewhere it broke the operating points of the
+* loop bench and the start-up ramp at ff_cold (doc/design-notes.md).
 option reltol=1e-3
+option klu
 tran 1n $&tstop 0 4n
 let half = dvddv/2
 * Before avdd: nothing may claim a bias or a trim.

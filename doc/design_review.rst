@@ -25,7 +25,7 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
      - tah (hard order) with rows order_bias_ok_low and order_ready_low; the other order, rst_n
        mid-trim and bias_ok lost mid-trim: benches order_avdd_first, order_rst_mid, order_ok_lost
        (make orders); make slow_ramp
-     - orders done at tt (recorded in doc/design-notes.md); the slow ramp see F1
+     - done at tt, orders and slow ramps recorded in doc/design-notes.md
    * - R2
      - slew and bandwidth at ss_cold
      - tail 140 uA, Cc 1.89 pF, sink cascode
@@ -41,9 +41,9 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
      - a mid-level comparator decision
      - rh_lscmp regenerates from an auto-zeroed input stage; cmp passes two flops; an unknown cmp
        keeps the trial bit
-     - cmp bench (row cmp_centred); lsdn bench for bias_ok's shifter; the logic bench is the next
-       step's
-     - shifters done; logic bench pending
+     - cmp bench (row cmp_centred); lsdn bench for bias_ok's shifter; the logic bench's cmp_unknown
+       and ok_unknown cases (row logic_bench)
+     - done; the ok_unknown case found gate flops that went unknown with bias_ok, now closed
    * - R5
      - level shifters at the supply pairings
      - rh_lsup with 6 um pull-downs and a power-up capacitor; both phases from one node (F3)
@@ -52,8 +52,8 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
    * - R6
      - CDAC switch before the gate opens
      - t_nov = 4 ns in the datasheet; settle and tah connect the CDAC at exactly t_nov
-     - row gate_open (tah, every corner)
-     - done; the routed clk-to-trk delay is the next step's
+     - row gate_open (tah, every corner); row flow_clk_trk (the routed path, flow bench)
+     - done
    * - R7
      - (+) operating point of loop, noise and trim
      - all three run in track mode with vin through its source
@@ -71,24 +71,25 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
      - done
    * - R10
      - model fitted to the uncompensated amplifier
-     - the model takes its poles from the loop bench's in-loop T(s)
-     - model_agreement
-     - next step (signoff/pending)
+     - the model takes A0, GB, p2 and z1 from the loop bench's in-loop T(s) over the crossover band,
+       and its slews from the settle step, at the same corner (model/fit.py)
+     - model bench at every corner (rows model_agreement, model_p2); the fault half_cc
+     - done
    * - R11
      - CI time of tah
-     - 4 cycles a bit and a 7.1 us timeline (F10)
+     - 4 cycles a bit, a 6.9 us timeline at reltol 1e-3, merged fingers, KLU (F10)
      - the CI log's time lines
      - see F10
    * - R12
      - PM 55..60 deg makes settling jump
      - placement of F4; PM 57..65 deg
      - loop at every corner; model_agreement
-     - PM done; model next step
+     - done: the model follows the ring within 3 ns at every corner
    * - C1
      - a slow avdd ramp trims before the OTA works
      - ok_h against a headroom replica (F8); a regulated reference in the benches (F1)
      - make slow_ramp; ok_trip's ok_rise_v
-     - see F1, F8
+     - done (F1, F8)
    * - C2
      - bias_ok = 1 with avdd absent
      - rh_lsdn ends in two inverters on dvdd
@@ -103,7 +104,7 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
      - on the 100 us ramp the trim followed a rising vref
      - the benches' reference follows avdd up to 1.9 V and is flat from there
      - make slow_ramp at 3.0 and 3.6 V (recorded)
-     - see doc/design-notes.md, "Slow ramps"
+     - done: code 31, 0.27 and 0.41 mV after trim (doc/design-notes.md, slow supply ramp)
    * - F2
      - the trim did not centre: threshold about 1 LSB from balance
      - rh_lscmp, AC-coupled to out and auto-zeroed at the second stage's balance in each bit's
@@ -127,7 +128,7 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
      - six of 48 samples stopped ngspice; abstol raised
      - rh_cal holds trk low until the synchronised bias_ok; abstol at ngspice's default
      - offset_trimmed, 48 samples
-     - see signoff/pending
+     - done: all 48 ran and met it, 0.49 mV worst (CI run of commit 9685978)
    * - F6
      - startup proved against half of nb's load
      - the startup bench loads nb with rh_ota, rh_trimdac, rh_lscmp and rh_lsdn as rh_top wires
@@ -154,7 +155,8 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
      - done
    * - F10
      - CI 249 CPU-minutes
-     - 4-cycle bits, a 7.1 us tah, a 4 ns largest step
+     - 4-cycle bits, a 6.9 us tah at reltol 1e-3, a 4 ns largest step; the extracted netlists' fingers
+       merged (layout/merge.py); KLU as ngspice's solver (doc/design-notes.md, CI time)
      - the CI log's wall and CPU time
      - see README
    * - G1
@@ -171,8 +173,8 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
      - one fit cannot serve F4 and the model
      - ota_pz reads p2 and z1 from the OTA's own response; model/poles.py with known-answer tests
        (a third pole at 6 GB among them)
-     - tests/test_poles.py; compensation rows
-     - done for F4; the model's fit is the next step's
+     - tests/test_poles.py, tests/test_model_fit.py; compensation rows; model bench
+     - done: ota_pz for F4, the model's own fit over the in-loop T(s)
    * - G4
      - ok_h's trip spread over process and mismatch
      - as F8

@@ -74,12 +74,13 @@ residual offset after trim was at most 0.976 mV in the 42 samples that ran (limi
 ## Set-up
 
 Tools the project needs, as installed on this machine kind: ngspice 45 with its d_cosim Icarus
-interface, Icarus Verilog, KLayout (the kit's DRC and LVS decks), Python 3.11 with gdstk and klayout
-(installed by `make deps`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
-sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
+interface and KLU, Icarus Verilog, KLayout (the kit's DRC and LVS decks), OpenROAD-flow-scripts in
+`$FLOW_HOME` (/opt/orfs/flow) with its ihp-sg13g2 platform, Python 3.11 with numpy, gdstk and
+klayout (installed by `make deps`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`.
 
-    make sim     # the whole IP at the typical corner: power-up, self-trim, track and hold (about 5 min)
+    make sim     # the whole IP at the typical corner: power-up, self-trim, track and hold (about 2 min)
     make test    # installs what the tests need (pip), builds rh_cal and the GDS, runs pytest; what .ci/run calls
 
 `make sim` and `make test` build the GDS of rh_ota and rh_trimdac first (`make layout`, into build/gds),
@@ -88,10 +89,12 @@ extract them with `signoff extract` and merge each extracted netlist's parallel 
 in `signoff/`: robin_hold.toml (all benches at the four locked corners and the 16-sample mismatch run
 at three temperatures), rh_ota.toml and rh_trimdac.toml (DRC, LVS and extraction of the drawn cells),
 and crossings.toml (ok_h's trip over mismatch at the crossings). Recorded runs outside CI:
-`make slow_ramp` (100 us supply ramps to 3.0 and 3.6 V, about an hour each on one core),
+`make slow_ramp` (100 us supply ramps to 3.0 and 3.6 V; 30 and 40 minutes on one core at commit
+562fd26, before KLU and reltol 1e-3 in tah),
 `make crossings` (the blocks' short benches and tah at the crossings) and `make orders` (the other
 supply order, rst_n mid-trim, bias_ok lost mid-trim). `make layout_png` draws doc/rh_ota.png and
-doc/rh_trimdac.png from the built GDS. `make tables` sweeps the gm/ID tables in `sizing/tables/` again
+doc/rh_trimdac.png from the built GDS, and `make plots` the datasheet's curves from the decks of the
+last `make signoff`. `make tables` sweeps the gm/ID tables in `sizing/tables/` again
 from the kit's models, and `make sizing` prints the OTA's first-cut sizing table that `ip/rh_ota.sp`
 cites. `python3 -m flow.run` takes rh_cal through the stock OpenROAD flow on ihp-sg13g2 to detailed
 routing in build/flow (about a CPU-minute) and prints the flow bench's figures.
@@ -105,11 +108,9 @@ routing in build/flow (about a CPU-minute) and prints the flow bench's figures.
 | flow/ | the stock OpenROAD flow for rh_cal: config.mk, rh_cal.sdc, hooks for tracks, routing, the clock tree and the final reports; run.py runs it and reads its reports |
 | benches/ | plain ngspice decks: startup, loop, settle, trim, tah, noise; block benches pedestal, lsdn, lsup, cmp, ota_pz, ota_dc; supply orders order_* |
 | layout/ | rh_layout.py (gdstk: rh_ota and rh_trimdac), merge.py (the extracted netlists' parallel fingers merged for simulation), rules.py (LU.b and the wide-metal spacing), plot.py |
-| model/ | poles.py, the pole-zero fit of the OTA's response (vector fitting) |
+| model/ | rh_tah.sv, the real-number SystemVerilog model; fit.py and bench.py, its fit from the loop and settle decks and the model bench; poles.py, the pole-zero fit of the OTA's response (vector fitting); params/tt.txt, a parameter file written by the model bench at tt |
 | sizing/ | square-law worked example, gm/ID tables swept from the kit, the OTA's first-cut sizing |
 | signoff/ | robin_hold.toml (kind models), the lock's copy robin_hold.limits.toml, rh_ota.toml and rh_trimdac.toml (kind analog), crossings.toml, pending |
-| tests/ | pytest; tests/cases/ holds the test inputs written here, tests/faults/ the planted faults (patches) |
+| tests/ | pytest; tests/logic/ holds rh_cal's logic bench and reset test around the model, tests/cases/ the test inputs written here, tests/faults/ the planted faults (patches) |
 | doc/ | datasheet.md, design-notes.md (each design failure, its cause and fix), design_review.rst (the review table: R1..R12, C1..C3, F1..F10, G1..G4) |
 
-Not built yet (listed in `signoff/pending`): the real-number model and its fit, the logic bench and the
-OpenROAD flow of rh_cal, and two of the four planted faults.

@@ -462,10 +462,14 @@ routing with both library corners and reads the routed timing at each corner wit
   -40 C took 5.2 minutes each and the cold corners 7 to 9, against 2.5 to 3.6 at 27 and 85 C (wall
   time of each run in a loaded CI). At ss_cold tah took 9.9 k accepted steps at reltol 1e-3, 7.6 ms
   an iteration, against 2.7 ms at tt: the default sparse solver spends far longer on each step.
-- **Fix:** every configuration selects KLU as ngspice's linear solver (option klu). The figures are
-  the same to the printed digit (tah at tt and ss_cold at reltol 1e-3 and 1e-4: offsets, code,
-  err_max, gate_open), and the time falls to 90 s for tah at ss_cold (reltol 1e-3; 367 s before),
-  92 s at tt (126 s), and 22 s for the trim deck at ss_cold (221 s).
+- **Fix:** tah selects KLU as ngspice's linear solver (option klu). The figures are the same to the
+  printed digit (tah at tt and ss_cold at reltol 1e-3 and 1e-4: offsets, code, err_max, gate_open),
+  and the time falls to 90 s for tah at ss_cold (reltol 1e-3; 367 s before) and 92 s at tt (126 s).
+- **KLU everywhere was tried and dropped.** In every configuration (CI run of commit 002cec1) it cut
+  the trim deck at ss_cold from 221 s to 22 s, but the loop bench's operating point failed at ss_cold
+  (vcm 1.4 V and one more), so did the model bench's copy of it, and the start-up ramp of 100 us
+  stopped at ok_h's trip at ff_cold (timestep too small at vref), which the default solver runs
+  through. The other benches keep the default solver.
 
 ## The trim on a slow supply ramp (F1, C1)
 - **Seen:** make slow_ramp (tah with avdd ramping 0 -> 3.3 V in 100 us, tt, commit ecf0d5e's
