@@ -1,11 +1,14 @@
 # Robin-Hold datasheet
 
-3.3 V track-and-hold input buffer with power-up offset trim, for a 10-bit SAR ADC with a 2 pF
-capacitor DAC, on IHP SG13G2 (sg13_hv MOS; trim logic in sg13g2_stdcell at 1.2 V).
+Robin-Hold is a 3.3 V track-and-hold input buffer for a microcontroller's 10-bit SAR ADC on IHP
+SG13G2. It samples the pin at 8 MS/s onto a 1.6 pF hold capacitor, drives the ADC's 2 pF capacitor
+DAC to within 0.5 mV 55 ns after the hold edge, and trims its own offset at power-up by using its
+two-stage OTA as a comparator. The analog part uses sg13_hv devices from a 3.0 to 3.6 V supply; the
+trim logic, rh_cal, is built from sg13g2_stdcell cells at 1.2 V.
 
-Every figure below names the run that made it: the bench (benches/), the corner, the netlist
-(schematic: no block is drawn yet) and the commit. Figures are from schematics with estimated wire
-loads; none is from an extracted layout.
+Every figure below names the run that made it: the bench (benches/), the corner, the netlist and the
+commit. rh_ota and rh_trimdac are simulated as their extracted layouts (capacitance only); the other
+blocks are schematics with estimated wire loads, so signoff labels the whole-IP figures "schematic".
 
 ## Ports
 
@@ -50,38 +53,74 @@ cmp, bias_ok (out); the trim logic rh_cal (rtl/rh_cal.sv) sits beside it and dri
 
 - The CDAC may connect to out no earlier than t_nov = 4 ns after clk's falling edge at the port.
 - The ADC samples only once ready = 1: while trimming, out is an open-loop comparator output.
-- The hold edge at the port opens the main gate within 1.64..2.57 ns over the corners (tah, row
-  gate_open, limit 3 ns).
+- The hold edge at the port opens the main gate within 1.45..2.11 ns over the corners (tah, row
+  gate_open, limit 3 ns, CI run of commit 51147c5). rh_cal's routed clk-to-trk path adds at most
+  0.29 ns at its slow corner (flow bench), against the kit buffer that stands in for it in tah.
 
 ## Characteristics
 
-Run: `signoff run signoff/robin_hold.toml`, schematics, corners tt (3.3 V, 27 C), ss_hot (3.0 V,
+Run: the CI run of commit 51147c5 (`signoff run signoff/robin_hold.toml`); rh_ota and rh_trimdac
+extracted (capacitance only), the other blocks schematic. Corners tt (3.3 V, 27 C), ss_hot (3.0 V,
 85 C, wcs passives), ss_cold (3.0 V, -40 C, wcs), ff_cold (3.6 V, -40 C, bcs); dvdd 1.2 / 1.08 /
-1.08 / 1.32 V; commit 697859b. Worst over the corners unless a corner is named.
+1.08 / 1.32 V. Worst over the corners unless a corner is named. tah runs at reltol 1e-3, every other
+bench at 1e-4.
 
 | Figure | Value | Bench, where | Limit |
 |---|---|---|---|
-| Track-and-hold error after self-trim, 55 ns after the hold edge | 0.919 mV tt; 1.606 mV worst (ff_cold) | tah | <= 2 mV |
-| Hold settling error 55 ns after the hold edge, 1 V CDAC step into 2 pF | 0.082 mV (ss_hot) | settle | <= 0.5 mV |
-| Time to settle within 0.5 mV | 12.2..31.4 ns (worst ss_cold) | settle | stretch 40 ns |
-| Phase margin, unity gain, 2 pF CDAC, vcm 1.4..2.4 V | 66.1 deg (ff_cold, 2.4 V) .. 75.4 deg | loop | >= 55 deg |
+| Track-and-hold error after self-trim, 55 ns after the hold edge | 0.187 mV tt; 0.313 mV worst (ss_hot) | tah | <= 2 mV |
+| Hold settling error 55 ns after the hold edge, 1 V CDAC step into 2 pF | 0.118 mV (ss_hot) | settle | <= 0.5 mV |
+| Time to settle within 0.5 mV | 22.0..34.9 ns (worst ss_cold) | settle | stretch 40 ns |
+| Phase margin, unity gain, 2 pF CDAC, vcm 1.4..2.4 V | 57.2 deg (ff_cold, 2.4 V) .. 63.3 deg | loop | >= 55 deg |
 | DC loop gain, vcm 1.4..2.4 V | 79.3 dB (ss_hot, 2.4 V) .. 89.7 dB | loop | >= 66 dB |
-| Unity-gain frequency of the loop | 50.5..80 MHz | loop | |
-| Ready after the end of a 1 us supply ramp | 7.50..7.75 us | tah | <= 15 us |
+| OTA's second pole and zero, against GB | p2 2.23..2.79 GB; z1 9.36..12.5 GB | ota_pz | p2 >= 2.2 GB; z1 >= 10 GB (open, ss_hot and ff_cold) |
+| Ready after the end of a 1 us supply ramp | 4.00..4.13 us | tah | <= 15 us |
 | Trim span, mid-code to each end, input-referred | 16.9 mV (ss_cold) .. 23.2 mV | trim | >= 12 mV |
-| Residual offset after trim, mismatch samples at tt, 27/-40/85 C | at most 0.976 mV in the 42 samples that ran; 6 of 48 stop the simulator (pending) | tah | <= 1.5 mV |
+| Offset before trim, 48 mismatch samples at tt, 27/-40/85 C | 0.058..4.51 mV | tah | reported |
+| Residual offset after trim, the same 48 samples | 0.005..0.49 mV | tah | <= 1.5 mV |
+| Trim comparator's threshold against the unity-gain balance | 0.288..0.331 mV | cmp | 0.3 mV (open, ss_hot and ss_cold) |
 | Power while converting, both supplies | 2.50 mW (tt) | tah | <= 3.5 mW |
-| Bias within 5 % after a 1 us and a 100 us ramp | 0 us | startup | <= 2 us |
-| Hold-phase output noise with kT/C, an estimate from .noise (CDAC's own switch included) | 188 uV tt; 220 uV (ss_hot) | noise | stretch 200 uV |
-| Pedestal at 1.4 and 2.4 V relative to 1.9 V | 0.226..0.352 mV | pedestal | <= 0.5 mV (project's row) |
+| Bias within 5 % after a 1 us and a 100 us ramp | 0..0.10 us | startup | <= 2 us |
+| avdd at which bias_ok rises, 100 us ramp, vref 1.9 V | 2.726..2.728 V | ok_trip | 2.5..3.0 V |
+| Main gate open after the hold edge at the port | 1.45..2.11 ns | tah | <= 3 ns |
+| Pedestal at 1.4 and 2.4 V relative to 1.9 V | 0.31..0.58 mV (worst ff_cold) | pedestal | 0.5 mV (open at ff_cold) |
+| Hold-phase output noise with kT/C, an estimate from .noise | 145..193 uVrms (worst ss_hot) | noise | stretch 200 uVrms |
+| Model against transistors, time to settle within 0.5 mV | 1.56..2.97 ns (worst ss_cold) | model (model, transistors, Icarus) | <= 5 ns |
+| rh_cal's logic bench and reset test | 0 failures, 0 unknown outputs | logic (model and RTL, Icarus) | 0 |
+| rh_cal routed, slow and fast corners, 5 % derate | setup 4.63 ns, hold 0.121 ns, 0 routing violations; clk to trk 0.29 ns | flow (OpenROAD) | >= 0 ns, 0; 0.88 ns |
 
-The curves below are drawn by doc/plots.py from the same run's decks (generated files):
+The curves are drawn by doc/plots.py from the same run's decks (generated files):
 
-![loop gain at tt](loop_tt.png)
+![loop gain at the corners](loop_corners.png)
+
+![hold step at the corners](settle_corners.png)
+
+![offset before and after trim over the mismatch samples](offset_samples.png)
 
 ![power-up, trim and conversions at tt](tah_tt.png)
 
-## Not yet characterised
+The drawn cells, from the GDS that `make layout` builds (layout/plot.py):
 
-Layout and extraction, the real-number model, the logic's own bench and flow, and the runs at the
-crossings of the corners are not done yet; signoff/pending lists each.
+![rh_ota](rh_ota.png)
+
+![rh_trimdac](rh_trimdac.png)
+
+## Recorded runs outside CI
+
+These run the same decks at tt with rh_ota and rh_trimdac extracted; doc/design-notes.md has their
+details.
+
+| Run | Result |
+|---|---|
+| make slow_ramp, 100 us ramp to 3.0 V (commit 562fd26) | code 31, offset 0.403 mV before trim and -0.270 mV after, err_max 0.170 mV, ready 5.0 us before the ramp's end |
+| make slow_ramp, 100 us ramp to 3.6 V (commit 562fd26) | code 31, 0.430 mV before trim and 0.413 mV after, err_max 0.061 mV, ready 20.0 us before the ramp's end |
+| make orders, avdd 1 us before dvdd (commit 4fbf866) | gates off while dvdd is absent; one trim, code 31, 0.071 mV, ready 4.70 us after the ramp |
+| make orders, rst_n low mid-trim (commit 4fbf866) | trims again from mid-code: code 31, 0.071 mV, ready 4.45 us after rst_n returns |
+| make orders, avdd dipping to 2.3 V for 2 us mid-trim (commit 4fbf866) | bias_ok falls, trims again: code 31, 0.071 mV, ready 4.13 us after avdd returns |
+
+## Open items
+
+Three rows of the project's own are not met; signoff/pending gives their figures and the attempts
+made. The OTA's zero sits at 9.4 GB at ss_hot against the 10 GB that the compensation placement
+asks (phase margin and settling are met). The trim comparator's threshold is 0.33 mV from the
+unity-gain balance at ss_hot and ss_cold against 0.3 mV (the residual offset after trim is met over
+all 48 samples). The pedestal spread over the signal range is 0.575 mV at ff_cold against 0.5 mV.

@@ -499,8 +499,8 @@ unity gain, with e = hold + vos + lsb (code - 32) - out:
 
 Each 10 ps step is a Heun (trapezoidal predictor-corrector) update of these equations. The hold node
 follows vin or vref through 1 kOhm plus ron onto chold and takes ped at each gate's opening. In trim
-mode the comparator decides on hold + vos + lsb (code - 32) - vref + vth_cmp when trk_r falls, and cmp
-shows it t_bit later.
+mode the comparator decides on hold + vos + lsb (code - 32) - lsb / 2 - vref + vth_cmp when trk_r
+falls (the half-LSB unit on ml moves the balance down by half a step), and cmp shows it t_bit later.
 
 The model bench (`python3 -m model.bench`, bench model) runs the loop and settle decks on transistors
 at the corner, with the extracted rh_ota and rh_trimdac ahead of the parents. It fits a0, gb, p2 and z1
@@ -509,7 +509,8 @@ and vos from the settle step. It then fits sr_int so that the model's first over
 step equals the transistors', and runs the settle step on the model in Icarus.
 
 Model bench at the four corners (commit b947064's bench, circuits of 562fd26, rh_ota and rh_trimdac
-extracted, one run each with `signoff sim ... model --corner C -j 1`):
+extracted, one run each with `signoff sim ... model --corner C -j 1`; the CI run of commit 51147c5 gave
+dt_settle_ns 1.56..2.97 ns and p2 / gb 1.87..2.14):
 
 | Corner | t_settle model, up / down (ns) | transistors, up / down (ns) | dt_settle_ns | gb (MHz) | p2 / gb | z1 (MHz) | sr_up / sr_dn / sr_int (V/us) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -537,7 +538,16 @@ We noted the following on the way:
   2 pi z1, so z1 read -3.03 GHz for -483 MHz at tt. A known-answer test of three zeros covers it.
 - **The trim deck's operating point falls back to a transient one at ss_cold** (11 CPU-minutes
   before we stopped it). The bench takes vos from the settle step and keeps lsb at the tt value of
-  benches/trim.sp (0.646 mV), so the trim step is not fitted per corner.
+  benches/trim.sp (0.646 mV), so the trim step is not fitted per corner. The trim deck now reads its
+  offsets after a supply ramp (22 s at tt, 221 s at ss_cold), but the bench was not changed back.
+- **The logic bench's trim cases missed the centre by half an LSB.** The first model decided without
+  the half-LSB unit, so 17 of 48 cases left more than half an LSB plus vth_cmp (code 30 left
+  -0.770 mV at 27 C). Fix: the decision includes -lsb / 2, and the replica's pedestal lands in the
+  same block, so their order is fixed. All 48 cases pass.
+- **An unknown bias_ok left the gates unknown.** The logic bench's ok_unknown case (bias_ok at X for
+  one clock period) drove trk to X for a whole track phase, against rh_cal's own rule that an unknown
+  bias_ok restarts like a low one: the gate flops computed ok_s && ..., which is X. Fix: the gate flops
+  take the else branch, all three low, unless ok_s is 1.
 
 Known limits: the downward step's undershoot is 130 mV on the model against 194 mV on transistors
 (tt), and the settling time can jump by half a ring period where an extremum of the ring sits near
