@@ -34,6 +34,8 @@ and rh_trimdac extracted, capacitance only, the other blocks schematic with esti
 signoff labels the figures "schematic"; four locked corners, 16 mismatch samples at tt at three
 temperatures). The verdict is SIGNOFF OPEN: the three rows missed are the project's own and stand in
 signoff/pending, so this is not signed off. The rows after the locked ones are the project's own.
+The CI run of commit e7fb0b3 (`.ci/run` on a clean clone with an empty HOME, 8 cores) gave the same
+table, ended with exit 0, and took 28 min 17 s of wall time and 164.2 CPU-minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -470,6 +470,8 @@ routing with both library corners and reads the routed timing at each corner wit
   (vcm 1.4 V and one more), so did the model bench's copy of it, and the start-up ramp of 100 us
   stopped at ok_h's trip at ff_cold (timestep too small at vref), which the default solver runs
   through. The other benches keep the default solver.
+- **Result:** the CI run of commit e7fb0b3 took 164.2 CPU-minutes and 28 minutes of wall time on 8
+  cores, the model, logic and flow benches and four faults included.
 
 ## The trim on a slow supply ramp (F1, C1)
 - **Seen:** make slow_ramp (tah with avdd ramping 0 -> 3.3 V in 100 us, tt, commit ecf0d5e's
