@@ -473,6 +473,30 @@ routing with both library corners and reads the routed timing at each corner wit
 - **Result:** the CI run of commit e7fb0b3 took 164.2 CPU-minutes and 28 minutes of wall time on 8
   cores, the model, logic and flow benches and four faults included.
 
+## The crossings (make crossings)
+Runs: make crossings at commit 51147c5 (the blocks' short benches and tah at the seven crossings of
+signoff/crossings.toml, rh_ota and rh_trimdac extracted, the rest schematic), recorded outside CI.
+ff_hot is ff at 3.0 V and 85 C; ss_bcs_cold and ff_wcs_hot put the passives against the
+transistors; a36_d108 is avdd 3.6 V with dvdd 1.08 V (sf, -40 C) and a30_d132 avdd 3.0 V with dvdd
+1.32 V (fs).
+
+| Crossing | lsup rise / skew (ns) | lsdn trip (V) | cmp_err (mV) | loop PM (deg) | settle err 55 ns (mV) | tah code, after trim (mV), err_max (mV), gate_open (ns) |
+|---|---|---|---|---|---|---|
+| ff_hot | 1.08 / 0.013 | 1.32 | 0.289 | 57.7 | 0.029 | 31, -0.318, 0.261, 1.74 |
+| ss_bcs_cold | 1.23 / 0.003 | 1.70 | no value | no value | 0.032 | 31, -0.262, 0.124, 1.94 |
+| ff_wcs_hot | 1.10 / 0.018 | 1.28 | 0.292 | 61.3 | 0.111 | 31, -0.243, 0.161, 1.74 |
+| sf | 0.98 / 0.014 | 1.55 | 0.307 | 60.5 | 0.057 | 31, 0.006, 0.179, 1.70 |
+| fs | 1.01 / 0.014 | 1.44 | 0.276 | 59.7 | 0.057 | 31, 0.113, 0.188, 1.66 |
+| a36_d108 | 1.13 / 0.006 | 1.50 | 0.269 | 60.2 | 0.057 | 30, -0.216, 0.658, 1.94 |
+| a30_d132 | 0.97 / 0.013 | 1.49 | no value | 59.9 | 0.059 | 31, -0.327, 0.205, 1.55 |
+
+- Every row that ran is met (lsup within 2 ns, skew within 0.1 ns, PM above 55 deg, settling error
+  within 0.5 mV, tah's error within 2 mV and its offset within 1.5 mV, gate_open within 3 ns), except
+  cmp_err at sf, 0.307 mV against the 0.3 mV of the project's row, as at ss_hot in CI.
+- **Open:** three operating points did not converge and the simulator stopped ("transient op failed,
+  timestep too small"): loop and cmp at ss_bcs_cold, and cmp at a30_d132. They are not mended yet and
+  stand in signoff/pending (crossings). At the locked corners the same decks converge.
+
 ## The trim on a slow supply ramp (F1, C1)
 - **Seen:** make slow_ramp (tah with avdd ramping 0 -> 3.3 V in 100 us, tt, commit ecf0d5e's
   circuits): bias_ok rose at about 2.6 V, the trim ran while avdd climbed from 2.65 to 2.87 V, and the
