@@ -116,6 +116,7 @@ details.
 | make orders, avdd 1 us before dvdd (commit 4fbf866) | gates off while dvdd is absent; one trim, code 31, 0.071 mV, ready 4.70 us after the ramp |
 | make orders, rst_n low mid-trim (commit 4fbf866) | trims again from mid-code: code 31, 0.071 mV, ready 4.45 us after rst_n returns |
 | make orders, avdd dipping to 2.3 V for 2 us mid-trim (commit 4fbf866) | bias_ok falls, trims again: code 31, 0.071 mV, ready 4.13 us after avdd returns |
+| make crossings, seven crossings of process, passives, temperature and the two supplies (commit 51147c5) | tah trims to code 30 or 31 with at most 0.33 mV after trim, err_max at most 0.66 mV and gate_open at most 1.94 ns; the blocks' rows are met where they ran but the comparator's centring at sf (0.307 mV); loop and cmp at ss_bcs_cold and cmp at a30_d132 stopped the simulator (open) |
 
 ## Open items
 
