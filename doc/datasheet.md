@@ -106,8 +106,8 @@ The drawn cells, from the GDS that `make layout` builds (layout/plot.py):
 
 ## Recorded runs outside CI
 
-These run the same decks at tt with rh_ota and rh_trimdac extracted; doc/design-notes.md has their
-details.
+These run the same decks, the slow ramps and orders at tt, with rh_ota and rh_trimdac extracted;
+doc/design-notes.md has their details.
 
 | Run | Result |
 |---|---|
