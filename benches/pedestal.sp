@@ -7,7 +7,9 @@
 .subckt pedpath avdd vss vin vref en_h en_hb enr_h enr_hb nbo hold
 Rs   vin  a    1k
 Xmain avdd vss a hold en_h en_hb rh_tgate
-Rr   vref ar   100
+* the replica's path as rh_top has it: vref's 100 Ohm source and Rrep (0.9 kOhm rppd)
+Rr   vref ar0  100
+XRrep ar0 ar vss rppd w=1u l=3.2u b=0
 Xrepl avdd vss ar hold enr_h enr_hb rh_tgate
 Xch  hold vss rh_hold
 * OTA (+) input device and half of its tail (10 uA mirror ratio 6)
