@@ -5,7 +5,7 @@
 
 .subckt rh_trimdac avdd vss nb ml mr t0_h t0_hb t1_h t1_hb t2_h t2_hb t3_h t3_hb t4_h t4_hb t5_h t5_hb cal_h cal_hb
 * UNIT SOURCE
-* Iu = IREF / 48, 0.21 uA at tt: span 63 Iu / gm1 = +-22 mV, 13.4 uA in all.
+* Iu = IREF / 48, 0.21 uA at tt: span 63 Iu / gm1 = +-22 mV, 13.4 uA in all (hand-run decks).
 * Ten l=1u elements in series, each the bias diode's own length, so Iu tracks IREF over the corners
 * (1.02..1.14 x, against 0.68..0.94 x for one w=0.5u l=12.5u device). Bit k has 2^k fingers of 0.4 um
 * in each element: one finger and one length for the whole array.

@@ -29,7 +29,8 @@ netlist (all on schematics so far).
   21.3, 29.7, 31.5 uA; t_bias_us 0..0.008 us at both ramps.
 - **rh_ota.** NMOS pair (inp, the hold node; inn), PMOS mirror (ml the diode side, mr the first
   stage's output; both go to the trim DAC), PMOS common-source second stage, cascoded NMOS sink, Cc
-  (cap_cmim) with Rz (rppd). Supply about 700 uA at tt: tail 140, second stage 545, cascode bias 10.
+  (cap_cmim) with Rz (rppd). Supply about 700 uA at tt: tail 140, second stage 545, cascode bias 10
+  (a hand-run operating point whose commit was not recorded).
   With cal_h = 0, Sfb closes fb to inn (unity gain through the load) and Scc closes mr to Cc and Rz.
   With cal_h = 1, Scn ties inn to vref, Sfb and Scc open and Shd holds Cc's free end (cx) at avdd:
   an open-loop comparator, out high when inp exceeds vref plus the offset. While eq_hb = 0 (the
@@ -44,10 +45,11 @@ netlist (all on schematics so far).
   with out low, and weak keepers hold the low side. A dvdd lost after it was up leaves the last state.
   No static current flows.
 - **rh_lsdn.** Stage A is an NMOS common source with a diode in its source against a pull-up mirrored
-  from nb, so the trip is Vgs + Vgs at about 0.5 uA, near the 1.9 V mid-scale (lsdn bench: 1.49 V tt,
-  1.67 V ss_cold, 1.51 V ss_hot, 1.48 V ff_cold). An input that is low or an absent avdd leaves out at
+  from nb, so the trip is Vgs + Vgs at about 0.5 uA, near the 1.9 V mid-scale (lsdn bench, CI run of
+  commit e7fb0b3: 1.49 V tt, 1.67 V ss_cold, 1.51 V ss_hot, 1.48 V ff_cold). An input that is low or an absent avdd leaves out at
   0 with or without the bias. While a is high a second weak pull-up is switched in, a hysteresis of
-  42..61 mV, so a slow input never leaves out at mid-level. Static current 1.3 uA at tt with in low.
+  41..61 mV (same run), so a slow input never leaves out at mid-level. Static current 1.3 uA at tt
+  with in low (a hand run whose commit was not recorded).
 
 ## rh_ota
 Figures from hand-run block decks (OTA alone, an ideal 10 uA into the nb diode as its bias) unless a
@@ -155,7 +157,7 @@ Figures from hand-run block decks and the pedestal bench.
   ratio) and the NMOS narrowed to 2.5 um: 0.35 mV worst (pedestal bench, four corners).
 - **Ron margin at ss_hot.** A 5 um PMOS gave 2.72 kOhm and a 6.6 ns acquisition time constant
   against 7 ns. Fix: 5.5 um: 2.49 kOhm, 6.2 ns (worst at vin = 2.0 V, where the PMOS alone conducts;
-  2.12 kOhm ss_cold, 1.54 tt, 0.84 ff_cold).
+  2.12 kOhm ss_cold, 1.54 tt, 0.84 ff_cold; hand runs of the pedestal bench, commit not recorded).
 - **The pedestal needs both phases together.** 0.3 ns of skew between en_h and en_hb moved it up to
   0.47 mV (en_hb late) or 0.69 mV (en_hb early) at ff_cold; with the sizes kept, it moves at most
   0.36 mV over 1.4..2.4 V for 0.3, 0.4 and 0.5 ns edges. This is why rh_lsup takes both phases from
