@@ -88,7 +88,7 @@ XCdac cdac 0 cap_cmim w=36.5u l=36.5u
 .csparam tconvv={tconv}
 
 .control
-save v(out) v(vin) v(clk) v(xdut.trk_h) v(cal) v(ready) v(bias_ok) v(cmp) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vavdd) i(vdvdd)
+save v(out) v(vin) v(clk) v(trk) v(xdut.trk_h) v(cal) v(ready) v(bias_ok) v(cmp) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vavdd) i(vdvdd)
 let tstop = tconvv + 0.51u
 * reltol 1e-3 (1e-4 elsewhere) halves this deck's CPU time, which the 52 runs of CI need; at tt and
 * ss_cold it moves the offsets by 20 to 60 uV and err_max by 60 uV. KLU gives the same figures as the
@@ -141,6 +141,11 @@ while k lt 4
     meas tran tg when v(xdut.trk_h)=$&hv fall=1 td=$&tf
     let gate_open_ns = (tg - tf)*1e9
     print gate_open_ns
+    * The part of it after rh_top's trk pin (shifter and gate drive). The routed clk-to-trk of rh_cal
+    * takes the place of the bench's stand-in ahead of that pin (bridges, buffer).
+    meas tran ttrk when v(trk)=$&half fall=1 td=$&tf
+    let gate_path_ns = (tg - ttrk)*1e9
+    print gate_path_ns
   end
   if e gt err_max_mv
     let err_max_mv = e

@@ -77,7 +77,9 @@ XI2N ok_h okb vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u
 *      (= "not ok", and x high = start-up on) before the weak pull-ups and the bias can set them;
 *      okr and ok_h sit on their load to vss. ok_h stays 0 until both checks are truly met.
 XCX  avdd x   cap_cmim w=3.7u l=3.7u
-XCZ  avdd za  cap_cmim w=3.7u l=3.7u
+* XCZ: 40 fF on za, twice the others. With 20 fF the gain stage's switching at the trip stopped the
+*      simulator (KLU, 100 us ramp at ff_cold); at 40 fF za falls over a few ns and the trip runs.
+XCZ  avdd za  cap_cmim w=5.2u l=5.2u
 XCV  avdd zv  cap_cmim w=3.7u l=3.7u
 XCN  avdd zn  cap_cmim w=3.7u l=3.7u
 XCO  avdd okb cap_cmim w=3.7u l=3.7u
