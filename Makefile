@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout_png sim test deps signoff tables sizing slow_ramp orders crossings plots clean
+.PHONY: all rtl layout layout_png sim test deps signoff tables sizing slow_ramp orders crossings plots sine_sweep sine_plot clean
 
 all: rtl
 
@@ -53,6 +53,27 @@ orders: rtl layout
 	$(SIGNOFF) sim signoff/robin_hold.toml order_avdd_first --corner tt -j 1 --out build/runs/orders/order_avdd_first
 	$(SIGNOFF) sim signoff/robin_hold.toml order_rst_mid --corner tt -j 1 --out build/runs/orders/order_rst_mid
 	$(SIGNOFF) sim signoff/robin_hold.toml order_ok_lost --corner tt -j 1 --out build/runs/orders/order_ok_lost
+
+# SINAD and SFDR over the input frequency: cycles periods in 64 samples at 8 MS/s (0.125..3.875 MHz),
+# one core a corner; make -j3 sine_sweep runs the three corners side by side.
+SINE_CYCLES := 1,3,7,15,31
+COMMA := ,
+SINE_CORNERS := tt ss_hot ss_cold
+
+sine_sweep: $(addprefix sine_sweep_,$(SINE_CORNERS))
+
+# Row sine_sinad holds at 0.375 MHz only, so signoff's verdict over the sweep is not the target's;
+# every run must give its SINAD.
+sine_sweep_%: rtl layout
+	rm -rf build/runs/sine_sweep/$*
+	-$(SIGNOFF) sim signoff/robin_hold.toml sine --corner $* --at cycles=$(SINE_CYCLES) -j 1 --out build/runs/sine_sweep/$*
+	@for m in $(subst $(COMMA), ,$(SINE_CYCLES)); do \
+	  grep -q '^sinad_db = ' build/runs/sine_sweep/$*/spec/sine/$*_cycles_$$m.0/post.log || \
+	  { echo "sine_sweep: no SINAD at $* cycles=$$m"; exit 1; }; done
+
+sine_plot:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/sine_plot.py build/runs/sine_sweep doc/sine_sinad.png
 
 CROSS_BENCHES := lsup lsdn cmp loop settle tah
 CROSS_CORNERS := ff_hot ss_bcs_cold ff_wcs_hot sf fs a36_d108 a30_d132

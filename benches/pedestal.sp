@@ -1,57 +1,56 @@
-* pedestal: Robin-Hold sampling gate pedestal and on-resistance (rh_tgate, rh_hold)
+* pedestal: Robin-Hold sampling gate pedestal with rh_top's own hold-node load, and the gate's on-resistance
 
-.include ../ip/rh_tgate.sp
-.include ../ip/rh_hold.sp
+.include ../ip/rh_top.sp
+.param vdd=3.3 dvdd=1.2
 
-* one sampling path: source, main gate, hold capacitor, OTA input gate, replica gate
-.subckt pedpath avdd vss vin vref en_h en_hb enr_h enr_hb nbo hold
-Rs   vin  a    1k
-Xmain avdd vss a hold en_h en_hb rh_tgate
-* the replica's path as rh_top has it: vref's 100 Ohm source and Rrep (0.9 kOhm rppd)
-Rr   vref ar0  100
-XRrep ar0 ar vss rppd w=1u l=3.2u b=0
-Xrepl avdd vss ar hold enr_h enr_hb rh_tgate
-Xch  hold vss rh_hold
-* OTA (+) input device and half of its tail (10 uA mirror ratio 6)
-XMi  avdd hold so vss sg13_hv_nmos w=20u l=1u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40.76u
-XMt  so   nbo  vss vss sg13_hv_nmos w=12u l=1u ng=1 as=4.56p ad=4.56p ps=24.76u pd=24.76u
-XCw  hold vss cparasitic C=5f
+* ---- One sampling path: rh_top itself (main and replica gates, hold capacitor, rh_ota on rh_bias's nb
+* with its trim DAC at code 32), vin through 1 kOhm, vref through 100 Ohm, the CDAC on out behind its
+* gate (con, conb). trk, trk_r and cal come through kit buffers from the bench's 1.2 V sources.
+.subckt pedpath avdd dvdd vss vin_src vref_src trk_src trkr_src cal_src hi lo con conb
+Rs vin_src vin 1k
+Rr vref_src vref 100
+Xbtrk trk trk_src dvdd vss sg13g2_buf_2
+Xbtrr trk_r trkr_src dvdd vss sg13g2_buf_2
+Xbcal cal cal_src dvdd vss sg13g2_buf_1
+Xbt5 t5 hi dvdd vss sg13g2_buf_1
+Xbt4 t4 lo dvdd vss sg13g2_buf_1
+Xbt3 t3 lo dvdd vss sg13g2_buf_1
+Xbt2 t2 lo dvdd vss sg13g2_buf_1
+Xbt1 t1 lo dvdd vss sg13g2_buf_1
+Xbt0 t0 lo dvdd vss sg13g2_buf_1
+Xdut avdd dvdd vss vin vref out out trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok rh_top
+XCcmp cmp vss cparasitic C=5f
+XCok bias_ok vss cparasitic C=5f
+XMcn out con cdac vss sg13_hv_nmos w=40u l=0.45u ng=8 as=3.4p ad=3.4p ps=50u pd=50u
+XMcp out conb cdac avdd sg13_hv_pmos w=80u l=0.45u ng=16 as=6.8p ad=6.8p ps=100u pd=100u
+XCdac cdac vss cap_cmim w=36.5u l=36.5u
 .ends pedpath
 
-vdd  avdd 0 {vdd}
-* bench bias for the OTA-like loads: 10 uA into a w=2u l=1u diode, as from rh_bias
-Ib   avdd nbo 10u
-XMb  nbo nbo 0 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-* gate drive: each path's gate from its own rh_lsup, fed by a kit buffer on dvdd, falling at 50 ns
-* (the hold edge); a 6 fF wire on each phase. The replica gates of the three main paths are held open.
-.param dvdd=1.2
-vdvdd dvdd 0 {dvdd}
-ven en_src 0 pwl(0 {dvdd} 50n {dvdd} 50.2n 0)
-.subckt drive avdd dvdd vss src h hb
-Xb  d src dvdd vss sg13g2_buf_2
-Xls dvdd avdd vss d h hb rh_lsup
-XCw1 h  vss cparasitic C=6f
-XCw2 hb vss cparasitic C=6f
-.ends drive
-Xd1 avdd dvdd 0 en_src en1_h en1_hb drive
-Xd2 avdd dvdd 0 en_src en2_h en2_hb drive
-Xd3 avdd dvdd 0 en_src en3_h en3_hb drive
-Xd4 avdd dvdd 0 en_src en4_h en4_hb drive
-venr  enr_h  0 0
-venrb enr_hb 0 {vdd}
-vref vref 0 1.9
-v1 in1 0 1.4
-v2 in2 0 1.9
-v3 in3 0 2.4
-X1 avdd 0 in1 vref en1_h en1_hb enr_h enr_hb nbo h1 pedpath
-X2 avdd 0 in2 vref en2_h en2_hb enr_h enr_hb nbo h2 pedpath
-X3 avdd 0 in3 vref en3_h en3_hb enr_h enr_hb nbo h3 pedpath
-* trim mode: main held open, replica samples vref and opens at 50 ns
-vofh  off_h  0 0
-vofhb off_hb 0 {vdd}
-X4 avdd 0 in2 vref off_h off_hb en4_h en4_hb nbo h4 pedpath
+* ---- Supplies and levels. The operating point of four rh_top copies did not converge at every corner,
+* so the bench powers up as tah does: dvdd first, then avdd in 0.5 us with vref and the inputs following
+* it, the bias settled by the hold edge at 1.2 us.
+.param tedge=1.2u
+vdvdd dvdd 0 pwl(0 0 50n {dvdd})
+vdd avdd 0 pwl(0 0 100n 0 0.6u {vdd})
+vhi hi 0 pwl(0 0 50n {dvdd})
+vlo lo 0 0
+vref vref 0 pwl(0 0 100n 0 {100n + 0.5u*1.9/vdd} 1.9)
+v1 in1 0 pwl(0 0 100n 0 {100n + 0.5u*1.4/vdd} 1.4)
+v2 in2 0 pwl(0 0 100n 0 {100n + 0.5u*1.9/vdd} 1.9)
+v3 in3 0 pwl(0 0 100n 0 {100n + 0.5u*2.4/vdd} 2.4)
 
-* Ron: gates held on, a at v, b at v + 10 mV, current read through vr*
+* ---- Normal mode: the main gates open at the hold edge, trk_r and cal low, the CDAC on out.
+ven en_src 0 pwl(0 0 50n {dvdd} {tedge} {dvdd} {tedge+0.2n} 0)
+X1 avdd dvdd 0 in1 vref en_src lo lo hi lo avdd 0 pedpath
+X2 avdd dvdd 0 in2 vref en_src lo lo hi lo avdd 0 pedpath
+X3 avdd dvdd 0 in3 vref en_src lo lo hi lo avdd 0 pedpath
+
+* ---- Trim mode: the main gate held open, the replica samples vref and opens at the hold edge, and
+* rh_ota compares the held sample against vref as in rh_top, with the CDAC off its output.
+X4 avdd dvdd 0 in2 vref lo en_src hi hi lo 0 avdd pedpath
+
+* ---- Ron: gates held on, a at v, b at v + 10 mV, current read through vr*, on their own supply
+vddr avdd_r 0 {vdd}
 von  on_h  0 {vdd}
 vonb on_hb 0 0
 .subckt rontest avdd vss on_h on_hb params: v=1.9
@@ -60,34 +59,36 @@ va  a  vss {v}
 vbb vb vss {v+10m}
 Xg avdd vss a b on_h on_hb rh_tgate
 .ends rontest
-Xr1 avdd 0 on_h on_hb rontest v=1.4
-Xr2 avdd 0 on_h on_hb rontest v=1.7
-Xr3 avdd 0 on_h on_hb rontest v=1.9
-Xr4 avdd 0 on_h on_hb rontest v=2.0
-Xr5 avdd 0 on_h on_hb rontest v=2.1
-Xr6 avdd 0 on_h on_hb rontest v=2.4
+Xr1 avdd_r 0 on_h on_hb rontest v=1.4
+Xr2 avdd_r 0 on_h on_hb rontest v=1.7
+Xr3 avdd_r 0 on_h on_hb rontest v=1.9
+Xr4 avdd_r 0 on_h on_hb rontest v=2.0
+Xr5 avdd_r 0 on_h on_hb rontest v=2.1
+Xr6 avdd_r 0 on_h on_hb rontest v=2.4
 
-.tran 0.05n 72n
+* KLU as in tah, and a step of at most 1 ns (0.05 ns over the whole power-up took over 6 CPU-minutes).
+.options klu
+.tran 0.05n {tedge+22n} 0 1n
 
-.meas tran vin_1p4  find v(in1) at=50n
-.meas tran vin_1p9  find v(in2) at=50n
-.meas tran vin_2p4  find v(in3) at=50n
-.meas tran vref_at  find v(vref) at=50n
-.meas tran vh_1p4   find v(h1) at=70n
-.meas tran vh_1p9   find v(h2) at=70n
-.meas tran vh_2p4   find v(h3) at=70n
-.meas tran vh_rep   find v(h4) at=70n
+.meas tran vin_1p4  find v(x1.vin) at={tedge}
+.meas tran vin_1p9  find v(x2.vin) at={tedge}
+.meas tran vin_2p4  find v(x3.vin) at={tedge}
+.meas tran vref_at  find v(x4.vref) at={tedge}
+.meas tran vh_1p4   find v(x1.xdut.hold) at={tedge+20n}
+.meas tran vh_1p9   find v(x2.xdut.hold) at={tedge+20n}
+.meas tran vh_2p4   find v(x3.xdut.hold) at={tedge+20n}
+.meas tran vh_rep   find v(x4.xdut.hold) at={tedge+20n}
 .meas tran ped_1p4_mv param='abs(vh_1p4-vin_1p4)*1e3'
 .meas tran ped_1p9_mv param='abs(vh_1p9-vin_1p9)*1e3'
 .meas tran ped_2p4_mv param='abs(vh_2p4-vin_2p4)*1e3'
 .meas tran ped_rep_mv param='abs(vh_rep-vref_at)*1e3'
 .meas tran ped_rel_max_mv param='max(abs(vh_1p4-vin_1p4-vh_1p9+vin_1p9), abs(vh_2p4-vin_2p4-vh_1p9+vin_1p9))*1e3'
 .meas tran ped_trim_max_mv param='max(max(abs(vh_1p4-vin_1p4-vh_rep+vref_at), abs(vh_1p9-vin_1p9-vh_rep+vref_at)), abs(vh_2p4-vin_2p4-vh_rep+vref_at))*1e3'
-.meas tran ir1 find i(v.xr1.vr) at=10n
-.meas tran ir2 find i(v.xr2.vr) at=10n
-.meas tran ir3 find i(v.xr3.vr) at=10n
-.meas tran ir4 find i(v.xr4.vr) at=10n
-.meas tran ir5 find i(v.xr5.vr) at=10n
-.meas tran ir6 find i(v.xr6.vr) at=10n
+.meas tran ir1 find i(v.xr1.vr) at={tedge}
+.meas tran ir2 find i(v.xr2.vr) at={tedge}
+.meas tran ir3 find i(v.xr3.vr) at={tedge}
+.meas tran ir4 find i(v.xr4.vr) at={tedge}
+.meas tran ir5 find i(v.xr5.vr) at={tedge}
+.meas tran ir6 find i(v.xr6.vr) at={tedge}
 .meas tran ron_max_kohm param='10m/min(min(min(abs(ir1),abs(ir2)),min(abs(ir3),abs(ir4))),min(abs(ir5),abs(ir6)))/1k'
 .end

@@ -100,6 +100,8 @@ at three temperatures), rh_ota.toml and rh_trimdac.toml (DRC, LVS and extraction
 and crossings.toml (ok_h's trip over mismatch at the crossings). Recorded runs outside CI:
 `make slow_ramp` (100 us supply ramps to 3.0 and 3.6 V; 30 and 40 minutes on one core at commit
 562fd26, before KLU and reltol 1e-3 in tah),
+`make sine_sweep` (the sine bench at 0.125..3.875 MHz at tt, ss_hot and ss_cold; `make sine_plot` then
+draws doc/sine_sinad.png from it),
 `make crossings` (the blocks' short benches and tah at the crossings) and `make orders` (the other
 supply order, rst_n mid-trim, bias_ok lost mid-trim). `make layout_png` draws doc/rh_ota.png and
 doc/rh_trimdac.png from the built GDS, and `make plots` the datasheet's curves from the decks of the
@@ -115,9 +117,9 @@ routing in build/flow (about a CPU-minute) and prints the flow bench's figures.
 | ip/ | one block a file, hand-written SPICE: rh_bias, rh_ota, rh_trimdac, rh_tgate, rh_hold, rh_lsup, rh_lsdn, rh_lscmp; parents rh_core, rh_top |
 | rtl/ | rh_cal.sv, the trim logic (synthesisable SystemVerilog) |
 | flow/ | the stock OpenROAD flow for rh_cal: config.mk, rh_cal.sdc, hooks for tracks, routing, the clock tree and the final reports; run.py runs it and reads its reports |
-| benches/ | plain ngspice decks: startup, loop, settle, trim, tah, noise; block benches pedestal, lsdn, lsup, cmp, ota_pz, ota_dc; supply orders order_* |
+| benches/ | plain ngspice decks: startup, loop, settle, trim, tah, sine, noise; block benches pedestal, lsdn, lsup, cmp, ota_pz, ota_dc; supply orders order_* |
 | layout/ | rh_layout.py (gdstk: rh_ota and rh_trimdac), merge.py (the extracted netlists' parallel fingers merged for simulation), rules.py (LU.b and the wide-metal spacing), plot.py |
-| model/ | rh_tah.sv, the real-number SystemVerilog model; fit.py and bench.py, its fit from the loop and settle decks and the model bench; poles.py, the pole-zero fit of the OTA's response (vector fitting); params/tt.txt, a parameter file written by the model bench at tt |
+| model/ | rh_tah.sv, the real-number SystemVerilog model; fit.py and bench.py, its fit from the loop and settle decks and the model bench; poles.py, the pole-zero fit of the OTA's response (vector fitting); sinefit.py, the sine bench's three-parameter fit (SINAD, SFDR, ENOB); params/tt.txt, a parameter file written by the model bench at tt |
 | sizing/ | square-law worked example, gm/ID tables swept from the kit, the OTA's first-cut sizing |
 | signoff/ | robin_hold.toml (kind models), the lock's copy robin_hold.limits.toml, rh_ota.toml and rh_trimdac.toml (kind analog), crossings.toml, pending |
 | tests/ | pytest; tests/logic/ holds rh_cal's logic bench and reset test around the model, tests/cases/ the test inputs written here, tests/faults/ the planted faults (patches) |

@@ -82,7 +82,7 @@ bench at 1e-4.
 | Bias within 5 % after a 1 us and a 100 us ramp | 0..0.10 us | startup | <= 2 us |
 | avdd at which bias_ok rises, 100 us ramp, vref 1.9 V | 2.726..2.728 V | ok_trip | 2.5..3.0 V |
 | Main gate open after the hold edge at the port | 1.45..2.11 ns | tah | <= 3 ns |
-| Pedestal at 1.4 and 2.4 V relative to 1.9 V | 0.31..0.58 mV (worst ff_cold) | pedestal | 0.5 mV (open at ff_cold) |
+| Pedestal at 1.4 and 2.4 V relative to 1.9 V, rh_ota on the hold node | 0.33..0.47 mV (worst ss_cold; signoff sim, 8.5 um PMOS) | pedestal | 0.5 mV |
 | Hold-phase output noise with kT/C, an estimate from .noise | 145..193 uVrms (worst ss_hot) | noise | stretch 200 uVrms |
 | Model against transistors, time to settle within 0.5 mV | 1.56..2.97 ns (worst ss_cold) | model (model, transistors, Icarus) | <= 5 ns |
 | rh_cal's logic bench and reset test | 0 failures, 0 unknown outputs | logic (model and RTL, Icarus) | 0 |
@@ -97,6 +97,31 @@ The curves are drawn by doc/plots.py from the same run's decks (generated files)
 ![offset before and after trim over the mismatch samples](offset_samples.png)
 
 ![power-up, trim and conversions at tt](tah_tt.png)
+
+## Dynamic performance
+
+A full-scale sine (1.4..2.4 V from 1 kOhm) sampled coherently at 8 MS/s after the trim, 64 held
+samples read 55 ns after each hold edge and fitted with a sine of the known frequency
+(benches/sine.sp, model/sinefit.py; `make sine_sweep` at this commit's circuits, rh_ota and
+rh_trimdac extracted). The figures hold distortion and settling only, since the simulator's devices
+are silent in transient. The row sine_sinad (at least 59 dB at 0.375 MHz, tt) runs in CI.
+
+| Input | tt SINAD / SFDR | ss_hot SINAD / SFDR | ss_cold SINAD / SFDR |
+|---|---|---|---|
+| 0.125 MHz | 71.7 / 73.2 dB | 68.0 / 69.3 dB | 66.4 / 68.8 dB |
+| 0.375 MHz | 70.5 / 73.2 dB | 63.0 / 64.9 dB | 62.7 / 64.9 dB |
+| 0.875 MHz | 67.2 / 69.0 dB | 56.6 / 58.7 dB | 56.8 / 57.9 dB |
+| 1.875 MHz | 61.9 / 62.8 dB | 50.3 / 52.4 dB | 50.7 / 51.4 dB |
+| 3.875 MHz | 56.0 / 56.6 dB | 44.2 / 46.2 dB | 44.8 / 45.4 dB |
+
+The effective resolution bandwidth (SINAD 3 dB below its value at 0.125 MHz) is about 0.6 MHz at tt
+and 0.25..0.31 MHz at the slow corners. Above it the sampling gate's on-resistance, which still changes
+with the signal, makes the hold node's lag signal-dependent, and SINAD falls about 20 dB a decade.
+An ADC that needs 10 bits near Nyquist needs a sampler whose on-resistance does not follow the signal.
+
+![SINAD and SFDR against input frequency](sine_sinad.png)
+
+The plot is drawn by doc/sine_plot.py from the runs of make sine_sweep (generated file).
 
 The drawn cells, from the GDS that `make layout` builds (layout/plot.py):
 
@@ -124,4 +149,6 @@ Three rows of the project's own are not met; signoff/pending gives their figures
 made. The OTA's zero sits at 9.4 GB at ss_hot against the 10 GB that the compensation placement
 asks (phase margin and settling are met). The trim comparator's threshold is 0.33 mV from the
 unity-gain balance at ss_hot and ss_cold against 0.3 mV (the residual offset after trim is met over
-all 48 samples). The pedestal spread over the signal range is 0.575 mV at ff_cold against 0.5 mV.
+all 48 samples). The pedestal spread over the signal range, 0.575 mV at ff_cold in that run, is
+0.33..0.47 mV with rh_ota on the hold node and the 8.5 um PMOS (signoff sim at this commit's
+circuits), within its 0.5 mV.

@@ -299,11 +299,13 @@ offset, at the bit's read time), tah at tt.
   0.1 ns); the hold-edge delay fell (0.90 ns at ss_hot, was 1.46) and the other edge rose (1.62 ns at
   ss_hot, limit 2). A first cut with a minimum first inverter left 70..77 ps; doubling it balanced the
   two paths.
-- **Open:** the pedestal bench now drives each gate through its own rh_lsup from a kit buffer. At
-  ff_cold the pedestal at 1.9 V rises to +0.4 mV while 1.4 and 2.4 V stay near 0, so
-  pedestal_after_trim reads 0.575 mV against its 0.5 mV (0.31 mV tt, 0.33 mV ss_cold, 0.39 mV
-  ss_hot). Dummies at 0.55 x and 0.75 x, and a 2 um NMOS, were worse (0.91..1.25 mV at ff_cold);
-  halving the shifter's output drivers changed nothing (0.580 mV). Listed in signoff/pending.
+- **Open, then closed:** the pedestal bench now drives each gate through its own rh_lsup from a kit
+  buffer. At ff_cold the pedestal at 1.9 V rose to +0.4 mV while 1.4 and 2.4 V stayed near 0, so
+  pedestal_after_trim read 0.575 mV against its 0.5 mV (0.31 mV tt, 0.33 mV ss_cold, 0.39 mV
+  ss_hot), with a stand-in input device on the hold node. Dummies at 0.55 x and 0.75 x, and a 2 um
+  NMOS, were worse (0.91..1.25 mV at ff_cold); halving the shifter's output drivers changed nothing
+  (0.580 mV). The hold node now carries rh_ota itself, and the row is met at the four corners with the
+  8.5 um PMOS (section "Tracking a moving input").
 
 ## How the benches measure
 - **cmp.** rh_top at a fixed code. Normal mode (cal = 0, trk = 1, vin = vref = 1.9 V through their
@@ -346,14 +348,16 @@ offset, at the bit's read time), tah at tt.
 - **ota_pz.** rh_top in track mode as in benches/loop.sp. The loop out -> fb stays closed at DC
   through Lfb and is open for AC: fb is driven through Cdrv, and A(s) = -v(out)/v(fb) carries the 2
   pF CDAC load, Sfb and the (-) input as inside the loop. model/poles.py fits A(s) from ota_ol.txt.
-- **pedestal.** Three main-path copies, vin = 1.4, 1.9, 2.4 V through 1 kOhm into rh_tgate (main) ->
-  rh_hold. Each hold node also carries the OTA input gate (20 um x 1 um hv NMOS, source follower on
-  a 60 uA mirror sink as one side of the tail) and the replica gate (a second rh_tgate from vref =
-  1.9 V through 100 Ohm, held open). The main gates open at the hold edge (50 ns), each driven
-  through rh_lsup; the held error against the input is read 20 ns after the edge. A fourth copy runs
-  the trim mode: the main gate held open and the replica gate sampling vref; its pedestal is what
-  the trim removes. Six more gates held on, between two ideal levels 10 mV apart at 1.4..2.4 V, give
-  Ron. Prints: ped_1p4_mv ped_1p9_mv ped_2p4_mv (magnitudes), ped_rel_max_mv = worst |ped(vin) -
+- **pedestal.** Four copies of rh_top, each with its own rh_bias and rh_core (rh_ota and rh_trimdac
+  extracted, code 32), vin through 1 kOhm and vref through 100 Ohm, the CDAC's 2 pF on out behind its
+  gate held on, and trk, trk_r and cal through kit buffers, so each hold node carries rh_top's own load:
+  the replica gate, rh_ota's M1 in unity gain on its real tail, and the wire. The bench powers up
+  (dvdd, then avdd in 0.5 us with vref and the inputs following it). In three copies (vin = 1.4, 1.9,
+  2.4 V, normal mode) the main gate opens at the hold edge (1.2 us); the held error against the input
+  is read 20 ns after it. The fourth runs the trim mode (cal = 1): the main gate is held open
+  and the replica gate samples vref, with rh_ota as the comparator; its pedestal is what the trim
+  removes. Six more gates held on, between two ideal levels 10 mV apart at 1.4..2.4 V, give Ron.
+  Prints: ped_1p4_mv ped_1p9_mv ped_2p4_mv (magnitudes), ped_rel_max_mv = worst |ped(vin) -
   ped(1.9 V)|, ped_rep_mv (replica, trim mode), ped_trim_max_mv = worst |ped(vin) - ped_rep| (left
   after the trim), ron_max_kohm (worst of the six).
 - **settle.** rh_top in normal mode (cal = 0, code 32); avdd ramps up in 0.5 us and the bias settles
@@ -580,3 +584,104 @@ We noted the following on the way:
 Known limits: the downward step's undershoot is 130 mV on the model against 194 mV on transistors
 (tt), and the settling time can jump by half a ring period where an extremum of the ring sits near
 0.5 mV (R12). vth_cmp, t_bit, ok_rise, ok_hyst, chold and ron are design figures, not fitted.
+
+## Tracking a moving input (sine bench, rh_tgate)
+Runs: the sine bench (benches/sine.sp, signoff sim, `make sine_sweep`) and the pedestal bench, rh_ota
+and rh_trimdac extracted, the other blocks schematic. "Before" is the 5.5 um PMOS of commit 6199351
+with this commit's benches; "now" is this commit's circuits.
+
+The sine bench is tah with a moving input. Power-up, trim by rh_cal, sources and CDAC are those of
+tah. From tconv (6.5 us) vin is 1.9 + 0.5 sin(2 pi f (t - tconv)) with f = M / 64 x 8 MHz, M odd, so
+the 64 samples hold M whole periods at 64 distinct phases. out is read 55 ns after each of the 64
+hold edges that follow tconv (clk's fall at the port). During each track phase the CDAC is reset to
+the far end of 1.4..2.4 V from the value held next (1.4 V for a sample above 1.9 V, 2.4 V below), so
+every conversion starts 0.5 to 1 V away, against the signal. The deck writes sine_record.txt (hold
+time, out, f) only if ready rose 0.5 us before tconv; otherwise the fit has nothing to read and fails.
+
+model/sinefit.py fits x = A cos(wt) + B sin(wt) + C at the known w, the three-parameter least-squares
+fit of IEEE Std 1241, and prints:
+
+| Figure | Meaning |
+|---|---|
+| sinad_db | 20 log10((sqrt(A^2 + B^2) / sqrt 2) / rms residual) |
+| sfdr_db | fitted amplitude against the largest bin of the residual's DFT (peak amplitudes) |
+| enob | (sinad_db - 1.76) / 6.02 |
+| amplitude_v, offset_v, resid_rms_uv | the fit |
+| spur_bin | bin of the largest spur (2M for the second harmonic, folded above N/2) |
+
+In a coherent record the fit removes exactly the carrier's bin and DC, so the residual's DFT holds
+the spurs and nothing else. The fit refuses a record that holds no whole number of periods (1e-4 of
+a period, leakage below -80 dBc), an M that shares a factor with N, a record whose largest tone is
+not in bin M, and one whose residual falls by half when the frequency is left free (the
+four-parameter fit of the same standard), which marks a record at another frequency. Note that
+ngspice's devices are silent in transient, so the figures hold distortion and settling only. The
+hold-phase noise of the noise bench (145..193 uVrms over the corners) adds to the residual in rms.
+
+- **SINAD fell 20 dB a decade from 0.125 MHz (before).** Sine bench at tt, before: 69.98, 62.26,
+  55.14, 48.59 and 42.41 dB at M = 1, 3, 7, 15, 31 (0.125..3.875 MHz); the residual was the second
+  harmonic (bin 2M) within 0.2..0.4 dB. Cause: the gate's Ron rose from 0.99 to 1.54 kOhm across
+  1.4..2.4 V at tt (pedestal bench), so the hold node's lag tau(v) = (Rs + Ron(v)) Ch follows the
+  signal. The held error tau(v) dv/dt then carries k Ch A^2 w sin(2wt) / 2, with k = dRon/dv. Hand
+  figure: k = 0.68 kOhm/V (a least-squares line through a DC sweep of rh_tgate alone, tt), Ch =
+  1.65 pF, A = 0.5 V, f = 0.375 MHz give 0.33 mV, -63.6 dBc, against -62.7 dBc simulated. The same
+  lag model on the gate's DC Ron(v) curve (hand-run sweep, 1.4..2.4 V in 50 mV steps) gives 62.7 and
+  42.5 dB at tt for M = 3 and 31 against 62.26 and 42.41 dB from the bench, and 58.4 dB at ss_cold
+  for M = 3, under the 59 dB row.
+- **Fix: a wider PMOS.** The NMOS sets Ron at 1.4 V and the PMOS at 2.4 V, so a wider PMOS flattens
+  Ron. The lag model over the PMOS width (NMOS 2.5 um kept) gave, at tt, M = 31: 42.5 dB at 5.5 um,
+  52.6 dB at 8 um, 55.4 dB at 8.5 um, 58.6 dB at 9 um; at the slow corners 45..47 dB from 8 um up,
+  where the mid-range bump of Ron (both devices weak near 2 V) takes over from the slope. The
+  pedestal bench (signoff sim on copies of the project with the width changed, four corners,
+  dummies kept at 0.64 x) bounded the width: 8 um missed
+  pedestal_after_trim at ff_cold (0.509 mV) and 9 um at ss_cold (0.515 mV); 8.5 um with a 5.4 um
+  dummy meets it at all four. Ron is now 0.94..1.07 kOhm over 1.4..2.4 V at tt and at most
+  1.69 kOhm (ss_hot), well inside the path's 3 kOhm.
+- **The pedestal with rh_ota on the hold node.** The pedestal bench loaded each hold node with a
+  stand-in input device (w 20 um, 60 uA tail) where rh_ota's M1 is 36 um in four fingers at 70 uA.
+  It now holds four copies of rh_top (section "How the benches measure"). Before, with the real
+  load (the bench's first version, from an operating point): pedestal_after_trim 0.342 mV tt, 0.399 ss_hot, 0.402 ss_cold, 0.686 ff_cold (0.31, 0.39,
+  0.33 and 0.575 with the stand-in).
+- **Four rh_top copies had no operating point at ss_hot.** Dynamic and true gmin stepping, source
+  stepping and the transient operating point all failed (the third copy and the trim-mode copy each
+  converged alone); nodesets on every shifter latch made it fail at ss_cold too. Fix: the bench
+  powers up as tah does (dvdd, then avdd in 0.5 us with vref and the inputs following it, the hold
+  edge at 1.2 us), with KLU and a step of at most 1 ns. A first power-up with the bench's 0.05 ns step
+  as its only limit ran over 6 CPU-minutes at ss_cold and was stopped; now about 1 CPU-minute a corner.
+- **The fit refused a good record.** At M = 15 it read 14.999998 periods and failed the first
+  coherence test (1e-6 of a period): the deck reads each hold edge by interpolation, a few fs apart.
+  Fix: 1e-4 of a period, and a test with 20 fs of jitter on the hold times.
+- **The trim lands half a step away with the wider gate.** tah at tt (this commit's circuits, no
+  mismatch) trims to code 32 and leaves 0.415 mV after trim, err_max 0.567 mV, gate_open 1.676 ns,
+  power 2.499 mW; the 5.5 um gate gave code 31, 0.04..0.08 mV and 0.187 mV. Cause: the larger PMOS
+  charge differs more between the trim mode (rh_ota a comparator, the replica sampling) and the
+  normal mode (rh_ota a follower). The pedestal bench's ped_trim_max_mv, what the trim leaves, rose
+  from 0.288 to 0.471 mV at tt (0.42..0.52 mV over the corners). Both tah rows and the residual
+  offset row keep their margin, but the trim's budget for the pedestal is now about half a step.
+
+Results, this commit's circuits (make sine_sweep, one core a run):
+
+| f (MHz) | M | tt SINAD / SFDR (dB) | ss_hot SINAD / SFDR (dB) | ss_cold SINAD / SFDR (dB) |
+|---|---|---|---|---|
+| 0.125 | 1 | 71.68 / 73.23 | 67.95 / 69.26 | 66.38 / 68.83 |
+| 0.375 | 3 | 70.53 / 73.21 | 63.04 / 64.89 | 62.69 / 64.90 |
+| 0.875 | 7 | 67.17 / 69.02 | 56.63 / 58.70 | 56.84 / 57.91 |
+| 1.875 | 15 | 61.89 / 62.76 | 50.26 / 52.35 | 50.65 / 51.42 |
+| 3.875 | 31 | 56.04 / 56.58 | 44.20 / 46.19 | 44.77 / 45.37 |
+
+ENOB at 0.375 MHz is 11.4 at tt and 10.1..10.2 at the slow corners. Each run took 3.8 to 5 CPU-minutes
+and each corner's five runs 23 to 24 CPU-minutes (user time of make sine_sweep_tt, _ss_hot, _ss_cold),
+so the row sine_sinad adds about 5 CPU-minutes to CI. The bench keeps tah's reltol 1e-3 and KLU: at
+reltol 1e-4 the tt run at 0.375 MHz gave 70.37 dB SINAD and 72.54 dB SFDR (70.53 and 73.21 dB at
+1e-3) in 8.3 CPU-minutes, so the tolerance does not limit the figure. tah at ss_hot (no mismatch)
+gives gate_open 2.121 ns (2.114 ns with the 5.5 um gate in CI), code 32, 0.194 mV after trim and
+err_max 0.579 mV.
+
+The effective resolution bandwidth, where SINAD falls 3 dB below its value at 0.125 MHz (interpolated
+on a log frequency axis), is about 0.6 MHz at tt, 0.25 MHz at ss_hot and 0.31 MHz at ss_cold (0.19 MHz
+at tt before). Above it SINAD falls about 19 dB a decade and the residual is the second or third
+harmonic: the lag (Rs + Ron(v)) Ch still follows the signal. At ss_hot Ron falls 0.40 kOhm/V
+across the range (DC sweep of rh_tgate alone), and with Ch = 1.81 pF (cap wcs, with the wire and the
+OTA's input) the hand figure k Ch A^2 w / 2 gives 2.2 mV at 3.875 MHz, -47.1 dBc, against a second
+harmonic of -46.2 dBc from the bench. At ss_cold the slope is near zero and Ron's bump of 0.45 kOhm
+near 2 V gives the third harmonic (bins 3M folded). A gate whose Ron does not follow the signal
+(bootstrapped) is the remedy and is not part of this design; the datasheet gives the curve.
