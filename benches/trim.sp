@@ -42,18 +42,33 @@ XCd2 out2 0 cap_cmim w=36.5u l=36.5u
 .control
 save v(out0) v(vin0) v(out1) v(vin1) v(out2) v(vin2)
 tran 1n 3.5u 0 10n
+
+* Offsets at two instants 0.5 us apart: a change between them means that the bias or the loop is
+* still moving and the figures are not the settled ones (row trim_settled).
 meas tran o0 find v(out0) at=3.5u
 meas tran i0 find v(vin0) at=3.5u
 meas tran o1 find v(out1) at=3.5u
 meas tran i1 find v(vin1) at=3.5u
 meas tran o2 find v(out2) at=3.5u
 meas tran i2 find v(vin2) at=3.5u
+meas tran e0 find v(out0) at=3.0u
+meas tran j0 find v(vin0) at=3.0u
+meas tran e1 find v(out1) at=3.0u
+meas tran j1 find v(vin1) at=3.0u
+meas tran e2 find v(out2) at=3.0u
+meas tran j2 find v(vin2) at=3.0u
 let off0_mv = (o0 - i0)*1e3
 let off32_mv = (o1 - i1)*1e3
 let off63_mv = (o2 - i2)*1e3
+let drift = abs(vector(3))
+let drift[0] = abs(off0_mv - (e0 - j0)*1e3)
+let drift[1] = abs(off32_mv - (e1 - j1)*1e3)
+let drift[2] = abs(off63_mv - (e2 - j2)*1e3)
+let trim_settle_uv = vecmax(drift)*1e3
 print off0_mv
 print off32_mv
 print off63_mv
+print trim_settle_uv
 let span_mv = abs(off63_mv - off32_mv)
 print span_mv
 let span_mv = abs(off32_mv - off0_mv)

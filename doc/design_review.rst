@@ -161,7 +161,8 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
      - see README
    * - G1
      - the comparator needs its bits
-     - the auto-zeroed rh_lscmp decides in 62 ns
+     - the auto-zeroed rh_lscmp, read where rh_cal decides (186.5 ns after the release) and at the
+       first edge (61.5 ns)
      - cmp bench at the bit time chosen; CI time
      - fast enough for CI; centring as F2
    * - G2

@@ -1,4 +1,7 @@
-"""The model bench: loop and settle on transistors, the fit, and the model in Icarus on the same step."""
+"""The model bench: the blocks' runs on transistors at the corner, the fit, and the model in Icarus.
+
+The parameters are fitted on the settle deck's first two conversions; the agreement is scored on two
+further conversions, at other levels, that no parameter was fitted to."""
 
 import math
 import os
@@ -36,18 +39,25 @@ def kit_cells(names):
     return "\n".join(blocks) + "\n"
 
 
-def deck_copy(bench, header, netlist, folder, params, inserts):
+def deck_copy(bench, header, netlist, folder, params, inserts, replaces=None):
     """benches/BENCH.sp with the corner's header and the extracted netlist ahead of the parents.
 
     The deck's own .param line is replaced by PARAMS (the header sets vdd and dvdd). INSERTS maps a
-    pattern to lines that go after the first line matching it; each pattern must match."""
+    pattern to lines that go after the first line matching it; REPLACES maps a pattern to the line
+    that takes the place of the one line matching it. Each pattern must match."""
     source = ROOT / "benches" / f"{bench}.sp"
     lines = source.read_text().splitlines()
     title, body = lines[0], lines[1:]
     out = [title, f".include {header}", f".include {netlist}", f".include {folder / 'kit_cells.spice'}"]
     replaced = False
     pending = dict(inserts)
+    swaps = dict(replaces or {})
+    swapped = {pattern: 0 for pattern in swaps}
     for line in body:
+        for pattern, new in swaps.items():
+            if re.match(pattern, line):
+                line = new
+                swapped[pattern] += 1
         if line.startswith(".include ../ip/"):
             line = f".include {ROOT / 'ip' / line.split('/')[-1]}"
         elif line.startswith(".param ") and not replaced:
@@ -57,11 +67,50 @@ def deck_copy(bench, header, netlist, folder, params, inserts):
         for pattern in list(pending):
             if re.match(pattern, line):
                 out.extend(pending.pop(pattern))
-    if not replaced or pending:
-        raise BenchError(f"{source}: no .param line, or no line matching {', '.join(pending)}")
+    unmatched = list(pending) + [pattern for pattern, count in swapped.items() if count != 1]
+    if not replaced or unmatched:
+        raise BenchError(f"{source}: no .param line, or no line matching {', '.join(unmatched)}")
     path = folder / f"{bench}_model.sp"
     path.write_text("\n".join(out) + "\n")
     return path
+
+
+# SCORING CONVERSIONS
+# Two more conversions in the settle deck's copy, 0.7 V steps at other levels, one each way: held
+# 2.3 V with the CDAC reset to 1.6 V, then held 1.5 V with it reset to 2.2 V. Each follows the last
+# by the deck's own 312.5 ns.
+FITTED = 2
+SCORED = 2
+SETTLE_SCORING = {
+    r"^Vtk trk_src ": "Vtk trk_src 0 PWL(0 0 2.0u 0 2.0002u {dvdd} 2.0625u {dvdd} 2.0627u 0 2.3125u 0 2.3127u {dvdd} "
+                      "2.375u {dvdd} 2.3752u 0 2.625u 0 2.6252u {dvdd} 2.6875u {dvdd} 2.6877u 0 2.9375u 0 "
+                      "2.9377u {dvdd} 3.0u {dvdd} 3.0002u 0)",
+    r"^Vsig vin_src ": "Vsig vin_src 0 PWL(0 0 0.5u 2.4 2.3125u 2.4 2.3135u 1.4 2.625u 1.4 2.626u 2.3 2.9375u 2.3 "
+                       "2.9385u 1.5)",
+    r"^Vcon con ": "Vcon con 0 PWL(0 0 2.0666u 0 2.0669u {vdd} 2.3120u {vdd} 2.3123u 0 2.3791u 0 2.3794u {vdd} "
+                   "2.6245u {vdd} 2.6248u 0 2.6916u 0 2.6919u {vdd} 2.9370u {vdd} 2.9373u 0 3.0041u 0 3.0044u {vdd})",
+    r"^Vconb conb ": "Vconb conb 0 PWL(0 {vdd} 2.0666u {vdd} 2.0669u 0 2.3120u 0 2.3123u {vdd} 2.3791u {vdd} "
+                     "2.3794u 0 2.6245u 0 2.6248u {vdd} 2.6916u {vdd} 2.6919u 0 2.9370u 0 2.9373u {vdd} 3.0041u "
+                     "{vdd} 3.0044u 0)",
+    r"^Vrs rs ": "Vrs rs 0 PWL(0 0 1.9u 0 1.9003u {vdd} 2.0640u {vdd} 2.0643u 0 2.3135u 0 2.3138u {vdd} 2.3766u "
+                 "{vdd} 2.3769u 0 2.626u 0 2.6263u {vdd} 2.6891u {vdd} 2.6894u 0 2.9385u 0 2.9388u {vdd} "
+                 "3.0016u {vdd} 3.0019u 0)",
+    r"^Vrsb rsb ": "Vrsb rsb 0 PWL(0 {vdd} 1.9u {vdd} 1.9003u 0 2.0640u 0 2.0643u {vdd} 2.3135u {vdd} 2.3138u 0 "
+                   "2.3766u 0 2.3769u {vdd} 2.626u {vdd} 2.6263u 0 2.6891u 0 2.6894u {vdd} 2.9385u {vdd} "
+                   "2.9388u 0 3.0016u 0 3.0019u {vdd})",
+    r"^Vrl vrst_src ": "Vrl vrst_src 0 PWL(0 0 0.5u 1.4 2.3125u 1.4 2.3135u 2.4 2.625u 2.4 2.626u 1.6 2.9375u 1.6 "
+                       "2.9385u 2.2)",
+    r"^tran 0\.2n 2\.64u$": "tran 0.2n 3.265u",
+    r"^while k lt 3$": "while k lt 5",
+    r"^  if k eq 1$": "  if k - 2*floor(k/2) eq 1",
+}
+
+# KLU in the settle and trim copies: the settle deck's figures at tt are the same to the printed digit
+# in three quarters of the CPU time. It broke the loop deck's operating point at ss_cold.
+KLU = ".option klu"
+
+# The trim deck's offsets must agree at 3.0 and 3.5 us within this (uV), or its step is not read.
+TRIM_SETTLED_UV = 10.0
 
 
 def ngspice(deck, folder):
@@ -98,12 +147,25 @@ def run_transistors(folder):
     (folder / "kit_cells.spice").write_text(kit_cells(KIT_CELLS))
 
     wrdata = ["set wr_singlescale", "set wr_vecnames"]
-    loop = deck_copy("loop", header, netlist, folder, [f"vcm={VCM}"],
-                     {r"^let tl\b": wrdata + ["wrdata loop_t.txt real(tl) imag(tl)"]})
-    settle_deck = deck_copy("settle", header, netlist, folder, [],
-                            {r"^save\b": ["save v(xdut.hold)"],
-                             r"^tran\b": wrdata + ["wrdata settle_out.txt v(out) v(trk) v(cdac) v(xdut.hold)"]})
-    return ngspice(loop, folder), ngspice(settle_deck, folder)
+    decks = {
+        "loop": deck_copy("loop", header, netlist, folder, [f"vcm={VCM}"],
+                          {r"^let tl\b": wrdata + ["wrdata loop_t.txt real(tl) imag(tl)"]}),
+        "settle": deck_copy("settle", header, netlist, folder, [],
+                            {r"^Vavdd avdd ": [KLU],
+                             r"^save\b": ["save v(xdut.hold)"],
+                             r"^tran\b": wrdata + ["wrdata settle_out.txt v(out) v(trk) v(cdac) v(xdut.hold)"]},
+                            SETTLE_SCORING),
+        # rh_cal's instant alone, 1 mV either side of the balance to 32 uV: eight transients, not twenty
+        "cmp": deck_copy("cmp", header, netlist, folder, ["first=0", "span=1m", "resolution=32u"], {}),
+        "trim": deck_copy("trim", header, netlist, folder, [], {r"^Vavdd avdd ": [KLU]}),
+        "gate": deck_copy("gate", header, netlist, folder, [], {}),
+    }
+    figures, cpu = {}, {}
+    for name, deck in decks.items():
+        before = child_cpu()
+        figures[name] = ngspice(deck, folder)
+        cpu[name] = child_cpu() - before
+    return figures, cpu
 
 
 def figure(figures, name, count):
@@ -114,16 +176,41 @@ def figure(figures, name, count):
 
 
 # FIT
-def fit_corner(folder, loop_figures, settle_figures):
+def block_params(cmp_figures, trim_figures, gate_figures):
+    """lsb from the trim deck, the signed comparator threshold and its read time from the cmp deck,
+    ron and chold from the gate deck, in SI units. A figure that is missing, not finite or out of its
+    range, or a trim deck whose offsets have not settled, raises BenchError."""
+    settle_uv = figure(trim_figures, "trim_settle_uv", 1)[0]
+    if settle_uv > TRIM_SETTLED_UV:
+        raise BenchError(f"the trim deck's offsets moved {settle_uv:.3g} uV from 3.0 to 3.5 us "
+                         f"(at most {TRIM_SETTLED_UV:g})")
+    values = {
+        "lsb": figure(trim_figures, "trim_step_mv", 1)[0] * 1e-3,
+        "vth_cmp": figure(cmp_figures, "cmp_vth_mv", 1)[0] * 1e-3,
+        "t_bit": figure(cmp_figures, "cmp_tread_ns", 1)[0] * 1e-9,
+        "ron": figure(gate_figures, "ron_kohm", 1)[0] * 1e3,
+        "chold": figure(gate_figures, "chold_pf", 1)[0] * 1e-12,
+    }
+    ranges = {"lsb": (0.1e-3, 5e-3), "vth_cmp": (-2e-3, 2e-3), "t_bit": (1e-9, 1e-6),
+              "ron": (100, 100e3), "chold": (0.5e-12, 10e-12)}
+    for name, (low, high) in ranges.items():
+        if not low < values[name] < high:
+            raise BenchError(f"{name} = {values[name]:.4g} is outside {low:g} .. {high:g}")
+    return values
+
+
+def fit_corner(folder, figures):
     values = dict(fit.DESIGN)
+    values.update(block_params(figures["cmp"], figures["trim"], figures["gate"]))
     loop = fit.fit_loop(*fit.poles.read_sweep(folder / "loop_t.txt"))
     values.update({name: loop[name] for name in ("a0", "gb", "p2", "z1")})
-    edges = figure(settle_figures, "th", 2)
-    values.update(fit.fit_step(folder / "settle_out.txt", edges, figure(settle_figures, "vfin", 2),
-                               figure(settle_figures, "sr_vus", 2), values["cload"]))
-    values["vos"] = fit.offset(folder / "settle_out.txt", edges, figure(settle_figures, "vfin", 2), values["a0"])
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    fit.write_params(folder / "params.txt", values, f"fitted at {corner} from loop and settle on transistors")
+    count = FITTED + SCORED
+    edges = figure(figures["settle"], "th", count)
+    finals = figure(figures["settle"], "vfin", count)
+    slews = figure(figures["settle"], "sr_vus", count)
+    values.update(fit.fit_step(folder / "settle_out.txt", edges[:FITTED], finals[:FITTED], slews[:FITTED],
+                               values["cload"]))
+    values["vos"] = fit.offset(folder / "settle_out.txt", edges[:FITTED], finals[:FITTED], values["a0"])
     return values, loop, edges
 
 
@@ -141,11 +228,13 @@ class Model:
         if compiled.returncode != 0:
             raise BenchError(f"iverilog: {compiled.stderr.strip()}")
 
-    def run(self, values, note):
+    def run(self, values, note, count):
+        """The first COUNT conversions on the model."""
         fit.write_params(self.params, values, note)
         waveform = self.folder / "model_out.txt"
-        run = subprocess.run(["vvp", "-n", str(self.program), f"+th1={self.edges[0] * 1e9:.6f}",
-                              f"+th2={self.edges[1] * 1e9:.6f}", f"+vdd={self.vdd}", f"+out={waveform}"],
+        edges = [f"+th{k + 1}={edge * 1e9:.6f}" for k, edge in enumerate(self.edges[:count])]
+        run = subprocess.run(["vvp", "-n", str(self.program), f"+count={count}", *edges, f"+vdd={self.vdd}",
+                              f"+out={waveform}"],
                              capture_output=True, text=True, cwd=self.folder)
         if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
             raise BenchError(f"vvp: {(run.stdout + run.stderr).strip()[-500:]}")
@@ -162,7 +251,7 @@ def fit_integrator(model, values, transistor_peak, note):
 
     def error(rate):
         trial = dict(values, sr_int=rate)
-        time_s, out = model.run(trial, note)
+        time_s, out = model.run(trial, note, 1)
         return settle.overshoot(time_s, out, model.edges[0], +1) - transistor_peak
 
     low, high = 0.3 * slope, 1.5 * slope
@@ -185,30 +274,38 @@ def main():
     start = time.time()
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     vdd = os.environ.get("SIGNOFF_VDD")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    note = (f"generated by the model bench (python3 -m model.bench) at {corner} from loop, settle, cmp, "
+            "trim and gate on transistors")
     try:
         if not vdd:
             raise BenchError("$SIGNOFF_VDD is not set")
-        loop_figures, settle_figures = run_transistors(folder)
-        values, loop, edges = fit_corner(folder, loop_figures, settle_figures)
-        transistors = figure(settle_figures, "t_settle_ns", 2)
+        figures, deck_cpu = run_transistors(folder)
+        values, loop, edges = fit_corner(folder, figures)
+        transistors = figure(figures["settle"], "t_settle_ns", FITTED + SCORED)
         time_s, out = settle.read_waveform(folder / "settle_out.txt")
         peak = settle.overshoot(time_s, out, edges[0], +1)
-        note = f"fitted at {os.environ.get('SIGNOFF_CORNER', '?')} from loop and settle on transistors"
         engine = Model(folder, edges, float(vdd))
         overshoot_error = fit_integrator(engine, values, peak, note)
-        time_s, out = engine.run(values, note)
+        time_s, out = engine.run(values, note, FITTED + SCORED)
         model = [settle.settle_time(time_s, out, edge)[0] * 1e9 for edge in edges]
-        difference = settle.worst_difference(model, transistors)
+        fitted = settle.worst_difference(model[:FITTED], transistors[:FITTED])
+        scored = settle.worst_difference(model[FITTED:], transistors[FITTED:])
     except (BenchError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    figures = [
-        ("dt_settle_ns", difference),
+    results = [
+        ("dt_settle_ns", scored),
+        ("dt_fitted_ns", fitted),
         ("t_settle_up_ns", model[0]),
         ("t_settle_dn_ns", model[1]),
         ("t_settle_tr_up_ns", transistors[0]),
         ("t_settle_tr_dn_ns", transistors[1]),
+        ("t_score_up_ns", model[2]),
+        ("t_score_dn_ns", model[3]),
+        ("t_score_tr_up_ns", transistors[2]),
+        ("t_score_tr_dn_ns", transistors[3]),
         ("a0_db", 20 * math.log10(values["a0"])),
         ("gb_mhz", values["gb"] / 1e6),
         ("p2_mhz", values["p2"] / 1e6),
@@ -223,10 +320,14 @@ def main():
         ("ped_mv", values["ped"] * 1e3),
         ("vos_mv", values["vos"] * 1e3),
         ("lsb_mv", values["lsb"] * 1e3),
-        ("cpu_s", child_cpu() + time.process_time()),
-        ("wall_s", time.time() - start),
+        ("vth_cmp_mv", values["vth_cmp"] * 1e3),
+        ("t_bit_ns", values["t_bit"] * 1e9),
+        ("ron_kohm", values["ron"] / 1e3),
+        ("chold_pf", values["chold"] * 1e12),
     ]
-    for name, value in figures:
+    results += [(f"cpu_{name}_s", seconds) for name, seconds in deck_cpu.items()]
+    results += [("cpu_s", child_cpu() + time.process_time()), ("wall_s", time.time() - start)]
+    for name, value in results:
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -16,7 +16,7 @@ from model import poles, settle  # noqa: E402
 # name: (unit, meaning) in the order that the parameter file lists them
 NAMES = {
     "vos": ("V", "input-referred offset at code 32, out - hold at 2.4 and 1.4 V less the gain error"),
-    "lsb": ("V/code", "trim step, positive when a higher code moves out up"),
+    "lsb": ("V/code", "trim step, positive when a higher code moves out up (trim deck)"),
     "a0": ("V/V", "dc loop gain"),
     "gb": ("Hz", "A0 p1"),
     "p2": ("Hz", "second pole of the crossover-band fit"),
@@ -24,29 +24,23 @@ NAMES = {
     "sr_up": ("V/s", "output slew up, the second stage's (settle step)"),
     "sr_dn": ("V/s", "output slew down, the second stage's (settle step)"),
     "sr_int": ("V/s", "first stage's slew, fitted to the first overshoot of the upward settle step"),
-    "t_bit": ("s", "comparator read time after trk_r falls"),
-    "vth_cmp": ("V", "trim-mode threshold minus the unity-gain balance"),
+    "t_bit": ("s", "comparator read time after trk_r falls, rh_cal's decision (cmp deck)"),
+    "vth_cmp": ("V", "signed: the comparator turns where hold - vref + vos - lsb / 2 + vth_cmp = 0 (cmp deck)"),
     "ped": ("V", "pedestal on the hold node at each gate's opening (mean of 2.4 and 1.4 V)"),
     "ok_rise": ("ratio", "bias_ok rises when ok_rise x avdd > vref (vref present)"),
     "ok_hyst": ("V", "bias_ok falls ok_hyst below the rising level"),
     "cload": ("F", "CDAC"),
-    "chold": ("F", "hold capacitor with the gates"),
+    "chold": ("F", "hold capacitor with the gates (gate deck)"),
     "cout": ("F", "out's own capacitance against the CDAC's charge"),
-    "ron": ("Ohm", "sampling gate"),
+    "ron": ("Ohm", "sampling gate, mean of 1.4, 1.9 and 2.4 V (gate deck)"),
 }
 
-# Values taken from the blocks' own benches and design figures, not rerun at each corner.
-# The trim deck's operating point falls back to a transient one at ss_cold (11 CPU-minutes), so the
-# trim step is the tt figure of benches/trim.sp (trim_step_mv) and is not fitted per corner.
+# Design figures, not rerun at each corner. The model bench takes every other parameter from its own
+# runs at the corner.
 DESIGN = {
-    "lsb": 0.646e-3,
-    "t_bit": 61.5e-9,    # rh_cal's 4-cycle bit
-    "vth_cmp": 0.29e-3,  # cmp bench, tt, extracted (cmp_err_mv 0.292, a magnitude)
     "ok_rise": 0.70,
     "ok_hyst": 0.1,
     "cload": 2.0e-12,    # cap_cmim 36.5 x 36.5 um
-    "chold": 1.65e-12,   # rh_hold 1.60 pF and the gates
-    "ron": 1.54e3,       # rh_tgate at 2.0 V, tt
 }
 
 BAND = (0.1, 3.0)  # crossover band of the loop fit, in units of the loop's ugf

@@ -241,6 +241,118 @@ def test_trim_spans(tmp_path):
     assert v["trim_step_mv"][0] == pytest.approx(41.5 / 63, rel=1e-6)
 
 
+def test_trim_settled_offsets_read_zero_drift(tmp_path):
+    assert run(TRIM_TOY, "trim", tmp_path)["trim_settle_uv"][0] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second, worst", [
+    ("Vo1 out1 0 PWL(0 1.9005 3.0u 1.9005 3.5u 1.90052)", "Vo2 out2 0 PWL(0 1.9215 3.0u 1.9215 3.5u 1.921495)", 20.0),
+    ("Vo1 out1 0 PWL(0 1.9005 3.0u 1.9005 3.5u 1.900495)", "Vo2 out2 0 PWL(0 1.9215 3.0u 1.9215 3.5u 1.92148)", 20.0),
+    ("Vo1 out1 0 1.9005", "Vo2 out2 0 PWL(0 1.9215 3.0u 1.9215 3.5u 1.921535)", 35.0),
+])
+def test_trim_settle_is_the_worst_drift_between_the_reads(tmp_path, first, second, worst):
+    # The spans are read at 3.5 us, after the drift.
+    toy = TRIM_TOY.replace("Vo1 out1 0 1.9005", first).replace("Vo2 out2 0 1.9215", second)
+    v = run(toy, "trim", tmp_path)
+    assert v["trim_settle_uv"][0] == pytest.approx(worst, abs=1e-3)
+
+
+def test_trim_missing_read_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run(TRIM_TOY.replace("Vo1 out1 0", "Vo1 outx 0"), "trim", tmp_path)
+
+
+# ---- cmp: a comparator whose threshold in d = hold - vref is one value at the first edge and another
+# at rh_cal's instant (changing between them), around a unity-gain offset of 0.3 mV at code 32 and
+# -0.2 mV at code 31 (balance 0.05 mV).
+def cmp_toy(early_mv, late_mv, first=1, kick_mv=0.0):
+    """The hold node is kicked by KICK_MV from 200 ns on, as the comparator's own swing kicks it; the
+    comparator itself sees the clean d."""
+    return f"""
+.param dvdd=1.2 vdd=3.3 first={first} span=2m resolution=4u
+.param calon=0 s=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
+.param tdec=186.5n tfirst=61.5n tf=162.5n
+Vout out 0 {{1.9 - (b5*0.3m - (1-b5)*0.2m)}}
+Vref vref 0 PWL(0 1.9 {{tf+2n}} 1.9 {{tf+2.2n}} {{1.9+s}})
+Vclean clean 0 1.9
+Bcmp cmp 0 V = 1.2*u(v(clean) - v(vref) - {early_mv}m - ({late_mv - early_mv}m)*u(time - 282.5e-9))
+Rcmp cmp 0 1meg
+Xdut toyx
+.subckt toyx
+Bh hold 0 V = 1.9 + {kick_mv}m*u(time - 200e-9)
+.ends
+"""
+
+
+@pytest.mark.parametrize("early, late", [(0.4, -0.1), (-0.1, 0.4)])
+def test_cmp_thresholds_at_both_reads(tmp_path, early, late):
+    v = run(cmp_toy(early, late), "cmp", tmp_path)
+    assert v["ug_off_mv"][0] == pytest.approx(0.05, abs=1e-6)
+    assert v["cmp_thr_mv"][0] == pytest.approx(late, abs=0.003)
+    assert v["cmp_first_thr_mv"][0] == pytest.approx(early, abs=0.003)
+    assert v["cmp_err_mv"][0] == pytest.approx(abs(late - 0.05), abs=0.003)
+    assert v["cmp_first_err_mv"][0] == pytest.approx(abs(early - 0.05), abs=0.003)
+    assert v["cmp_thr_diff_mv"][0] == pytest.approx(0.5, abs=0.005)
+    # the model's signed threshold: it turns where hold - vref + ug_off - vth = 0
+    assert v["cmp_vth_mv"][0] == pytest.approx(0.05 - late, abs=0.003)
+    assert v["cmp_tread_ns"][0] == pytest.approx(186.5)
+
+
+def test_cmp_reads_d_before_the_kick(tmp_path):
+    v = run(cmp_toy(0.4, -0.1, kick_mv=2.0), "cmp", tmp_path)
+    assert v["cmp_thr_mv"][0] == pytest.approx(-0.1, abs=0.003)
+    assert v["cmp_first_thr_mv"][0] == pytest.approx(0.4, abs=0.003)
+
+
+def test_cmp_single_read(tmp_path):
+    v = run(cmp_toy(0.4, -0.1, first=0), "cmp", tmp_path)
+    assert v["cmp_vth_mv"][0] == pytest.approx(0.15, abs=0.003)
+    assert "cmp_first_err_mv" not in v
+    assert v["steps"][0] <= 12
+
+
+def test_cmp_threshold_outside_the_search_voids_the_figures(tmp_path):
+    v = run(cmp_toy(0.4, 2.5), "cmp", tmp_path)
+    assert v["cmp_err_mv"][0] == 1000
+    assert v["cmp_thr_diff_mv"][0] == 1000
+    assert "cmp_vth_mv" not in v
+
+
+def test_cmp_missing_input_voids_the_figures(tmp_path):
+    v = run(cmp_toy(0.4, -0.1).replace("Bcmp cmp 0", "Bcmp cmq 0"), "cmp", tmp_path)
+    assert v["cmp_err_mv"][0] == 1000
+    assert "cmp_vth_mv" not in v
+
+
+# ---- gate: Ron as the mean of three gates held on between levels 10 mV apart, and the hold node's
+# capacitance from its admittance at 1 MHz.
+GATE_TOY = """
+Va1 a1 0 1.405
+Vb1 b1 0 1.395
+R1 a1 b1 1k
+Va2 a2 0 1.905
+Vb2 b2 0 1.895
+R2 a2 b2 2k
+Va3 a3 0 2.405
+Vb3 b3 0 2.395
+R3 a3 b3 4.5k
+Ihold 0 hold DC 0 AC 1
+Ch hold 0 1.5p
+Rh hold 0 1G
+"""
+
+
+def test_gate_ron_and_chold(tmp_path):
+    v = run(GATE_TOY, "gate", tmp_path)
+    assert v["ron_kohm"][0] == pytest.approx(2.5, rel=1e-6)
+    assert v["chold_pf"][0] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_gate_missing_input_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        run(GATE_TOY.replace("Va2 a2 0", "Vx2 a2 0"), "gate", tmp_path)
+
+
 # ---- noise: the integrated output noise of an RC filter is sqrt(kT/C), 64.4 uV for 1 pF at 27 C
 # (the 1 Hz..10 GHz window holds all but 0.3 % of it for a 159 MHz corner).
 def test_noise_rc_is_ktc(tmp_path):

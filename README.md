@@ -115,9 +115,9 @@ routing in build/flow (about a CPU-minute) and prints the flow bench's figures.
 | ip/ | one block a file, hand-written SPICE: rh_bias, rh_ota, rh_trimdac, rh_tgate, rh_hold, rh_lsup, rh_lsdn, rh_lscmp; parents rh_core, rh_top |
 | rtl/ | rh_cal.sv, the trim logic (synthesisable SystemVerilog) |
 | flow/ | the stock OpenROAD flow for rh_cal: config.mk, rh_cal.sdc, hooks for tracks, routing, the clock tree and the final reports; run.py runs it and reads its reports |
-| benches/ | plain ngspice decks: startup, loop, settle, trim, tah, noise; block benches pedestal, lsdn, lsup, cmp, ota_pz, ota_dc; supply orders order_* |
+| benches/ | plain ngspice decks: startup, loop, settle, trim, tah, noise; block benches pedestal, lsdn, lsup, cmp, gate, ota_pz, ota_dc; supply orders order_* |
 | layout/ | rh_layout.py (gdstk: rh_ota and rh_trimdac), merge.py (the extracted netlists' parallel fingers merged for simulation), rules.py (LU.b and the wide-metal spacing), plot.py |
-| model/ | rh_tah.sv, the real-number SystemVerilog model; fit.py and bench.py, its fit from the loop and settle decks and the model bench; poles.py, the pole-zero fit of the OTA's response (vector fitting); params/tt.txt, a parameter file written by the model bench at tt |
+| model/ | rh_tah.sv, the real-number SystemVerilog model; fit.py and bench.py, the model bench and its fit from the loop, settle, cmp, trim and gate decks at the corner; poles.py, the pole-zero fit of the OTA's response (vector fitting); params/tt.txt, a parameter file written by the model bench at tt |
 | sizing/ | square-law worked example, gm/ID tables swept from the kit, the OTA's first-cut sizing |
 | signoff/ | robin_hold.toml (kind models), the lock's copy robin_hold.limits.toml, rh_ota.toml and rh_trimdac.toml (kind analog), crossings.toml, pending |
 | tests/ | pytest; tests/logic/ holds rh_cal's logic bench and reset test around the model, tests/cases/ the test inputs written here, tests/faults/ the planted faults (patches) |

@@ -40,12 +40,13 @@ cmp, bias_ok (out); the trim logic rh_cal (rtl/rh_cal.sv) sits beside it and dri
 - Reference while ready is low: before bias_ok rises vref may settle and slew freely (the benches'
   reference follows avdd up to 1.9 V and is flat from there). From bias_ok's rise until ready, vref
   must stay within 1.9 V +-50 mV and slew less than 1 mV/us. Each bit compares a sample of vref taken
-  about 62 ns earlier against vref itself, so 1 mV/us gives at most 0.06 mV of error, a small part of
-  the half-LSB step that centres each decision.
+  about 187 ns earlier against vref itself, so 1 mV/us gives at most 0.19 mV of error, which adds to
+  the residual after trim.
 - Trim: the main gate stays open, the replica gate (through 0.9 kOhm, the main path's source) samples
   vref onto the hold node once a bit while the OTA's first stage is equalised, and the open-loop OTA
   compares the held sample, pedestal included, against vref. The first stage's output is
-  AC-coupled to an auto-zeroed comparator (rh_lscmp), read 61.5 ns after the replica gate opens. A
+  AC-coupled to an auto-zeroed comparator (rh_lscmp). rh_cal decides on cmp as its synchroniser
+  takes it at the second rising clk edge after the replica gate opens, 187.5 ns later at 8 MHz. A
   half-LSB current on one side centres each decision, so the residual is within half an LSB.
 - Normal mode: track while clk = 1, hold while clk = 0, the OTA in unity gain drives out.
 

@@ -277,10 +277,11 @@ offset, at the bit's read time), tah at tt.
   50 fF and auto-zeroed once a bit: while the replica gate samples, Seq diode-connects M6 (out rests
   at the second stage's balance) and rh_lscmp's input device is diode-connected, so its trip is stored
   on the coupling capacitor at exactly that level. After release any move of out from its balance
-  decides. cmp bench at the 4-cycle bit (read 61.5 ns after release): 0.150 mV tt, 0.171 mV ss_hot,
-  0.228 mV ss_cold, 0.146 mV ff_cold (row cmp_centred, at most 0.3 mV); at 186 ns, 0.063 mV (tt).
-  rh_lscmp holds its input at ground outside trim mode, so cmp is a defined 0 and the operating
-  point needs no node set.
+  decides. cmp bench read 61.5 ns after release, then taken for the 4-cycle bit's decision: 0.150 mV
+  tt, 0.171 mV ss_hot, 0.228 mV ss_cold, 0.146 mV ff_cold (row cmp_centred, at most 0.3 mV); at
+  186 ns, 0.063 mV (tt). rh_cal in fact decides on the value taken at 186.5 ns, which the bench now
+  reads (see "The trim comparator at rh_cal's own instant"). rh_lscmp holds its input at ground
+  outside trim mode, so cmp is a defined 0 in normal mode.
 - **rh_cal now takes 4 cycles a bit and waits 4 cycles** (was 8 and 8), and holds trk low until the
   synchronised bias_ok is high (F5), so no shifter input moves while avdd may be absent; abstol is
   back to ngspice's default. tah's timeline: avdd from 0.625 us, ramp 1 us, conversions from te + 5 us,
@@ -309,12 +310,30 @@ offset, at the bit's read time), tah at tt.
 - **cmp.** rh_top at a fixed code. Normal mode (cal = 0, trk = 1, vin = vref = 1.9 V through their
   sources, the CDAC on out): the operating point gives the unity-gain input offset v(hold) - v(out)
   at codes 32 and 31; their mean is what trim mode at code 32 must see, since the half-LSB unit
-  moves the trim-mode balance by half a step (ug_off_mv). Trim mode (cal = 1, trk = 0, code 32): the
-  replica gate samples vref and the second stage is equalised (trk_r high from the start, so the
-  operating point is defined), then vref steps by s, so that the comparator sees d = v(hold) -
-  v(vref). cmp is read tdec after the port's trk_r edge, when rh_cal's first synchroniser flop takes
-  it. A bisection over s finds the d at which cmp turns (cmp_thr_mv); cmp_err_mv = |cmp_thr_mv -
-  ug_off_mv|.
+  moves the trim-mode balance by half a step (ug_off_mv). Trim mode (code 32): each transient starts
+  from the normal-mode operating point and enters trim mode 1 ns in, as rh_cal enters it (cal high,
+  trk low, trk_r high, the CDAC released to its reset level). The replica gate samples vref and the
+  second stage is equalised until trk_r falls at 162.5 ns, then vref steps by s, so that the
+  comparator sees d = v(hold) - v(vref), which is read 3 ns after the step, before the comparator's
+  own swing kicks the hold node. cmp is read at two instants after the port's trk_r edge:
+  186.5 ns, where rh_cal's synchroniser takes the value that it decides on (the second rising clk
+  edge, 187.5 ns after the release at 8 MHz), and 61.5 ns (the first edge). Both are 1 ns early,
+  which covers rh_cal's clk-to-trk_r delay (0.29 ns routed, flow bench) and the flop's setup time
+  (at most 0.4 ns at the slow library corner). Two brackets over s, 2 mV either side of the balance,
+  are halved until both are narrower than 4 uV. Each transient halves the wider one and narrows the
+  other wherever its step falls inside it, so the two searches share their steps until the
+  thresholds part (17..20 transients). Prints:
+
+  | Figure | Meaning |
+  |---|---|
+  | cmp_thr_mv, cmp_first_thr_mv | d at which cmp turns, at rh_cal's instant and at the first edge |
+  | cmp_err_mv | \|cmp_thr_mv - ug_off_mv\| (row cmp_centred) |
+  | cmp_first_err_mv | the same at the first edge |
+  | cmp_thr_diff_mv | \|cmp_thr_mv - cmp_first_thr_mv\| |
+  | cmp_vth_mv | ug_off_mv - cmp_thr_mv, the model's signed vth_cmp |
+  | cmp_tread_ns | the read instant, the model's t_bit |
+
+  A threshold outside the search, or a bracket left wider than 4 uV, prints 1000 for the errors.
 - **dac_unit.** Two copies of rh_trimdac on one nb, made by a 10 uA reference into the bias's own
   diode (w=2u l=1u), with ml and mr held at 2.2 V, the mirror nodes' operating point. Code 63 sinks
   63 Iu from mr, code 0 sinks 63 Iu from ml, so Iu = (dI(63) - dI(0)) / 126 with dI = I(mr) - I(ml).
@@ -325,6 +344,10 @@ offset, at the bit's read time), tah at tt.
   1, then Ii = 1), T = -1/(1 - 1/(2 (i1 vx2 - vx1 i2) + vx1 + i2)), vx = v(fb), i = i(Vi). Prints
   gain_db (T at 1 Hz), ugf_mhz, pm_deg (180 + phase of T at |T| = 1) and vplus_v, the (+) operating
   point (the hold node), with vplus_err_mv = |vplus_v - vcm| (R7).
+- **gate.** rh_tgate and rh_hold alone. Three gates held on between two levels 10 mV apart, at 1.4,
+  1.9 and 2.4 V, give ron_kohm, the mean of their Ron. The hold node as rh_top has it (rh_hold, the
+  main and the replica gate, both open, and its 5 fF wire load) is driven by 1 A of AC current;
+  chold_pf is the imaginary part of its admittance at 1 MHz over 2 pi f.
 - **lsup.** in comes from two dvdd inverters (kit lv devices, inv_1 size) with 100 ps source edges.
   Prints tpd_rise_ns, tpd_fall_ns (in at dvdd/2 to out at vdd/2), istat_ua (worst of the two static
   states, avdd + dvdd), out_nodvdd_v and outb_nodvdd_v (a second shifter with dvdd = 0 while avdd
@@ -386,8 +409,9 @@ offset, at the bit's read time), tah at tt.
 - **trim.** Three copies of rh_top in unity gain (trk = 1, cal = 0), each with vin = vref = 1.9 V
   through its 1 kOhm source, the CDAC (2 pF behind its gate) on out, and one code driven through kit
   buffers. In unity gain out - vin is the input-referred offset, so the span from mid-code to each
-  end is span_mv = |out(code) - out(32)| for codes 63 and 0 (printed twice). trim_step_mv is the
-  mean step.
+  end is span_mv = |out(code) - out(32)| for codes 63 and 0 (printed twice), read at 3.5 us.
+  trim_step_mv is the mean step. The offsets are read at 3.0 us as well, and trim_settle_uv is the
+  worst change of the three between the two reads (row trim_settled, at most 10 uV).
 
 ## rh_cal through the OpenROAD flow
 rh_cal synthesises to 133 cells (27 flops) and is placed in a 100 um core, the least that the
@@ -496,8 +520,10 @@ transistors; a36_d108 is avdd 3.6 V with dvdd 1.08 V (sf, -40 C) and a30_d132 av
   within 0.5 mV, tah's error within 2 mV and its offset within 1.5 mV, gate_open within 3 ns), except
   cmp_err at sf, 0.307 mV against the 0.3 mV of the project's row, as at ss_hot in CI.
 - **Open:** three operating points did not converge and the simulator stopped ("transient op failed,
-  timestep too small"): loop and cmp at ss_bcs_cold, and cmp at a30_d132. They are not mended yet and
-  stand in signoff/pending (crossings). At the locked corners the same decks converge.
+  timestep too small"): loop and cmp at ss_bcs_cold, and cmp at a30_d132. At the locked corners the
+  same decks converge. The two cmp runs converge since the cmp bench enters trim mode from the
+  unity-gain operating point (see "The trim comparator at rh_cal's own instant"); loop at
+  ss_bcs_cold is not mended yet.
 
 ## The trim on a slow supply ramp (F1, C1)
 - **Seen:** make slow_ramp (tah with avdd ramping 0 -> 3.3 V in 100 us, tt, commit ecf0d5e's
@@ -530,11 +556,20 @@ follows vin or vref through 1 kOhm plus ron onto chold and takes ped at each gat
 mode the comparator decides on hold + vos + lsb (code - 32) - lsb / 2 - vref + vth_cmp when trk_r
 falls (the half-LSB unit on ml moves the balance down by half a step), and cmp shows it t_bit later.
 
-The model bench (`python3 -m model.bench`, bench model) runs the loop and settle decks on transistors
-at the corner, with the extracted rh_ota and rh_trimdac ahead of the parents. It fits a0, gb, p2 and z1
-to the in-loop T(s) at vcm 1.9 V over 0.1 to 3 times the loop's ugf, and takes sr_up, sr_dn, cout, ped
-and vos from the settle step. It then fits sr_int so that the model's first overshoot after the upward
-step equals the transistors', and runs the settle step on the model in Icarus.
+The model bench (`python3 -m model.bench`, bench model) runs its own copies of the loop, settle, cmp,
+trim and gate decks on transistors at the corner, with the extracted rh_ota and rh_trimdac ahead of the
+parents. It fits a0, gb, p2 and z1 to the in-loop T(s) at vcm 1.9 V over 0.1 to 3 times the loop's
+ugf, and takes sr_up, sr_dn, cout, ped and vos from the settle deck's first two conversions (1 V each
+way). lsb is the trim deck's trim_step_mv, vth_cmp and t_bit are the cmp deck's cmp_vth_mv and read
+instant at rh_cal's decision, and ron and chold come from the gate deck. It then fits sr_int so that
+the model's first overshoot after the upward step equals the transistors'. The agreement
+(dt_settle_ns) is scored on two further conversions of the settle deck's copy, 0.7 V steps at other
+levels (held 2.3 V from a 1.6 V reset, then 1.5 V from 2.2 V), to which no parameter is fitted. Only
+ok_rise, ok_hyst and cload are design figures.
+
+The table below is the earlier bench, which took lsb, t_bit, vth_cmp, ron and chold as typical-corner
+constants and scored the same steps that it had fitted. The bench as it stands now is in "The trim
+comparator at rh_cal's own instant".
 
 Model bench at the four corners (commit b947064's bench, circuits of 562fd26, rh_ota and rh_trimdac
 extracted, one run each with `signoff sim ... model --corner C -j 1`; the CI run of commit 51147c5 gave
@@ -565,9 +600,9 @@ We noted the following on the way:
 - **z1 was read 2 pi too far out.** The fit divided the zero by 2 pi gb where the model uses
   2 pi z1, so z1 read -3.03 GHz for -483 MHz at tt. A known-answer test of three zeros covers it.
 - **The trim deck's operating point falls back to a transient one at ss_cold** (11 CPU-minutes
-  before we stopped it). The bench takes vos from the settle step and keeps lsb at the tt value of
-  benches/trim.sp (0.646 mV), so the trim step is not fitted per corner. The trim deck now reads its
-  offsets after a supply ramp (22 s at tt, 221 s at ss_cold), but the bench was not changed back.
+  before we stopped it). The bench took vos from the settle step and kept lsb at the tt value of
+  benches/trim.sp (0.646 mV). The trim deck now reads its offsets after a supply ramp (22 s at tt,
+  221 s at ss_cold), and the model bench runs a copy of it with KLU at each corner.
 - **The logic bench's trim cases missed the centre by half an LSB.** The first model decided without
   the half-LSB unit, so 17 of 48 cases left more than half an LSB plus vth_cmp (code 30 left
   -0.770 mV at 27 C). Fix: the decision includes -lsb / 2, and the replica's pedestal lands in the
@@ -579,4 +614,94 @@ We noted the following on the way:
 
 Known limits: the downward step's undershoot is 130 mV on the model against 194 mV on transistors
 (tt), and the settling time can jump by half a ring period where an extremum of the ring sits near
-0.5 mV (R12). vth_cmp, t_bit, ok_rise, ok_hyst, chold and ron are design figures, not fitted.
+0.5 mV (R12). ok_rise, ok_hyst and cload are design figures, not fitted.
+
+## The trim comparator at rh_cal's own instant, and the model's parameters per corner
+Runs: `signoff sim signoff/robin_hold.toml BENCH --corner C -j 1` for cmp, trim, gate, model and logic,
+and `signoff sim signoff/crossings.toml cmp` at ss_bcs_cold and a30_d132, this commit's circuits and
+decks, rh_ota and rh_trimdac extracted (fingers merged), the other blocks schematic. The machine was
+shared (load average about 9 on 8 cores), so the CPU times scatter by up to 30 % between repeats of a
+deck.
+
+rh_cal decides each bit on cmp_s, the value that its two-flop synchroniser took at the second rising
+clk edge after trk_r fell: trk_r falls with clk, the first flop takes cmp 62.5 ns later and the
+second one 125 ns after that, and the decision at count = BIT_CYCLES - 1 reads the second. The
+comparator therefore has 187.5 ns, not 62.5 ns. The cmp bench now reads cmp at 186.5 ns and at
+61.5 ns after the port's trk_r edge (1 ns early for rh_cal's clk-to-trk_r delay and the flop's setup,
+as before) and prints both thresholds.
+
+We noted the following on the way:
+
+- **The trim-mode operating point stopped the simulator at ss_bcs_cold** (gmin and source stepping
+  failed, the transient op ran instead), with node sets on every shifter latch and on the bias
+  (running, bias_ok high) as well. The unity-gain operating points converged in the same run. A
+  transient that started in normal mode with the CDAC already released to its reset level still
+  fell back to the transient op. Fix: every transient starts from the unity-gain operating point
+  with the CDAC on out, the very circuit whose operating point converged, and enters trim mode 1 ns
+  in, as rh_cal enters it (the CDAC released at the same time). The transients cost about 40 % more
+  CPU than when they started from the trim-mode operating point (tt).
+- **The threshold moved by tens of uV with the search.** The model bench's copy (a wider step
+  between trials) read vth_cmp 6..67 uV from the bench's own at the same corner (ff_cold: -0.296
+  against -0.229 mV). The deck took d = v(hold) - v(vref) at the read instant, but once the comparator
+  has decided, the hold node is kicked by up to about 2 mV by then (ff_cold), and the kick depends on
+  how early the decision came. We did not probe the path; mr's rail-to-rail swing through M1's
+  gate-drain capacitance is the likely one. Fix: d is read 3 ns after the step, before the
+  comparator moves; the bisection itself runs over the step and is not affected. With it the copy
+  reads within 2..9 uV of the bench (its resolution is 32 uV), and every threshold moved by
+  37..97 uV (below). The figures of cmp_centred in signoff/pending (0.292..0.331 mV at the first
+  edge) carry this error.
+- **The trim deck's offsets do not move between 3.0 and 3.5 us** at any of the four corners:
+  trim_settle_uv reads 0 uV, since the solution is static from well before 3 us. The figure and its
+  row (trim_settled, at most 10 uV, 1.5 % of a trim step) stay, so that a change of the ramp or the
+  bias that leaves the offsets moving is caught. The trim bench took 20, 17, 216 and 211 s at tt,
+  ss_hot, ss_cold and ff_cold, and its span_mv and trim_step_mv are those of the earlier deck.
+
+cmp bench at the four corners (row cmp_centred, at most 0.3 mV):
+
+| Corner | ug_off_mv | cmp_thr_mv, at 186.5 / 61.5 ns | cmp_err_mv | cmp_first_err_mv | cmp_thr_diff_mv | Transients | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | -0.214 | -0.101 / 0.035 | 0.112 | 0.249 | 0.136 | 17 | 184 |
+| ss_hot | -0.222 | -0.121 / 0.062 | 0.101 | 0.284 | 0.183 | 18 | 242 |
+| ss_cold | -0.189 | -0.104 / 0.090 | 0.085 | 0.278 | 0.194 | 18 | 479 |
+| ff_cold | -0.216 | -0.084 / 0.021 | 0.132 | 0.238 | 0.105 | 17 | 261 |
+
+With d read at the decision instant (the deck before the second fix) cmp_err_mv was 0.157, 0.139,
+0.122 and 0.229 mV and cmp_first_err_mv 0.293, 0.329, 0.333 and 0.289 mV at tt, ss_hot, ss_cold and
+ff_cold. The crossings converge now, with no transient op and no timestep error:
+cmp_err_mv 0.076 mV and cmp_first_err_mv 0.216 mV at ss_bcs_cold (18 transients, 483 s), 0.094 and
+0.249 mV at a30_d132 (17 transients, 154 s).
+
+The thresholds at the two reads differ by 0.11..0.19 mV, the later one always lower and nearer the
+unity-gain balance. Both are met at every corner, so the decision that rh_cal takes and the one a
+first-edge read would take agree within the row's 0.3 mV. The longer integration has a cost
+elsewhere: each bit now compares a sample of vref taken 187 ns earlier, so the datasheet's reference
+slew of 1 mV/us adds up to 0.19 mV to the residual after trim.
+
+The model bench takes every parameter but ok_rise, ok_hyst and cload from its own runs at the
+corner: lsb from the trim deck, vth_cmp (signed, cmp_vth_mv) and t_bit (the read instant) from the
+cmp deck, ron and chold from the new gate deck (rh_tgate and rh_hold alone). Its cmp copy reads
+rh_cal's instant alone, 1 mV either side of the balance to 32 uV (eight transients), and its settle
+and trim copies run with KLU, which converged at the four corners and gave the trim step to the
+printed digit of the trim bench (0.54411 mV at ss_cold). The parameters are fitted on the settle
+deck's two 1 V conversions, and dt_settle_ns is scored on two further 0.7 V conversions (held 2.3 V
+from a 1.6 V reset, then 1.5 V from 2.2 V) that no parameter was fitted to. dt_fitted_ns, the same
+difference on the fitted conversions, is printed beside it.
+
+| Corner | dt_settle_ns (scored) | model / transistors, scored up and down (ns) | dt_fitted_ns | lsb (mV) | vth_cmp (mV) | ron (kOhm) | chold (pF) | gb (MHz) | p2 / gb | sr_up / sr_dn / sr_int (V/us) | CPU (s), earlier bench |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.12 | up 23.36 / 22.24, down 23.84 / 24.79 | 1.73 | 0.646 | -0.114 | 1.24 | 1.650 | 52.5 | 2.00 | 383 / 134 / 44.1 | 228, 108 |
+| ss_hot | 1.47 | up 27.68 / 26.21, down 27.97 / 29.07 | 2.39 | 0.724 | -0.100 | 2.02 | 1.809 | 41.9 | 2.10 | 238 / 122 / 44.0 | 222, 84 |
+| ss_cold | 2.15 | up 27.89 / 25.74, down 29.40 / 30.98 | 2.97 | 0.544 | -0.094 | 1.53 | 1.808 | 41.5 | 2.14 | 269 / 84 / 28.4 | 313, 261 |
+| ff_cold | 1.55 | up 23.58 / 22.03, down 24.86 / 25.49 | 1.56 | 0.614 | -0.138 | 0.68 | 1.490 | 66.2 | 1.87 | 532 / 143 / 43.4 | 237, 171 |
+
+t_bit is 186.5 ns at every corner. A first set of runs on a less loaded machine (the deck before the
+second fix, the same work) took 180, 196, 304 and 232 s. The model bench is over 1.3 times the
+earlier bench at every corner but ss_cold (1.2): the cmp copy alone costs 76..190 s, and the settle
+copy's two scored conversions about 15 s. Under KLU the settle copy's four conversions take 69..89 s
+at every corner and the trim copy 13..17 s (the trim bench takes 216 s at ss_cold without it), which
+is why ss_cold stays inside.
+
+The parameter files of the logic bench
+(tests/cases/rh_tah_*.txt) now carry t_bit 186.5 ns and the signed vth_cmp of the cmp bench at tt,
+ss_hot and ss_cold, so rh_cal is checked against a comparator that answers 1 ns before its
+synchroniser's second edge. The logic bench gave 0 failures and 0 unknowns after reset (405 s).
