@@ -48,10 +48,17 @@ Vcon con 0 {vdd}
 XMcn out con cdac 0 sg13_hv_nmos w=40u l=0.45u ng=8 as=3.4p ad=3.4p ps=50u pd=50u
 XMcp out 0 cdac avdd sg13_hv_pmos w=80u l=0.45u ng=16 as=6.8p ad=6.8p ps=100u pd=100u
 XCdac cdac 0 cap_cmim w=36.5u l=36.5u
+* open here; 100 Ohm in the load run, about the switch's own Ron (sizing/ota.py R_LOAD)
+Rload out cdac 1e12
 
 .csparam vcmv={vcm}
 
 .control
+* With rh_ota extracted from the redrawn compensation path, Sparse 1.3 took a pivot near zero and ran
+* into NaN from the first iteration at tt and ss_hot, and in the Rz run at tt and ff_cold (vcm 1.4 V).
+* A pivot of at least 1 % of its column's largest and 1e-10 found every operating point; either one
+* alone still missed one run.
+option pivrel=1e-2 pivtol=1e-10
 save v(fb) v(out) v(xdut.hold)
 op
 let vplus_v = v(xdut.hold)
@@ -71,5 +78,23 @@ print ol_ugf_mhz
 set wr_singlescale
 set wr_vecnames
 wrdata ota_ol.txt real(ota) imag(ota)
+
+* ZEROS NAMED BY THE RUN THAT MOVES THEM
+* Rz's body halved (171 to 103 Ohm at tt, its heads kept), then the CDAC switch's resistance about
+* halved by Rload. Rz is named by its nets in the merged extraction (layout/merge.py). Its length is
+* altered, because altering m of the kit's rppd left no operating point at tt (NaN from the first
+* iteration); altering the switch's mult did the same once at tt, so the load run alters Rload.
+let rz_length = @n.xdut.xcore.xota.xrppd_cx_cz.nr1[l]
+let rz_short = rz_length/2
+set rz_nominal = $&rz_length
+alter @n.xdut.xcore.xota.xrppd_cx_cz.nr1[l]=$&rz_short
+ac dec 40 1 10g
+let ota_rz = -v(out)/v(fb)
+wrdata ota_rz.txt real(ota_rz) imag(ota_rz)
+alter @n.xdut.xcore.xota.xrppd_cx_cz.nr1[l]=$rz_nominal
+alter rload 100
+ac dec 40 1 10g
+let ota_load = -v(out)/v(fb)
+wrdata ota_load.txt real(ota_load) imag(ota_load)
 .endc
 .end

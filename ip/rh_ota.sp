@@ -41,10 +41,9 @@ XCnc nc vss cap_cmim w=18u l=18u
 *     gm1/(2 pi Cc) 40.9 MHz and SR = 96 uA / Cc about 51 V/us there (51.5 MHz, 74 V/us at tt).
 *     With Rz nulled, 1.44 pF left p2 at 1.7 GB and PM 51.4 deg at ff_cold (ota_pz, loop).
 XCc cz out cap_cmim w=35.5u l=35.5u
-* Rz: sizing table row Rz: rppd w=2u l=1.1u, 177 Ohm at tt, so that Rz + Ron(Scc) = 1/gm6
-*     (0.98..1.05 x 1/gm6 over the corners, since the constant-gm bias ties gm6 to the rppd
-*     sheet). z1 then lies beyond 11.9 GB; 810 Ohm (3.5/gm6) put it at 2.8 GB, left half plane.
-XRz cx cz vss rppd w=2u l=1.1u b=0
+* Rz: sizing table row Rz: rppd w=2u l=1.05u, 171 Ohm at tt, so that Rz + Ron(Scc) and the 6.6 Ohm
+*     of drawn wiring (layout/rh_layout.py) give 1/gm6; the constant-gm bias ties gm6 to the rppd sheet.
+XRz cx cz vss rppd w=2u l=1.05u b=0
 * Scc: sizing table row Scc: PMOS at the first-stage end, on while cal_h = 0; mr sits at 2.1..2.8 V
 *      so |VGS| >= 2.1 V; Ron 51 Ohm at tt (33..78 Ohm over the corners), a fifth of Rz + Ron, so
 *      the nulling follows the rppd rather than the switch.

@@ -4,6 +4,7 @@ import sys
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\w+)\s+(.*)$")
 SUMMED = ("w", "as", "ad", "ps", "pd")
 KNOWN = set(SUMMED) | {"l", "ng", "pre_layout"}
+RPPD = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+\s+rppd\s.*)$")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -41,6 +42,12 @@ def merge_lines(lines):
         if line.startswith("+"):
             raise NetlistError("continuation lines are not read")
         match = MOS.match(line.strip())
+        resistor = RPPD.match(line.strip())
+        # Magic numbers its devices anew at every extraction. A resistor between two named nets is
+        # named by them, so that a bench can alter it (ota_pz scales Rz, between cx and cz).
+        if resistor and not any("#" in net for net in resistor.groups()[:2]):
+            first, second = sorted(resistor.groups()[:2])
+            line = f"Xrppd_{first}_{second} {resistor.group(1)} {resistor.group(2)} {resistor.group(3)}\n"
         if not match:
             if line.strip().lower().startswith(".ends"):
                 out.extend(flush(groups, order))

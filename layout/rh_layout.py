@@ -25,6 +25,43 @@ PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2), M4: (50, 2)}
 
 GRID = 0.005
 
+# cut size, space, space inside an array of more than 3 x 3 (V1.b1..V4.b1)
+CUT_RULES = {VIA1: (0.19, 0.22, 0.29), VIA2: (0.19, 0.22, 0.29), VIA3: (0.19, 0.22, 0.29),
+             VIA4: (0.19, 0.22, 0.29), TOPVIA1: (0.42, 0.42, 0.42)}
+
+# ---- WIRING RESISTANCE (the kit's extraction figures)
+SHEET_OHM = {M1: 0.110, M2: 0.088, M3: 0.088, M4: 0.088, M5: 0.088, TOPMETAL1: 0.018}
+CUT_OHM = {CONT: 17.0, VIA1: 9.0, VIA2: 9.0, VIA3: 9.0, VIA4: 9.0, TOPVIA1: 2.2}
+
+
+class Path:
+    """Series resistance of a wire path, part by part."""
+
+    def __init__(self):
+        self.parts = []     # (what, Ohm)
+
+    def strap(self, layer, length, width, what):
+        if length < 0 or width <= 0:
+            raise ValueError(f"{what}: strap {length} x {width} um")
+        self.parts.append((what, SHEET_OHM[layer] * length / width))
+
+    def tapped(self, layer, length, width, what):
+        # current drawn off evenly along the strap and leaving at one end: a third of its resistance
+        self.strap(layer, length / 3, width, what)
+
+    def cuts(self, layer, count, what):
+        if count < 1:
+            raise ValueError(f"{what}: no cut")
+        self.parts.append((what, CUT_OHM[layer] / count))
+
+    def parallel(self, branch, share, what):
+        if share <= 0:
+            raise ValueError(f"{what}: share {share}")
+        self.parts.append((what, branch.ohm() / share))
+
+    def ohm(self):
+        return sum(ohm for _, ohm in self.parts)
+
 # ---- DAC SIZES
 DAC_BITS = [1, 2, 4, 8, 16, 32]     # unit fingers per bit
 DAC_HALF = 1                        # half-LSB unit
@@ -91,6 +128,7 @@ def pmos_params(w, l, ng):
 class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.arrays = []    # (cut layer, box, count) of every cut array drawn
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -105,6 +143,25 @@ class Drawing:
         self.rect(pin, x0, y0, x1, y1)
         self.cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
                                   layer=pin[0], texttype=pin[1]))
+
+    def cut_array(self, layer, x0, y0, x1, y1, enclosure=0.1):
+        """As many cuts as fit in the box less its enclosure, centred; returns the count."""
+        size, space, wide_space = CUT_RULES[layer]
+        counts = []
+        for space_used in (space, wide_space):
+            counts = [max(0, int((length - 2 * enclosure - size) / (size + space_used) + 1e-6) + 1)
+                      for length in (x1 - x0, y1 - y0)]
+            if min(counts) <= 3:
+                break
+        pitch = size + space_used
+        starts = [snap((a + b) / 2 - ((n - 1) * pitch + size) / 2)
+                  for (a, b), n in zip(((x0, x1), (y0, y1)), counts)]
+        for i in range(counts[0]):
+            for j in range(counts[1]):
+                cx, cy = starts[0] + i * pitch, starts[1] + j * pitch
+                self.rect(layer, cx, cy, cx + size, cy + size)
+        self.arrays.append((layer, (x0, y0, x1, y1), counts[0] * counts[1]))
+        return counts[0] * counts[1]
 
     def via1(self, x, y):
         self.rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -355,12 +412,19 @@ OTA = {
     "seq": {"w": 2.0, "l": 0.45},
     "cc": {"w": 35.5, "l": 35.5},
     "cnc": {"w": 18.0, "l": 18.0},
-    "rz": {"w": 2.0, "l": 1.1},
+    "rz": {"w": 2.0, "l": 1.05},
 }
 OTA_PORTS = ["avdd", "vss", "inp", "fb", "out", "vref", "nb", "cal_h", "cal_hb", "eq_hb", "ml", "mr"]
-OTA_WIDE = {"avdd": 1.2, "vss": 1.2, "out": 0.8}    # trunk widths; others 0.5
-OTA_TRUNKS = ["mr", "ml", "out", "inn", "inp", "tail", "s7", "fb", "vref", "nb", "nc", "pc",
-              "cal_h", "cal_hb", "eq_hb", "cx", "cz", "avdd", "vss"]
+OTA_WIDE = {"avdd": 1.2, "vss": 1.2, "out": 2.0, "mr": 2.0}    # trunk widths; others 0.5
+OTA_TRUNKS = ["mr", "ml", "inn", "inp", "tail", "s7", "fb", "vref", "nb", "nc", "pc",
+              "cal_h", "cal_hb", "eq_hb", "avdd", "vss", "out"]
+# The compensation path mr - Scc - cx - Rz - cz - Cc - out carries a few hundred Ohm in all, so
+# its wiring is drawn wide with cut arrays and its resistance is summed in draw_ota.
+COMP_TRACK = {"mr": 2.0, "cx": 2.0}     # Scc's source and drain tracks
+COMP_PAD = 3.2                          # side of the via stack at Rz's cz end and of Cc's tab
+RZ_OHM = 170.7                          # Rz at tt (rppd w=2u l=1.05u, kit model)
+RON_SCC_OHM = 51.0                      # Scc at tt, sizing table row Scc
+WIRING_SHARE = 0.05                     # most the wiring may add to Rz + Ron(Scc)
 
 TRACK = 0.5
 TRACK_PITCH = 0.9
@@ -409,14 +473,27 @@ def unique(items):
     return seen
 
 
-def draw_row(d, devices, kind, groups, x0, y0, taps):
+def row_width(groups):
+    segments = merge(groups)
+    return sum(nmos_width(s["l"], len(s["gates"])) for s in segments) + 1.0 * (len(segments) - 1)
+
+
+def draw_row(d, devices, kind, groups, x0, y0, taps, wide=None, path=None):
     """One row of PCells on a common base line: source and drain nets on metal-2 tracks below,
-    gate nets on tracks above. Appends (net, y, x_left, width) to taps; returns the row's box."""
+    gate nets on tracks above. Appends (net, y, x_left, width, x_right) to taps; returns the row's
+    box. Nets in `wide` get a track of that width, 0.29 um strips and a column of via1 cuts at
+    every diffusion; path[net] collects those diffusions as (x, cuts, strip length)."""
+    wide = wide or {}
     segments = merge(groups)
     diff_nets = unique(n for s in segments for n in s["diffs"])
     gate_nets = unique(n for s in segments for n in s["gates"])
-    diff_y = {n: y0 + TRACK / 2 + i * TRACK_PITCH for i, n in enumerate(diff_nets)}
-    base = y0 + len(diff_nets) * TRACK_PITCH + 0.5
+    diff_y = {}
+    cursor = y0
+    for n in diff_nets:
+        width = wide.get(n, TRACK)
+        diff_y[n] = cursor + width / 2
+        cursor += width + TRACK_PITCH - TRACK
+    base = cursor + 0.5
     top = base + max(s["w"] for s in segments)
     pad_y = top + 0.45
     gate_y = {n: pad_y + 0.7 + i * TRACK_PITCH for i, n in enumerate(gate_nets)}
@@ -430,8 +507,15 @@ def draw_row(d, devices, kind, groups, x0, y0, taps):
         pitch = nmos_pitch(seg["l"])
         for i, net in enumerate(seg["diffs"]):
             cx = x + 0.15 + i * pitch
-            d.rect(M1, cx - 0.08, diff_y[net] - 0.145, cx + 0.08, base + 0.2)
-            d.via1(cx, diff_y[net])
+            if net in wide:
+                y_low, y_high = diff_y[net] - wide[net] / 2, diff_y[net] + wide[net] / 2
+                d.rect(M1, cx - 0.145, y_low, cx + 0.145, base + 0.2)
+                cuts = d.cut_array(VIA1, cx - 0.145, y_low, cx + 0.145, y_high, enclosure=0.05)
+                if path is not None and net in path:
+                    path[net].append((cx, cuts, base - diff_y[net]))
+            else:
+                d.rect(M1, cx - 0.08, diff_y[net] - 0.145, cx + 0.08, base + 0.2)
+                d.via1(cx, diff_y[net])
             used.setdefault(("d", net), []).append(cx)
         for i, net in enumerate(seg["gates"]):
             gx = x + 0.34 + i * pitch + seg["l"] / 2
@@ -444,7 +528,8 @@ def draw_row(d, devices, kind, groups, x0, y0, taps):
         x += nmos_width(seg["l"], ng) + 1.0
     for (side, net), xs in used.items():
         y = diff_y[net] if side == "d" else gate_y[net]
-        taps.append((net, y, min(xs) - 0.3, TRACK))
+        width = wide.get(net, TRACK) if side == "d" else TRACK
+        taps.append((net, y, min(xs) - 0.3, width, max(xs)))
     right = x - 1.0
     return (x0, y0, right, max(gate_y.values()) + TRACK / 2), base, top, segments
 
@@ -513,12 +598,13 @@ def ota_groups():
     mirror = [group(o["mirror"], gates, diffs)]
 
     g, dd = alternate(o["scc"]["fingers"], "cx", "mr", "cal_h")
-    pswitch = [group(o["scc"], g, dd),
-               group(o["shd"], ["cal_hb"], ["cx", "avdd"]),
-               group(o["seq"], ["eq_hb"], ["out", "mr"]),
-               group(o["sfbp"], ["cal_h"], ["fb", "inn"]),
+    # Scc last but Shd, next to Rz beyond the well's edge; cx and mr then take the top tracks
+    pswitch = [group(o["sfbp"], ["cal_h"], ["fb", "inn"]),
                group(o["scnp"], ["cal_hb"], ["vref", "inn"]),
-               group(o["mpc"], ["pc", "pc"], ["pc", "avdd", "nc"])]
+               group(o["mpc"], ["pc", "pc"], ["pc", "avdd", "nc"]),
+               group(o["seq"], ["eq_hb"], ["out", "mr"]),
+               group(o["scc"], g, dd),
+               group(o["shd"], ["cal_hb"], ["cx", "avdd"])]
     return {"n": nb_rows + [pair, cascode, nswitch], "p": [mirror, pswitch]}
 
 
@@ -556,11 +642,40 @@ def draw_mim(d, devices, key, x, y, top_net, bottom_net, links):
     links.append((top_net, ix, iy))
 
 
-def draw_ota(devices):
+def scc_contacts(devices):
+    """Contacts on each source or drain of Scc, counted in its PCell."""
+    o = OTA["scc"]
+    kind, params = pmos_params(o["w"] * o["fingers"], o["l"], o["fingers"])
+    cell = devices.cell(pcell_name(kind, params))
+    count = sum(1 for shape in cell.polygons if (shape.layer, shape.datatype) == CONT)
+    return count // (o["fingers"] + 1)
+
+
+def scc_side(path, net, diffusions, track_x, devices):
+    """Scc's diffusions on one net, in parallel, then their track out to track_x."""
+    o = OTA["scc"]
+    cuts = {c for _, c, _ in diffusions}
+    strip = max(length for _, _, length in diffusions)
+    if len(diffusions) != o["fingers"] // 2 + (net == "cx") or len(cuts) != 1:
+        raise ValueError(f"Scc's {net} side: {len(diffusions)} diffusions, cuts {sorted(cuts)}")
+    branch = Path()
+    branch.cuts(CONT, scc_contacts(devices), "contacts")
+    branch.tapped(M1, o["w"], 0.16, "metal 1 along the finger")
+    branch.strap(M1, strip, 0.29, "strip to the track")
+    branch.cuts(VIA1, cuts.pop(), "via1 column")
+    # inner diffusions carry two fingers each, the end ones one
+    path.parallel(branch, o["fingers"] / 2, f"Scc {net} diffusions")
+    xs = [x for x, _, _ in diffusions]
+    path.tapped(M2, max(xs) - min(xs), COMP_TRACK[net], f"{net} track along Scc")
+    path.strap(M2, abs(track_x - max(xs)), COMP_TRACK[net], f"{net} track beyond Scc")
+
+
+def draw_ota(devices, path=None):
     d = Drawing("rh_ota")
     rows = ota_groups()
     taps = []
     links = []
+    path = Path() if path is None else path
 
     # ---- NMOS rows, bottom up
     y = 0.0
@@ -573,30 +688,58 @@ def draw_ota(devices):
     nright = max(b[2] for b in boxes)
     nring = (-2.0, -2.0, nright + 2.0, y + 1.0)
 
-    # ---- PMOS rows in one well
+    # ---- PMOS rows in one well; the switch row ends where the mirror row does
     y = nring[3] + 4.0
     pboxes = []
+    comp = {"mr": [], "cx": []}
     for groups in rows["p"]:
-        box, base, top, segments = draw_row(d, devices, "p", groups, 0.0, y, taps)
-        d.rect(TGO, -0.7, base - 0.7, box[2] + 0.7, top + 0.7)
+        x0 = pboxes[0][2] - row_width(groups) if pboxes else 0.0
+        box, base, top, segments = draw_row(d, devices, "p", groups, x0, y, taps,
+                                            wide=COMP_TRACK if pboxes else None,
+                                            path=comp if pboxes else None)
+        d.rect(TGO, x0 - 0.7, base - 0.7, box[2] + 0.7, top + 0.7)
+        if pboxes:
+            scc = next(s for s in segments if s["w"] == OTA["scc"]["w"] and s["l"] == OTA["scc"]["l"])
+            scc_span = (scc["x"], scc["x"] + nmos_width(scc["l"], len(scc["gates"])))
         pboxes.append(box)
         y = box[3] + 1.0
     pright = max(b[2] for b in pboxes)
     pring = (-2.5, nring[3] + 2.0, pright + 2.5, y + 1.5)
+    comp = {net: [t for t in items if scc_span[0] < t[0] < scc_span[1]] for net, items in comp.items()}
 
     # ---- rings: substrate round the NMOS rows, well ties round the PMOS rows
     d.ptap_ring(*nring)
     d.ntap_ring(*pring)
-    taps.append(("vss", nring[1] + 0.25, nring[0] + 0.3, TRACK))
-    taps.append(("avdd", pring[3] - 0.25, pring[0] + 0.3, TRACK))
+    taps.append(("vss", nring[1] + 0.25, nring[0] + 0.3, TRACK, None))
+    taps.append(("avdd", pring[3] - 0.25, pring[0] + 0.3, TRACK, None))
     for x_via in (nring[0] + 0.3, nring[2] - 0.3):
         d.via1(x_via, nring[1] + 0.25)
     for x_via in (pring[0] + 0.3, pring[2] - 0.3):
         d.via1(x_via, pring[3] - 0.25)
 
-    # ---- trunks: one metal-3 column a net, right of the rows; first-stage nets nearest
-    nets = unique(OTA_TRUNKS + [t[0] for t in taps])
-    channel = max(nring[2], pring[2]) + 2.0
+    # ---- Rz just outside the well, its cx head on Scc's cx track
+    rz = OTA["rz"]
+    cx_track = next(t for t in taps if t[0] == "cx")
+    rz_x = pring[2] + 3.0
+    rz_y = cx_track[1] + cx_track[3] / 2 + 0.43
+    params = {"w": f"{rz['w']:.2f}u", "l": f"{rz['l']:.2f}u", "b": "0"}
+    d.place(devices.cell(pcell_name("rppd", params)), rz_x, rz_y)
+    rz_mid = rz_x + rz["w"] / 2
+    d.rect(M1, rz_x + 0.02, cx_track[1] - cx_track[3] / 2, rz_x + rz["w"] - 0.02, rz_y - 0.13)
+    rz_cx_cuts = d.cut_array(VIA1, rz_x + 0.02, cx_track[1] - cx_track[3] / 2, rz_x + rz["w"] - 0.02,
+                             cx_track[1] + cx_track[3] / 2, enclosure=0.05)
+    stack = (rz_mid - COMP_PAD / 2, rz_y + rz["l"] + 0.13, rz_mid + COMP_PAD / 2,
+             rz_y + rz["l"] + 0.13 + COMP_PAD)
+    stack_cuts = {}
+    for metal in (M1, M2, M3, M4, M5):
+        d.rect(metal, *stack)
+    for cut in (VIA1, VIA2, VIA3, VIA4):
+        stack_cuts[cut] = d.cut_array(cut, *stack)
+    stack_cuts[TOPVIA1] = d.cut_array(TOPVIA1, *stack, enclosure=0.42)
+
+    # ---- trunks: one metal-3 column a net, right of the rows and Rz; first-stage nets nearest
+    nets = [n for n in unique(OTA_TRUNKS + [t[0] for t in taps]) if n != "cx"]
+    channel = max(nring[2], stack[2]) + 2.0
     trunk_x = {}
     x = channel
     for net in nets:
@@ -604,25 +747,41 @@ def draw_ota(devices):
         trunk_x[net] = x + width / 2
         x += width + 0.6
 
-    # ---- Cc and Rz beside the second stage, Cnc below; plates brought to the trunks on metal 4
+    # ---- Cc right of the trunks, its top plate level with the stack; Cnc below it
     cap_x = x + 4.0
-    cc_y = pboxes[0][1]
-    draw_mim(d, devices, "cc", cap_x, cc_y, "cz", "out", links)
+    cc_l = OTA["cc"]["l"]
+    cc_y = min(pboxes[0][1], stack[1] - 1.0)
+    cc_y = max(cc_y, stack[3] + 1.0 - cc_l)
+    params = {"w": f"{OTA['cc']['w']:.2f}u", "l": f"{cc_l:.2f}u"}
+    d.place(devices.cell(pcell_name("cmim", params)), cap_x, cc_y)
+    d.rect(TOPMETAL1, stack[0], stack[1], cap_x + 2.0, stack[3])
+    tab = (cap_x - 0.6 - COMP_PAD, cc_y - 0.6, cap_x - 0.6, cc_y - 0.6 + COMP_PAD)
+    d.rect(M5, *tab)
+    d.rect(M4, trunk_x["out"] - OTA_WIDE["out"] / 2, tab[1], tab[2], tab[3])
+    tab_cuts = d.cut_array(VIA4, *tab)
+    out_cuts = d.cut_array(VIA3, trunk_x["out"] - OTA_WIDE["out"] / 2, tab[1],
+                           trunk_x["out"] + OTA_WIDE["out"] / 2, tab[3])
     draw_mim(d, devices, "cnc", cap_x, cc_y - OTA["cnc"]["l"] - 4.0, "nc", "vss", links)
-    rz = OTA["rz"]
-    params = {"w": f"{rz['w']:.2f}u", "l": f"{rz['l']:.2f}u", "b": "0"}
-    rz_x, rz_y = cap_x, cc_y + OTA["cc"]["l"] + 4.0
-    d.place(devices.cell(pcell_name("rppd", params)), rz_x, rz_y)
-    for net, py in (("cx", rz_y - 0.28), ("cz", rz_y + rz["l"] + 0.28)):
-        via_stack(d, rz_x + rz["w"] / 2, py, 1, 4)
-        links.append((net, rz_x + rz["w"] / 2, py))
 
     span = {net: [] for net in nets}
-    for net, ty, tx, tw in taps:
+    mr_cuts = None
+    for net, ty, tx, tw, tx_right in taps:
+        if net == "cx":
+            d.rect(M2, tx, ty - tw / 2, rz_x + rz["w"] + 0.2, ty + tw / 2)
+            continue
         cx = trunk_x[net]
+        if tw > TRACK:
+            half = OTA_WIDE.get(net, 0.5) / 2
+            d.rect(M2, tx, ty - tw / 2, cx + half, ty + tw / 2)
+            cuts = d.cut_array(VIA2, cx - half, ty - tw / 2, cx + half, ty + tw / 2)
+            span[net] += [ty - tw / 2 + 0.3, ty + tw / 2 - 0.3]
+            if net == "mr" and tx < scc_span[1] and tx_right > scc_span[0]:
+                mr_cuts = cuts
+            continue
         d.rect(M2, tx, ty - tw / 2, cx + 0.3, ty + tw / 2)
         d.via2(cx, ty)
         span[net].append(ty)
+    span["out"] += [tab[1] + 0.3, tab[3] - 0.3]
     for net, lx, ly in links:
         cx = trunk_x[net]
         d.rect(M4, cx - 0.19, ly - 0.19, lx + 0.19, ly + 0.19)
@@ -639,7 +798,33 @@ def draw_ota(devices):
             d.label(M3, net, cx - width / 2, top - 1.0, cx + width / 2, top)
 
     d.rect(NWELL, pring[0] - 1.0, pring[1] - 1.0, pring[2] + 1.0, pring[3] + 1.0)
+
+    # ---- COMPENSATION PATH: mr trunk to out trunk, less Scc's channel and Rz's body
+    if mr_cuts is None:
+        raise ValueError("Scc's mr track reaches no mr trunk")
+    path.cuts(VIA2, mr_cuts, "mr trunk tap")
+    scc_side(path, "mr", comp["mr"], trunk_x["mr"], devices)
+    scc_side(path, "cx", comp["cx"], rz_mid, devices)
+    path.cuts(VIA1, rz_cx_cuts, "via1 at Rz's cx head")
+    path.strap(M1, rz_y - 0.28 - cx_track[1], rz["w"] - 0.04, "metal 1 to Rz's cx head")
+    path.strap(M1, (stack[1] + stack[3]) / 2 - (rz_y + rz["l"] + 0.28), rz["w"] - 0.04,
+               "metal 1 from Rz's cz head")
+    for cut in (VIA1, VIA2, VIA3, VIA4, TOPVIA1):
+        path.cuts(cut, stack_cuts[cut], f"stack at Rz's cz end, layer {cut[0]}")
+    path.strap(TOPMETAL1, cap_x - rz_mid, stack[3] - stack[1], "top metal 1 to Cc")
+    path.strap(M5, 0.6 + COMP_PAD / 2, COMP_PAD, "Cc's tab")
+    path.cuts(VIA4, tab_cuts, "via4 in Cc's tab")
+    path.strap(M4, (tab[0] + tab[2]) / 2 - trunk_x["out"], COMP_PAD, "metal 4 to the out trunk")
+    path.cuts(VIA3, out_cuts, "out trunk tap")
+    path.arrays = d.arrays
     return d.cell
+
+
+def compensation_path(devices):
+    """The drawn compensation path and the limit on its wiring, both in Ohm."""
+    path = Path()
+    draw_ota(devices, path)
+    return path, WIRING_SHARE * (RZ_OHM + RON_SCC_OHM)
 
 
 # ---- BUILD

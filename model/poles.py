@@ -13,6 +13,9 @@ import numpy as np  # noqa: E402
 DOUBLET = 0.15  # a pole and a zero closer than this share of the pole's magnitude cancel
 ORDERS = range(3, 15)
 TOLERANCE = 1e-5  # rms relative error that ends the search for an order
+MOVE = 0.10  # a zero that shifts by this share of its magnitude moved with the run
+DOMINANCE = 5.0  # the compensation's zero shifts this many times as far with Rz as with the load
+BAND = 0.5  # zeros are named up to this share of the sweep's top frequency
 
 
 @dataclass
@@ -228,6 +231,44 @@ def _doublets(poles, zeros):
     return np.array(poles, dtype=complex), np.array(zeros, dtype=complex)
 
 
+def outside_doublets(result):
+    """Poles and zeros of a fit less its doublets, each sorted by magnitude."""
+    poles, zeros = _doublets(result.poles, result.zeros)
+    return poles[np.argsort(np.abs(poles))], zeros[np.argsort(np.abs(zeros))]
+
+
+def _shift(zero, others):
+    """Distance from a zero to the nearest of another run's zeros, against its magnitude."""
+    return min(abs(zero - other) for other in others) / abs(zero) if len(others) else math.inf
+
+
+@dataclass
+class Naming:
+    z1: complex  # rad/s, the first zero that follows Rz
+    z1_shift: float  # its shift with Rz's body halved
+    load: complex  # rad/s, the first zero that follows the CDAC switch, nan if none
+    load_shift: float
+
+
+def name_zeros(nominal, rz_run, load_run, band):
+    """Names the nominal zeros (rad/s) below band by the run that moves them.
+
+    The compensation's zero follows Rz: it shifts by MOVE or more with Rz and DOMINANCE times as far
+    as with the load. The load's zero shifts by MOVE or more with the load and further than with Rz,
+    since the compensation branch also loads the output. No zero that follows Rz is an error."""
+    z1 = load = None
+    for zero in sorted((z for z in nominal if z.imag >= 0 and abs(z) <= band), key=abs):
+        by_rz, by_load = _shift(zero, rz_run), _shift(zero, load_run)
+        if z1 is None and by_rz >= MOVE and by_rz >= DOMINANCE * by_load:
+            z1 = (zero, by_rz)
+        elif load is None and by_load >= MOVE and by_load > by_rz:
+            load = (zero, by_load)
+    if z1 is None:
+        raise ValueError("no zero in the band follows Rz")
+    load = load or (complex(math.nan, math.nan), math.nan)
+    return Naming(z1[0], z1[1], load[0], load[1])
+
+
 def placement(frequency, response, order=None):
     """A0, GB = A0 |p1|, the first non-dominant pole p2 and the first zero z1, each against GB."""
     result = fit(frequency, response, order)
@@ -271,32 +312,71 @@ def placement(frequency, response, order=None):
     )
 
 
+def named_placement(nominal, rz_run, load_run):
+    """placement() of the nominal sweep, with z1 the zero that follows Rz (rz_run: Rz's body
+    halved) and the load's zero the one that follows the CDAC switch (load_run: twice as wide).
+    Each argument is (frequency, response)."""
+    for name, run in (("Rz", rz_run), ("load", load_run)):
+        if len(run[1]) == len(nominal[1]) and np.array_equal(run[1], nominal[1]):
+            raise ValueError(f"the {name} run gave the nominal response: it changed nothing")
+    if len(rz_run[1]) == len(load_run[1]) and np.array_equal(rz_run[1], load_run[1]):
+        raise ValueError("the Rz and load runs gave one response: a run's operating point failed")
+    # neither Rz nor the switch carries DC current: another gain at the lowest frequency is another
+    # operating point
+    for name, run in (("Rz", rz_run), ("load", load_run)):
+        if abs(abs(run[1][0]) / abs(nominal[1][0]) - 1) > 0.01:
+            raise ValueError(f"the {name} run's gain at {run[0][0]:g} Hz is not the nominal one")
+    result = placement(*nominal)
+    band = 2 * math.pi * BAND * nominal[0][-1]
+    zeros = [outside_doublets(fit(*run))[1] for run in (nominal, rz_run, load_run)]
+    return result, name_zeros(*zeros, band)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="p2 and z1 against GB from an open-loop AC sweep")
-    parser.add_argument("sweep", nargs="?", help="wrdata file (default $SIGNOFF_DIR/ota_ol.txt)")
+    parser = argparse.ArgumentParser(description="p2 and z1 against GB from the open-loop AC sweeps")
+    parser.add_argument("sweeps", nargs="*", help="nominal, Rz's body halved and CDAC switch doubled "
+                        "(default ota_ol.txt, ota_rz.txt, ota_load.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    path = args.sweep or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ota_ol.txt")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    names = ("ota_ol.txt", "ota_rz.txt", "ota_load.txt")
+    paths = args.sweeps or [os.path.join(folder, name) for name in names]
+    if len(paths) != 3:
+        print("poles: three sweeps are needed: nominal, Rz's body halved, CDAC switch doubled",
+              file=sys.stderr)
+        return 1
     try:
-        result = placement(*read_sweep(path))
+        result, named = named_placement(*(read_sweep(path) for path in paths))
     except ValueError as error:
         print(f"poles: {error}", file=sys.stderr)
+        if "follows Rz" in str(error):
+            print("z1_gb = 0")
         return 1
-    # z1_gb is |z1| / GB in either half plane; z1_rhp = 1 marks a right-half-plane zero (s = +|z1|)
-    for name, value in [
+    gb = 2 * math.pi * result.gb_hz
+    # z1 is the zero that follows Rz, z_load the one that follows the CDAC switch; *_rhp = 1 marks a
+    # right-half-plane zero, *_shift the share by which the run moved it
+    figures = [
         ("fit_a0_db", result.a0_db),
         ("gb_mhz", result.gb_hz / 1e6),
         ("p1_khz", result.p1_hz / 1e3),
         ("p2_mhz", result.p2_hz / 1e6),
         ("p2_q", result.p2_q),
-        ("z1_mhz", result.z1_hz / 1e6),
-        ("z1_rhp", int(result.z1_rhp)),
+        ("z_first_gb", result.z1_gb),
+        ("z1_mhz", abs(named.z1) / (2 * math.pi) / 1e6),
+        ("z1_rhp", int(named.z1.real > 0)),
+        ("z1_shift", named.z1_shift),
         ("ring_half_ns", result.ring_half_ns),
         ("ring_zeta", result.ring_zeta),
         ("fit_order", result.order),
         ("fit_err", result.error),
         ("p2_gb", result.p2_gb),
-        ("z1_gb", result.z1_gb),
-    ]:
+        ("z1_gb", abs(named.z1) / gb),
+    ]
+    if math.isfinite(named.load_shift):
+        figures += [("z_load_gb", abs(named.load) / gb), ("z_load_rhp", int(named.load.real > 0)),
+                    ("z_load_shift", named.load_shift)]
+    else:
+        print("poles: no zero in the band follows the CDAC switch", file=sys.stderr)
+    for name, value in figures:
         if math.isfinite(value):
             print(f"{name} = {value:.6g}")
     return 0

@@ -22,7 +22,8 @@ C2_WIRE = 30e-15
 CMIM_F_PER_UM2 = 1.5e-15
 RPPD_OHM_SQ = 260.0
 RON_SCC = 51.0        # PMOS Scc (w=160u l=0.45u ng=16) on-resistance at mr = 2.46 V, tt, from a bench op
-RZ_K = 1.0            # Rz + Ron(Scc) = RZ_K / gm6: nulled, so z1 lies beyond 10 GB; 3.5 put it at 2.8 GB
+R_WIRE = 6.6          # drawn wiring of the compensation path (layout/rh_layout.py, compensation_path)
+RZ_K = 1.0            # Rz + Ron(Scc) + wiring = RZ_K / gm6: nulled, so z1 lies beyond 10 GB; 3.5 put it at 2.8 GB
 RPPD_HEADS_OHM = 33.0  # rppd w=2u: both heads, from a hand-run op (l=2.8u read 397 Ohm)
 HV_EXT_UM = 0.38      # diffusion length beside a contact
 
@@ -87,7 +88,7 @@ def design():
     p2 = gm6 * cc / (c1 * c2 + cc * (c1 + c2)) / (2 * math.pi)
     pm_mirror = gm3 / (2 * cgg3 + cj_um2 * 2 * junctions(w3, ng4)[1]) / (2 * math.pi)
     rz_total = RZ_K / gm6
-    rz = rz_total - RON_SCC
+    rz = rz_total - RON_SCC - R_WIRE
     z1 = math.inf if RZ_K == 1 else 1 / (2 * math.pi * cc * abs(rz_total - 1 / gm6))
     gb = gm1 / (2 * math.pi * cc)
     zload = 1 / (2 * math.pi * R_LOAD * CL)
@@ -114,7 +115,7 @@ def design():
         dict(row="Cc", dev="cap_cmim", w=cc_side, l=cc_side, ng=0, i=0, gm_id=0,
              note=f"Cc = {cc*1e12:.2f} pF for GB {gb/1e6:.0f} MHz"),
         dict(row="Rz", dev="rppd", w=rz_w, l=rz_l, ng=0, i=0, gm_id=0,
-             note=f"Rz = {RZ_K}/gm6 - Ron(Scc) = {rz:.0f} Ohm, z1 {z1/1e6:.0f} MHz"),
+             note=f"Rz = {RZ_K}/gm6 - Ron(Scc) - wiring = {rz:.0f} Ohm, z1 {z1/1e6:.0f} MHz"),
         dict(row="M7c", dev="sg13_hv_nmos", w=w7, l=0.45, ng=8, i=i6, gm_id=0,
              note="sink cascode: keeps out's steps off nb through Cgd7; gate nc"),
         dict(row="Mnc", dev="sg13_hv_nmos", w=2.0, l=8.0, ng=1, i=IREF, gm_id=0,

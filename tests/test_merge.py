@@ -44,9 +44,15 @@ def test_series_and_other_lengths_stay_apart(tmp_path):
 def test_capacitors_and_resistors_kept(tmp_path):
     _, lines = run(tmp_path, "merge_fingers.spice")
     assert "X4 d s cap_cmim l=5u w=5u" in lines
-    assert "X5 d e b rppd l=1u w=2u b=0" in lines
+    assert "X6 d a_10_20# b rppd l=2u w=2u b=0" in lines
     assert "C0 d s 1.5e-15" in lines
     assert lines[-1] == ".ends pair"
+
+
+def test_resistor_named_by_its_nets(tmp_path):
+    _, lines = run(tmp_path, "merge_fingers.spice")
+    assert "Xrppd_d_e e d b rppd l=1u w=2u b=0" in lines
+    assert not any(line.startswith("X5 ") for line in lines)
 
 
 @pytest.mark.parametrize("case", ["merge_garbled.spice", "merge_multiplier.spice"])

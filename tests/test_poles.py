@@ -158,7 +158,8 @@ def test_read_sweep_round_trip(tmp_path):
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(ValueError, match="no such sweep"):
         poles.read_sweep(tmp_path / "ota_ol.txt")
-    assert poles.main([str(tmp_path / "ota_ol.txt")]) == 1
+    assert poles.main([str(tmp_path / "ota_ol.txt"), str(tmp_path / "ota_rz.txt"),
+                       str(tmp_path / "ota_load.txt")]) == 1
 
 
 def test_garbled_row_fails(tmp_path):
@@ -193,11 +194,97 @@ def test_nan_and_short_sweep_fail():
         poles.placement(FREQUENCY[::-1], response(-3, zeros=[12])[::-1])
 
 
+def sweeps(tmp_path, nominal, rz_run, load_run):
+    return [str(write_sweep(tmp_path / name, FREQUENCY, h))
+            for name, h in (("ota_ol.txt", nominal), ("ota_rz.txt", rz_run), ("ota_load.txt", load_run))]
+
+
+def figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
 def test_main_prints_the_figures(tmp_path, capsys):
-    path = write_sweep(tmp_path / "ota_ol.txt", FREQUENCY, response(-2.5, zeros=[12], others=[-6]))
-    assert poles.main([str(path)]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["gb_mhz"]) == pytest.approx(60, rel=0.01)
-    assert float(figures["p2_gb"]) == pytest.approx(2.5, rel=0.01)
-    assert float(figures["z1_gb"]) == pytest.approx(12, rel=0.01)
-    assert figures["z1_rhp"] == "1"
+    paths = sweeps(tmp_path, response(-2.5, zeros=[12, -30], others=[-6]),
+                   response(-2.5, zeros=[8, -30], others=[-6]), response(-2.5, zeros=[12, -45], others=[-6]))
+    assert poles.main(paths) == 0
+    values = figures(capsys)
+    assert float(values["gb_mhz"]) == pytest.approx(60, rel=0.01)
+    assert float(values["p2_gb"]) == pytest.approx(2.5, rel=0.01)
+    assert float(values["z1_gb"]) == pytest.approx(12, rel=0.01)
+    assert values["z1_rhp"] == "1"
+    assert float(values["z_load_gb"]) == pytest.approx(30, rel=0.01)
+    assert values["z_load_rhp"] == "0"
+
+
+# ZEROS NAMED BY THE RUN THAT MOVES THEM
+def named(nominal, rz_run, load_run):
+    return poles.named_placement(*((FREQUENCY, h) for h in (nominal, rz_run, load_run)))[1]
+
+
+@pytest.mark.parametrize("rz_zero, load_zero", [(12, -9), (-9, 12)])
+def test_zero_that_follows_rz_is_z1_both_orders(rz_zero, load_zero):
+    # the load's zero below or above the compensation's, in either half plane
+    nominal = response(-2.5, zeros=[rz_zero, load_zero], others=[-6])
+    rz_run = response(-2.5, zeros=[rz_zero * 1.4, load_zero], others=[-6])
+    load_run = response(-2.5, zeros=[rz_zero, load_zero * 1.5], others=[-6])
+    result = named(nominal, rz_run, load_run)
+    assert abs(result.z1) / GB == pytest.approx(abs(rz_zero), rel=0.01)
+    assert (result.z1.real > 0) == (rz_zero > 0)
+    assert result.z1_shift == pytest.approx(0.4, abs=0.02)
+    assert abs(result.load) / GB == pytest.approx(abs(load_zero), rel=0.01)
+    assert (result.load.real > 0) == (load_zero > 0)
+
+
+def test_zero_moved_by_both_runs_is_named_by_the_larger_shift():
+    nominal = response(-2.5, zeros=[-9, 15], others=[-6])
+    rz_run = response(-2.5, zeros=[-11, 10], others=[-6])
+    load_run = response(-2.5, zeros=[-13, 15], others=[-6])
+    result = named(nominal, rz_run, load_run)
+    assert abs(result.z1) / GB == pytest.approx(15, rel=0.01)
+    assert abs(result.load) / GB == pytest.approx(9, rel=0.01)
+
+
+def test_no_load_zero_is_nan():
+    nominal = response(-2.5, zeros=[12, -30], others=[-6])
+    result = named(nominal, response(-2.5, zeros=[8, -30], others=[-6]),
+                   response(-2.5, zeros=[12, -30.3], others=[-6]))
+    assert abs(result.z1) / GB == pytest.approx(12, rel=0.01)
+    assert math.isnan(result.load_shift)
+
+
+def test_zero_that_moves_with_the_load_too_is_not_z1():
+    # shifts 30 % with Rz and 10 % with the load: under DOMINANCE, so nothing follows Rz
+    nominal = response(-2.5, zeros=[12], others=[-6])
+    with pytest.raises(ValueError, match="follows Rz"):
+        named(nominal, response(-2.5, zeros=[8.4], others=[-6]), response(-2.5, zeros=[13.2], others=[-6]))
+
+
+def test_nothing_moves_fails(tmp_path, capsys):
+    nominal = response(-2.5, zeros=[12, -30], others=[-6])
+    slightly = response(-2.5, zeros=[12.1, -30], others=[-6])
+    with pytest.raises(ValueError, match="follows Rz"):
+        named(nominal, slightly, response(-2.5, zeros=[12, -30.2], others=[-6]))
+    assert poles.main(sweeps(tmp_path, nominal, slightly, response(-2.5, zeros=[12, -45], others=[-6]))) == 1
+    assert figures(capsys) == {"z1_gb": "0"}
+
+
+def test_zero_beyond_the_band_is_not_named():
+    nominal = response(-2.5, zeros=[-30, 120], others=[-6])
+    with pytest.raises(ValueError, match="follows Rz"):
+        named(nominal, response(-2.5, zeros=[-30, 60], others=[-6]), response(-2.5, zeros=[-45, 120], others=[-6]))
+
+
+def test_run_that_changed_nothing_fails():
+    nominal = response(-2.5, zeros=[12, -30], others=[-6])
+    other = response(-2.5, zeros=[8, -30], others=[-6])
+    with pytest.raises(ValueError, match="changed nothing"):
+        named(nominal, nominal, other)
+    with pytest.raises(ValueError, match="one response"):
+        named(nominal, other, other)
+
+
+def test_run_at_another_operating_point_fails():
+    nominal = response(-2.5, zeros=[12, -30], others=[-6])
+    with pytest.raises(ValueError, match="not the nominal one"):
+        named(nominal, response(-2.5, zeros=[8, -30], others=[-6], a0=A0 * 0.9),
+              response(-2.5, zeros=[12, -45], others=[-6]))
