@@ -651,9 +651,12 @@ We noted the following on the way:
 - **The operating point of ota_pz failed after the redraw.** With the new extraction Sparse 1.3 took
   a pivot near zero and ran into NaN from the first iteration (tt, vcm 1.9 V), and each fix for one
   run missed another: KLU failed at vcm 2.4 V, 10 GOhm from every node to ground let ss_hot converge
-  but gave the old extraction an operating point with out at 2.99 V, and pivrel 1e-2 or pivtol 1e-10
-  alone each missed one of the altered runs. Fix: both pivot options together, and no altered device
-  of the kit's OSDI models other than Rz's length.
+  but gave the old extraction an operating point with out at 2.99 V, pivtol 1e-10 missed an altered
+  run at tt, and pivrel 1e-2 one at ff_cold (vcm 1.4 V). Fix: pivrel 1e-2, and no altered device of
+  the kit's OSDI models other than Rz's length (below); with both, all 36 operating points of the four
+  corners converged without a fallback. The solution stays sensitive to the netlist's order: a change
+  of any block's netlist should be followed by the four corners of ota_pz. pivtol 1e-10 on top of
+  pivrel doubled the CPU time at tt and ss_hot.
 - **Altering m of the kit's rppd, or mult of the CDAC switch, left no operating point.** Rz's m gave
   NaN from the first iteration at tt (vcm 1.9 V), and the switch's mult failed once at tt (vcm 1.4 V),
   while the same circuit solved as drawn. Fix: the deck alters Rz's length and switches a linear
@@ -670,6 +673,6 @@ We noted the following on the way:
   model/poles.py now rejects equal sweeps and an altered run whose gain at 1 Hz differs from the
   nominal one by more than 1 %.
 
-Open: ota_pz takes 47..81 CPU-seconds a corner against about 17 at tt before (three sweeps and the
-stricter pivoting). The load run's 100 Ohm moves the load's zero by 10 % or more only at ss_hot and
+Open: ota_pz takes 34 (tt), 36 (ss_hot), 74 (ss_cold) and 47 (ff_cold) CPU-seconds, three vcm each,
+against 17 at tt before, mostly for its three sweeps. The load run's 100 Ohm moves the load's zero by 10 % or more only at ss_hot and
 ss_cold, so tt and ff_cold print no z_load_gb.
