@@ -3,7 +3,8 @@ Design review table
 
 One line for each finding of the design reviews: the plan's review (R1..R12), the second review of
 the plan (C1..C3), the review of the first circuit (F1..F10) and the review of the plan for the drawn
-core (G1..G4). Each line gives the case, what handles it, the test or run that shows it and its
+core (G1..G4), the review of the drawn, modelled IP (J1..J7) and the review of a bootstrapped
+sampling gate (L1..L5). Each line gives the case, what handles it, the test or run that shows it and its
 status. Unless a line names another run, figures come from ``signoff run signoff/robin_hold.toml``
 in the CI run named in the README, with rh_ota and rh_trimdac simulated from their extracted layout
 (capacitance only) and every other block from its schematic; signoff labels such figures
@@ -52,7 +53,8 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
    * - R6
      - CDAC switch before the gate opens
      - t_nov = 4 ns in the datasheet; settle and tah connect the CDAC at exactly t_nov
-     - row gate_open (tah, every corner); row flow_clk_trk (the routed path, flow bench)
+     - row gate_open (tah, every corner); row gate_path and goal clk_to_gate (the routed path from
+       the flow bench plus the gate's own share from tah)
      - done
    * - R7
      - (+) operating point of loop, noise and trim
@@ -62,8 +64,8 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
    * - R8
      - pedestal not trimmed
      - replica gate through 0.9 kOhm; dummies 0.64 x
-     - row pedestal_after_trim, now through rh_lsup with real edges (F3)
-     - open at ff_cold (signoff/pending)
+     - row pedestal_after_trim, through rh_lsup with real edges (F3) and rh_top's own hold-node load (J4)
+     - done
    * - R9
      - trim residual; span at ss_cold
      - half-LSB unit while trimming; span 63 units
@@ -111,19 +113,18 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
        first track phase
      - cmp bench at the 4-cycle bit (row cmp_centred, at most 0.3 mV); offset_trimmed; tah prints
        signed offsets
-     - centred within 0.29..0.33 mV extracted: cmp_centred open at ss_hot and ss_cold
-       (signoff/pending); offset_trimmed see F5
+     - done: cmp_centred read where rh_cal decides (J1); offset_trimmed see F5
    * - F3
      - pedestal with ideal, simultaneous edges; rh_lsup's phases 0.34..0.71 ns apart
      - both phases of rh_lsup from node z, matched paths; the pedestal bench drives each gate
        through rh_lsup from a kit buffer
      - row lsup_skew; pedestal_after_trim
-     - skew done; pedestal open at ff_cold
+     - done
    * - F4
      - the compensation was not the specification's
      - Rz + Ron(Scc) = 1/gm6 in rppd with Scc a fifth of it; Cc 1.89 pF (attempt b of three)
      - ota_pz (rows compensation_p2, compensation_z1 at three vcm); loop; settle
-     - p2 done; z1 open at ff_cold extracted (signoff/pending)
+     - done: z1 read on the zero that follows Rz (J5)
    * - F5
      - six of 48 samples stopped ngspice; abstol raised
      - rh_cal holds trk low until the synchronised bias_ok; abstol at ngspice's default
@@ -169,7 +170,7 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
      - z1 beyond 10 GB costs phase
      - three recorded attempts (gm6, Cc, less capacitance on mr); Cc 1.89 pF kept
      - doc/design-notes.md, "Compensation placement"; loop at every corner
-     - done on schematics; z1 open at ff_cold extracted
+     - done; the placement is met extracted once z1 is read on the compensation's zero (J5)
    * - G3
      - one fit cannot serve F4 and the model
      - ota_pz reads p2 and z1 from the OTA's own response; model/poles.py with known-answer tests
@@ -181,3 +182,78 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
      - as F8
      - signoff/crossings.toml rows at the two crossings, 30 samples each
      - done
+   * - J1
+     - the comparator was judged at 61.5 ns, rh_cal decides on cmp at 187.5 ns
+     - the cmp bench reads the threshold at 186.5 ns (rh_cal's instant less trk_r's routed delay and
+       the flop's setup) and at 61.5 ns, in one bisection; the model's t_bit is 186.5 ns
+     - rows cmp_centred (186.5 ns) and cmp_first_edge (61.5 ns), both at most 0.3 mV at every corner;
+       cmp_thr_diff_mv printed
+     - done
+   * - J2
+     - the compensation path drawn with single cuts, about 130 Ohm of wiring
+     - multi-cut vias and wide straps, Rz between Scc and Cc; Rz re-sized to l=1.05u
+     - tests/test_layout_path.py computes the drawn path from the geometry and the kit's sheet and cut
+       figures (6.6 Ohm, 3.0 % of Rz + Ron, limit 5 %); rh_ota.toml DRC and LVS
+     - done
+   * - J3
+     - the model's lsb, t_bit, vth_cmp, ron and chold were typical constants; agreement scored on the
+       fitted step
+     - the model bench reads each from a trim, cmp and gate run at the corner (signed vth_cmp) and
+       scores dt_settle_ns on two 0.7 V conversions that no parameter is fitted to
+     - model_agreement at every corner; known-answer tests in tests/test_model_bench.py and
+       tests/test_model_fit.py
+     - done
+   * - J4
+     - the pedestal bench loaded the hold node with a stand-in device
+     - the pedestal bench is four copies of rh_top (rh_ota and rh_trimdac extracted, own bias, CDAC);
+       rh_tgate's PMOS widened to 8.5 um, which the real load needed
+     - pedestal_after_trim at every corner
+     - done
+   * - J5
+     - compensation_z1 read the load's zero at ss_hot
+     - ota_pz sweeps again with Rz's body halved and with 100 Ohm across the CDAC switch; z1 is the
+       zero that follows Rz, the load's zero is printed beside it where a run moves it
+     - compensation_z1 and compensation_p2 at every corner and vcm; tests/test_poles.py names zeros
+       in both orders and fails where none follows Rz
+     - done
+   * - J6
+     - trim offsets read once; flow_clk_trk a constant; ok_h's trip stopped KLU on the 100 us ramp at
+       ff_cold; three crossing operating points gave no value
+     - trim deck reads at 3.0 and 3.5 us; tah prints gate_path_ns and the goal clk_to_gate adds the
+       routed path; 40 fF on za; the cmp bench enters trim mode from the unity-gain operating point
+     - rows trim_settled and gate_path, goal clk_to_gate; tah_slow at ff_cold (recorded); make
+       crossings (recorded)
+     - done but the loop bench's operating point at ss_bcs_cold, which still gives no value
+       (signoff/pending, crossings)
+   * - J7
+     - no bench sampled a moving input
+     - benches/sine.sp samples a full-scale sine coherently after the trim; model/sinefit.py is the
+       three-parameter fit (IEEE Std 1241) with SINAD, SFDR and ENOB
+     - row sine_sinad (at least 59 dB at 0.375 MHz, tt); make sine_sweep at tt, ss_hot and ss_cold
+       (recorded); tests/test_sinefit.py
+     - done
+   * - L1
+     - a bootstrapped NMOS's body effect still moves Ron by about 20 %
+     - none in the 10-bit part: the linear sampler (switched p-well) is the 12-bit variant's
+     - none
+     - open, the 12-bit variant's
+   * - L2
+     - gate-drain stress above avdd after full-scale steps and at power-up
+     - none in the 10-bit part (no boosted node exists)
+     - none
+     - open, the 12-bit variant's
+   * - L3
+     - a bootstrapped gate's pedestal follows avdd, so a trim on a slow ramp leaves it
+     - none in the 10-bit part
+     - none
+     - open, the 12-bit variant's
+   * - L4
+     - a one-sided pedestal ten times larger than today's
+     - none in the 10-bit part
+     - none
+     - open, the 12-bit variant's
+   * - L5
+     - the turn-off order pulls charge out of the source; gate_open read on the shifter
+     - none in the 10-bit part
+     - none
+     - open, the 12-bit variant's

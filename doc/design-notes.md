@@ -434,13 +434,14 @@ routing with both library corners and reads the routed timing at each corner wit
   tah's gate_open reads 2.57 ns at ss_hot against its 3 ns, with the bridges (0.10 ns) and a kit
   buf_2 standing in for this path. Fix: flow/post_cts.tcl removes those buffers, so the gates hang on clk itself. The path now
   takes 0.30 ns (AND gate 0.11 ns, output buffer 0.18 ns).
-- **Open:** no row holds the routed path yet. In tah the path is the two bridges (0.10 ns to the
-  kit buffer's input threshold) and the buf_2, which a hand run (buf_2 into rh_lsup, schematic,
-  ss_hot) puts at 0.17 ns, so 0.27 ns of tah's 2.57 ns. The same run gives rh_lsup's input 19 fF,
-  as the SDC assumes (20 fF). A row flow.clk_trk_ns of at most 0.70 ns (0.43 + 0.27) keeps
-  gate_open within 3 ns, and the routed 0.30 ns gives about 2.60 ns. Counting the buf_2 as zero would
-  make it 0.53 ns. Note that the flow's slow corner is 125 C against tah's 85 C, so the routed figure
-  errs on the long side.
+- **The routed path against the gate's own share.** A first row held flow.clk_trk_ns to a constant
+  0.88 ns, taken from one commit's gate_open. tah now prints gate_path_ns, the time from rh_top's trk
+  pin at dvdd/2 to the main gate's drive at vdd/2, and the goal clk_to_gate adds the worst of it over
+  the corners to the routed clk-to-trk delay (at most 3 ns), so the bound follows the gate. In tah at
+  tt (commit 41e0601's circuits) the bench's stand-in for rh_cal's path (bridges, d_cosim, the
+  dac_bridge's 0.2 ns edge and the buf_2) takes 1.22 ns of gate_open's 1.67 ns and the gate 0.45 ns,
+  so the stand-in is far slower than the routed 0.29 ns. The flow's slow corner is 125 C against
+  tah's 85 C, so the routed figure errs on the long side.
 
 ## Benches
 - **tah at ff_cold stopped with "timestep too small"** on the CDAC's reset-level source, first before
@@ -530,6 +531,37 @@ transistors; a36_d108 is avdd 3.6 V with dvdd 1.08 V (sf, -40 C) and a30_d132 av
   same decks converge. The two cmp runs converge since the cmp bench enters trim mode from the
   unity-gain operating point (see "The trim comparator at rh_cal's own instant"); loop at
   ss_bcs_cold is not mended yet.
+
+## ok_h's trip on the 100 us ramp with KLU
+- **Seen:** the startup bench at ff_cold with a 100 us ramp stopped at ok_h's trip with KLU
+  ("timestep too small", trouble at vref, 75.64 us, avdd 2.72 V), while the default solver ran
+  through it. Waveforms up to the stop showed za falling through MCP's threshold and zo just
+  starting to rise, before okb or MH had moved, so the stop is in the gain stage's switching, not in
+  the hysteresis loop.
+- **Tried:** 37 fF from the divider's tap to vss (a 9 ns filter, so MH's step lands after the pair
+  has switched). KLU then ran, but the default solver stopped at the same point. Caps of about 14 fF
+  on h1 or on zo moved the stop between the solvers in the same way.
+- **Fix:** XCZ, the power-up capacitor from za to avdd, doubled to 40 fF. It keeps za's power-up
+  state (za follows avdd, "not ok") and slows za's fall at the trip to a few ns. The startup bench
+  at the four corners, both ramps and both solvers (16 runs, copies of the bench's run decks) then
+  ran without a stop, with t_bias_us unchanged within 10 ns, and ok_trip gives 2.729..2.732 V
+  (was 2.726..2.728 V).
+- **Run:** the whole IP on the 100 us ramp to 3.6 V at ff_cold, with KLU as tah sets it (`signoff sim
+  signoff/robin_hold.toml tah_slow --corner ff_cold --at tramp=1e-4`, commit 41e0601's circuits,
+  before rh_tgate's PMOS was widened; rh_ota and rh_trimdac extracted) runs through the trip: code
+  32, offset before trim 0.350 mV and after it 1.143 mV, err_max 0.677 mV, ready 20.0 us before the
+  ramp's end, gate_open 1.40 ns, 2.70 mW. The offset after trim is within the 1.5 mV, but it is the
+  largest of the slow-ramp runs: the trim runs at about 2.75 V and the offset moves by about 0.8 mV
+  as avdd climbs on to 3.6 V.
+
+## Supply rejection (psrr bench)
+The psrr deck holds rh_top in unity gain in track mode (vin = 1.9 V through 1 kOhm, the CDAC on out,
+the mode inputs through kit buffers on dvdd) and runs an AC sweep with 1 V on avdd, then on dvdd.
+At tt (commit 41e0601's circuits, rh_ota and rh_trimdac extracted) avdd to out reads 92.4 dB at DC,
+33.4 dB at 1 MHz and 13.3 dB at 10 MHz. The Miller OTA's PMOS second stage couples avdd to out through
+Cc above the dominant pole, so the rejection falls 20 dB a decade from about 1 kHz (89.8 dB at 1 kHz, 73.3 dB at 10 kHz). dvdd reaches out
+only through the shifters' latched inputs, and the linearised circuit gives more than 190 dB there,
+which is the simulator's floor rather than a figure.
 
 ## The trim on a slow supply ramp (F1, C1)
 - **Seen:** make slow_ramp (tah with avdd ramping 0 -> 3.3 V in 100 us, tt, commit ecf0d5e's
