@@ -82,6 +82,9 @@ XCdac cdac 0 cap_cmim w=36.5u l=36.5u
 
 .control
 save v(xdut.hold) v(out) v(vref) v(cmp)
+* KLU as the linear solver: the same figures to the printed digit as the default solver at ss_cold,
+* in a quarter of the time or less.
+option klu
 * Values carried from one analysis to the next live in variables (each analysis opens a new plot).
 let tread = tfv + tdecv
 set tread = "$&tread"

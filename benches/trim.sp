@@ -41,6 +41,9 @@ XCd2 out2 0 cap_cmim w=36.5u l=36.5u
 
 .control
 save v(out0) v(vin0) v(out1) v(vin1) v(out2) v(vin2)
+* KLU as the linear solver: the same figures to the printed digit as the default solver at ss_cold,
+* in a quarter of the time or less.
+option klu
 tran 1n 3.5u 0 10n
 
 * Offsets at two instants 0.5 us apart: a change between them means that the bias or the loop is

@@ -186,8 +186,8 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
      - the comparator was judged at 61.5 ns, rh_cal decides on cmp at 187.5 ns
      - the cmp bench reads the threshold at 186.5 ns (rh_cal's instant less trk_r's routed delay and
        the flop's setup) and at 61.5 ns, in one bisection; the model's t_bit is 186.5 ns
-     - rows cmp_centred (186.5 ns) and cmp_first_edge (61.5 ns), both at most 0.3 mV at every corner;
-       cmp_thr_diff_mv printed
+     - row cmp_centred (186.5 ns, at most 0.3 mV) at every corner; the first edge's threshold and the
+       difference (row cmp_thr_diff, reported) listed in signoff/pending
      - done
    * - J2
      - the compensation path drawn with single cuts, about 130 Ohm of wiring

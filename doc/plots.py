@@ -170,6 +170,27 @@ def tah_plot(tag):
     save(fig, "tah_tt.png")
 
 
+# SUPPLY REJECTION AT TT
+def psrr_plot(tag):
+    curves = {}
+    for supply in ("avdd", "dvdd"):
+        path = RUN / "spec" / "psrr" / "tt" / f"psrr_{supply}.txt"
+        if not path.is_file():
+            sys.exit(f"plots: {path} is missing: run `make signoff` first")
+        data = np.loadtxt(path)
+        curves[supply] = (data[:, 0], -data[:, 1])
+    fig, ax = plt.subplots(figsize=(5.0, 3.0))
+    frequency, rejection = curves["avdd"]
+    ax.semilogx(frequency, rejection, label="avdd to out")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("rejection (dB)")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7)
+    floor = curves["dvdd"][1].min()
+    ax.set_title(f"Supply rejection, unity gain: psrr bench, tt, {NETLIST},\n{tag} (dvdd to out above {floor:.0f} dB)", fontsize=8)
+    save(fig, "psrr_tt.png")
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     label = f"commit {commit()}"
@@ -177,3 +198,4 @@ if __name__ == "__main__":
     loop_plot(label)
     settle_plot(label)
     tah_plot(label)
+    psrr_plot(label)

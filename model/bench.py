@@ -138,7 +138,7 @@ def child_cpu():
 
 
 # TRANSISTOR RUNS
-def run_transistors(folder):
+def run_transistors(folder, only=None):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     for name, value in [("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)]:
@@ -160,6 +160,8 @@ def run_transistors(folder):
         "trim": deck_copy("trim", header, netlist, folder, [], {r"^Vavdd avdd ": [KLU]}),
         "gate": deck_copy("gate", header, netlist, folder, [], {}),
     }
+    if only:
+        decks = {name: deck for name, deck in decks.items() if name in only}
     figures, cpu = {}, {}
     for name, deck in decks.items():
         before = child_cpu()
@@ -270,6 +272,23 @@ def fit_integrator(model, values, transistor_peak, note):
     return abs(error_middle)
 
 
+def main_loop():
+    """The loop deck and the fit of its in-loop response alone: the model's poles, without the settle,
+    cmp, trim and gate runs that the whole bench adds."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    try:
+        run_transistors(folder, only={"loop"})
+        loop = fit.fit_loop(*fit.poles.read_sweep(folder / "loop_t.txt"))
+    except (BenchError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in [("a0_db", 20 * math.log10(loop["a0"])), ("gb_mhz", loop["gb"] / 1e6),
+                        ("p2_mhz", loop["p2"] / 1e6), ("p2_gb", loop["p2"] / loop["gb"]),
+                        ("fit_err", loop["error"])]:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main():
     start = time.time()
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
@@ -333,4 +352,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main_loop() if sys.argv[1:] == ["--loop"] else main())

@@ -107,3 +107,9 @@ def test_model_runs_each_conversion_at_its_level(tmp_path):
     assert finals == pytest.approx([2.4, 1.4, 2.3, 1.5], abs=1e-4)
     time_s, out = engine.run(values, "first conversion", 1)
     assert time_s[-1] < edges[1]
+
+def test_loop_bench_fails_without_the_header(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert bench.main_loop() == 1
