@@ -10,6 +10,8 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
+from model import table  # noqa: E402
+
 DOUBLET = 0.15  # a pole and a zero closer than this share of the pole's magnitude cancel
 ORDERS = range(3, 15)
 TOLERANCE = 1e-5  # rms relative error that ends the search for an order
@@ -46,26 +48,7 @@ class Placement:
 
 def read_sweep(path):
     """Frequency (Hz) and complex response from ngspice's wrdata (columns frequency, real, imag)."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such sweep")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            if number == 1:
-                continue  # the column names
-            raise ValueError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
-        if len(values) != 3:
-            raise ValueError(f"{path}:{number}: {len(values)} columns, expected frequency, real, imag")
-        rows.append(values)
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    data = np.array(rows)
+    data = table.read_rows(path, "sweep", 3, "frequency, real, imag")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 

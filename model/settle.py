@@ -5,35 +5,19 @@ from pathlib import Path
 
 import numpy as np
 
+from model import table
+
 BAND = 0.5e-3     # V
 FINAL_AT = 240e-9  # s after the hold edge
 
 
 def read_waveform(path, columns=(1,)):
     """Time and the given columns of a whitespace table; a first line of names is skipped."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such waveform")
-    rows = []
-    width = None
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            if number == 1:
-                continue
-            raise ValueError(f"{path}:{number}: not a row of numbers") from None
-        if width is None:
-            width = len(values)
-        if len(values) != width or width <= max(columns):
-            raise ValueError(f"{path}:{number}: {len(values)} columns")
-        rows.append(values)
-    if len(rows) < 10:
+    data = table.read_rows(path, "waveform")
+    if data.shape[1] <= max(columns):
+        raise ValueError(f"{path}: {data.shape[1]} columns")
+    if len(data) < 10:
         raise ValueError(f"{path}: too few rows")
-    data = np.array(rows)
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
         raise ValueError(f"{path}: nan, inf or time going back")
     return (data[:, 0],) + tuple(data[:, c] for c in columns)

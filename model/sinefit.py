@@ -10,6 +10,8 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
 
+from model import table  # noqa: E402
+
 MIN_SAMPLES = 16
 COHERENCE = 1e-4  # cycles in the record: how far from a whole number they may lie (leakage below -80 dBc)
 FREE_FREQUENCY_GAIN = 2.0  # a record whose residual a free frequency cuts by this much is off frequency
@@ -33,26 +35,7 @@ class SineFit:
 def read_record(path):
     """Hold times (s), held samples (V) and the input frequency (Hz) from the sine deck's wrdata file
     (columns index, hold_s, out_v, fin_hz)."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such record")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            if number == 1:
-                continue  # the column names
-            raise ValueError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
-        if len(values) != 4:
-            raise ValueError(f"{path}:{number}: {len(values)} columns, expected index, hold_s, out_v, fin_hz")
-        rows.append(values)
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    data = np.array(rows)
+    data = table.read_rows(path, "record", 4, "index, hold_s, out_v, fin_hz")
     frequency = data[:, 3]
     if np.ptp(frequency) > 1e-9 * abs(frequency[0]):
         raise ValueError(f"{path}: the input frequency changes within the record")

@@ -140,6 +140,7 @@ def tah_toy(errors_mv, ready_at="3.0u"):
     return f"""
 .param vdd=3.3 dvdd=1.2 te=2u tconv=4u
 Vclk clk 0 PULSE(0 {{dvdd}} 0 0.2n 0.2n 62.3n 125n)
+Vtrkp trk 0 PULSE(0 {{dvdd}} 0 0.2n 0.2n 63.2n 125n)
 Vready ready 0 PWL(0 0 {ready_at} 0 {{{ready_at}+1n}} {{dvdd}})
 Vcal cal 0 PWL(0 0 2.5625u 0 2.5635u {{dvdd}} 3.0u {{dvdd}} 3.001u 0)
 Vbok bias_ok 0 PWL(0 0 1.5u 0 1.501u {{dvdd}})
@@ -180,6 +181,8 @@ def test_tah_figures(tmp_path, errors, worst):
     assert v["trim_code"][0] == 45
     # trk_h falls through 1.65 V at 64.3 ns, clk through 0.6 V at 62.6 ns of each period.
     assert v["gate_open_ns"][0] == pytest.approx(1.7, abs=0.05)
+    # trk at rh_top's pin falls through 0.6 V at 63.5 ns: the gate's own share is 0.8 ns.
+    assert v["gate_path_ns"][0] == pytest.approx(0.8, abs=0.05)
     assert v["power_mw"][0] == pytest.approx(3.3 + 0.12, rel=1e-3)
     assert v["bias_ok_pre_v"][0] == pytest.approx(0.0, abs=1e-6)
 
