@@ -82,6 +82,9 @@ XCdac cdac 0 cap_cmim w=36.5u l=36.5u
 
 .control
 save v(xdut.hold) v(out) v(vref) v(cmp)
+* noopiter: the operating point starts with gmin stepping. A plain Newton start from zero reached NaN
+* on its first iteration here (ss_hot, and ss_bcs_cold among the crossings), which spoiled every later step.
+option noopiter
 * KLU as the linear solver: the same figures to the printed digit as the default solver at ss_cold,
 * in a quarter of the time or less.
 option klu

@@ -49,6 +49,9 @@ XCdac cdac 0 cap_cmim w=36.5u l=36.5u
 
 .control
 save v(fb) v(out) i(vi) v(xdut.hold)
+* noopiter: the operating point starts with gmin stepping. A plain Newton start from zero reached NaN
+* on its first iteration at the ss_bcs_cold crossing, which spoiled every later step.
+option noopiter
 op
 let vplus_v = v(xdut.hold)
 let vplus_err_mv = abs(vplus_v - vcmv)*1e3
