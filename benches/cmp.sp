@@ -82,8 +82,8 @@ XCdac cdac 0 cap_cmim w=36.5u l=36.5u
 
 .control
 save v(xdut.hold) v(out) v(vref) v(cmp)
-* noopiter: the operating point starts with gmin stepping. A plain Newton start from zero reached NaN
-* on its first iteration here (ss_hot, and ss_bcs_cold among the crossings), which spoiled every later step.
+* noopiter: operating points start with gmin stepping. A plain Newton start from zero reached NaN on
+* its first iteration at ss_hot, which spoiled every later step.
 option noopiter
 * KLU as the linear solver: the same figures to the printed digit as the default solver at ss_cold,
 * in a quarter of the time or less.
@@ -101,11 +101,12 @@ let half = dvddv/2
 set half = "$&half"
 set first = "$&firstv"
 
-* Unity gain at codes 32 and 31.
+* Unity gain at codes 32 and 31, read at the start of a short transient: the op command reached NaN at
+* ss_hot with KLU, where a transient's own operating point converges.
 alterparam calon=0
 reset
-op
-let dug = v(xdut.hold) - v(out)
+tran 0.1n 0.5n
+let dug = v(xdut.hold)[0] - v(out)[0]
 set d32 = "$&dug"
 alterparam b5=0
 alterparam b4=1
@@ -114,8 +115,8 @@ alterparam b2=1
 alterparam b1=1
 alterparam b0=1
 reset
-op
-let dug = v(xdut.hold) - v(out)
+tran 0.1n 0.5n
+let dug = v(xdut.hold)[0] - v(out)[0]
 let ug_off_mv = ($d32 + dug)/2*1e3
 set ug_off = "$&ug_off_mv"
 print ug_off_mv
