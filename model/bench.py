@@ -113,6 +113,20 @@ KLU = ".option klu"
 TRIM_SETTLED_UV = 10.0
 
 
+# A homotopy step that fails ("Dynamic gmin stepping failed") and is followed by one that completes is
+# no failure of the run; an operating point left to the transient fallback is one.
+FAILURES = ("Error", "error:", "Timestep too small", "timestep too small", "no such vector",
+            "Transient op started", "could not be simulated", "DC solution failed", "aborted")
+
+
+def failure(text):
+    """The first mark of a failed run in an ngspice log, or None."""
+    for marker in FAILURES:
+        if marker in text:
+            return marker
+    return None
+
+
 def ngspice(deck, folder):
     """Run one deck, one thread; its figures as {name: [values]}. Any error raises BenchError."""
     log = deck.with_suffix(".log")
@@ -121,9 +135,9 @@ def ngspice(deck, folder):
     text = log.read_text()
     if result.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exited {result.returncode} (see {log})")
-    for marker in ("Error", "error:", "Timestep too small", "timestep too small", "no such vector", "failed"):
-        if marker in text:
-            raise BenchError(f"{deck.name}: '{marker}' in {log}")
+    marker = failure(text)
+    if marker:
+        raise BenchError(f"{deck.name}: '{marker}' in {log}")
     figures = {}
     for line in text.splitlines():
         match = VALUE.match(line)

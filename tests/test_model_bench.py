@@ -113,3 +113,12 @@ def test_loop_bench_fails_without_the_header(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert bench.main_loop() == 1
+
+
+def test_failure_reads_a_completed_homotopy_as_a_pass():
+    text = ("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+            "Note: Source stepping completed\ncmp_vth_mv = -0.1\n")
+    assert bench.failure(text) is None
+    assert bench.failure(text + "Note: Transient op started\n") == "Transient op started"
+    assert bench.failure("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n") == "Timestep too small"
+    assert bench.failure("Error: no such vector v(x)\n") == "Error"
