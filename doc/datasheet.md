@@ -54,9 +54,11 @@ cmp, bias_ok (out); the trim logic rh_cal (rtl/rh_cal.sv) sits beside it and dri
 
 - The CDAC may connect to out no earlier than t_nov = 4 ns after clk's falling edge at the port.
 - The ADC samples only once ready = 1: while trimming, out is an open-loop comparator output.
-- The hold edge at the port opens the main gate within 1.45..2.11 ns over the corners (tah, row
-  gate_open, limit 3 ns, CI run of commit 51147c5). rh_cal's routed clk-to-trk path adds at most
-  0.29 ns at its slow corner (flow bench), against the kit buffer that stands in for it in tah.
+- The hold edge at the port opens the main gate within 1.45..2.12 ns over the corners in tah, where a
+  kit buffer and the co-simulation's bridges stand in for rh_cal's clk-to-trk path (row gate_open,
+  limit 3 ns). Of that, the shifter and the gate drive take 0.27..0.85 ns from rh_top's trk pin
+  (row gate_path, worst ss_hot). With rh_cal's routed path in place of the stand-in (0.29 ns at the
+  flow's slow corner, 125 C) the hold edge opens the gate within 1.14 ns (goal clk_to_gate).
 
 ## Characteristics
 
@@ -129,6 +131,23 @@ The drawn cells, from the GDS that `make layout` builds (layout/plot.py):
 ![rh_ota](rh_ota.png)
 
 ![rh_trimdac](rh_trimdac.png)
+
+## Supply rejection
+
+Rejection from each supply to out in unity gain, vin at 1.9 V, the CDAC on out (psrr bench, tt,
+rh_ota and rh_trimdac extracted). The Miller OTA's PMOS second stage ties out to avdd above its
+dominant pole, so the rejection from avdd falls 20 dB a decade from about 1 kHz. dvdd reaches out
+only through the shifters' latched inputs, and the linearised circuit gives more than 190 dB there.
+
+| Supply | DC | 1 MHz | 10 MHz |
+|---|---|---|---|
+| avdd | 92.4 dB | 33.3 dB | 13.3 dB |
+| dvdd | above 190 dB | above 190 dB | above 190 dB |
+
+An ADC that converts at 8 MS/s should keep avdd's ripple near 10 MHz below about 2 mV, which leaves
+0.43 mV on out (under half an LSB).
+
+![supply rejection at tt](psrr_tt.png)
 
 ## Recorded runs outside CI
 
