@@ -940,3 +940,32 @@ We noted the following on the way:
 Open: ota_pz takes 34 (tt), 36 (ss_hot), 74 (ss_cold) and 47 (ff_cold) CPU-seconds, three vcm each,
 against 17 at tt before, mostly for its three sweeps. The load run's 100 Ohm moves the load's zero by 10 % or more only at ss_hot and
 ss_cold, so tt and ff_cold print no z_load_gb.
+
+## Operating points that reached NaN, and the CPU budget
+- **Seen:** after rh_ota's compensation path was redrawn, the cmp bench's operating point at ss_hot (a
+  locked corner) failed, and so did the model bench's copy of it: the plain Newton start from zero
+  reached NaN on its first iteration, and gmin stepping, source stepping and the transient fallback
+  then all started from that state and failed too ("trouble with node vin"). The loop bench at the
+  ss_bcs_cold crossing failed the same way, also with node sets taken from a converged transient at
+  that crossing, with a larger pivot threshold and with KLU. Removing any of several blocks, or a
+  5 fF wire load, moved the failure between corners, so it depends on the netlist and its order
+  rather than on one device.
+- **Fix:** `option noopiter` in the loop and cmp decks, so their operating points start with gmin
+  stepping. The cmp bench reads the unity-gain balance at the start of a short transient (0.5 ns),
+  whose own operating point converges where the op command did not with KLU. As a global option in
+  the configuration noopiter broke ota_pz at tt and the start-up ramp at ff_cold, so it is not
+  global. ota_pz keeps its pivot threshold (pivrel 1e-2).
+- **Runs** (signoff sim at the four corners, this commit's circuits, rh_ota and rh_trimdac
+  extracted): loop, cmp, ota_pz, model and model_loop give a value at every corner; the loop bench at
+  ss_bcs_cold gives PM 57.9 deg, and cmp converges at ss_bcs_cold and a30_d132.
+- **CPU.** The first whole run of robin_hold.toml with the sine bench, the pedestal bench on rh_top,
+  the cmp bench at two read instants and the model bench's cmp, trim and gate copies took 220.6
+  CPU-minutes (41 minutes on 8 cores, with make crossings running beside it), over the 180 for the
+  whole of CI. Most of the rise was the cmp bench (26 minutes), the model bench (about 17) and the
+  half-Cc fault, which ran the whole model bench again at four corners (about 17).
+- **Fix:** KLU in the cmp, trim and settle decks (cmp at ss_cold 121 s and trim 16 s, against about
+  480 s and 216 s, with the same figures to the printed digit), and the model's poles alone in a
+  bench of their own, model_loop (the loop deck and the fit, about 15 s a corner), which row model_p2
+  reads, so that the half-Cc fault reruns only that. The model bench also read any "failed" in its
+  logs as a failed run, including a gmin step that failed before source stepping completed; it now
+  fails on errors, a stopped time step or the transient fallback.
