@@ -62,34 +62,38 @@ cmp, bias_ok (out); the trim logic rh_cal (rtl/rh_cal.sv) sits beside it and dri
 
 ## Characteristics
 
-Run: the CI run of commit 51147c5 (`signoff run signoff/robin_hold.toml`); rh_ota and rh_trimdac
-extracted (capacitance only), the other blocks schematic. Corners tt (3.3 V, 27 C), ss_hot (3.0 V,
-85 C, wcs passives), ss_cold (3.0 V, -40 C, wcs), ff_cold (3.6 V, -40 C, bcs); dvdd 1.2 / 1.08 /
-1.08 / 1.32 V. Worst over the corners unless a corner is named. tah runs at reltol 1e-3, every other
-bench at 1e-4.
+Run: the CI run of commit 1678b3e (`signoff run signoff/robin_hold.toml`, SIGNOFF PASS); rh_ota and
+rh_trimdac extracted (capacitance only), the other blocks schematic. Corners tt (3.3 V, 27 C), ss_hot
+(3.0 V, 85 C, wcs passives), ss_cold (3.0 V, -40 C, wcs), ff_cold (3.6 V, -40 C, bcs); dvdd 1.2 / 1.08
+/ 1.08 / 1.32 V. Worst over the corners unless a corner is named. tah and sine run at reltol 1e-3,
+every other bench at 1e-4.
 
 | Figure | Value | Bench, where | Limit |
 |---|---|---|---|
-| Track-and-hold error after self-trim, 55 ns after the hold edge | 0.187 mV tt; 0.313 mV worst (ss_hot) | tah | <= 2 mV |
-| Hold settling error 55 ns after the hold edge, 1 V CDAC step into 2 pF | 0.118 mV (ss_hot) | settle | <= 0.5 mV |
-| Time to settle within 0.5 mV | 22.0..34.9 ns (worst ss_cold) | settle | stretch 40 ns |
-| Phase margin, unity gain, 2 pF CDAC, vcm 1.4..2.4 V | 57.2 deg (ff_cold, 2.4 V) .. 63.3 deg | loop | >= 55 deg |
+| Track-and-hold error after self-trim, 55 ns after the hold edge | 0.088 mV tt; 0.585 mV worst (ss_hot) | tah | <= 2 mV |
+| Hold settling error 55 ns after the hold edge, 1 V CDAC step into 2 pF | 0.120 mV (ss_hot) | settle | <= 0.5 mV |
+| Time to settle within 0.5 mV | 22.9..34.9 ns (worst ss_cold) | settle | stretch 40 ns |
+| Phase margin, unity gain, 2 pF CDAC, vcm 1.4..2.4 V | 57.0 deg (ff_cold, 2.4 V) .. 63.1 deg | loop | >= 55 deg |
 | DC loop gain, vcm 1.4..2.4 V | 79.3 dB (ss_hot, 2.4 V) .. 89.7 dB | loop | >= 66 dB |
-| OTA's second pole and zero, against GB | p2 2.23..2.79 GB; z1 9.36..12.5 GB | ota_pz | p2 >= 2.2 GB; z1 >= 10 GB (open, ss_hot and ff_cold) |
-| Ready after the end of a 1 us supply ramp | 4.00..4.13 us | tah | <= 15 us |
+| OTA's second pole and compensation zero, against GB | p2 2.25..2.80 GB; z1 12.6..17.0 GB (the zero that follows Rz) | ota_pz | p2 >= 2.2 GB; z1 >= 10 GB |
+| Ready after the end of a 1 us supply ramp | 4.00..4.25 us | tah | <= 15 us |
 | Trim span, mid-code to each end, input-referred | 16.9 mV (ss_cold) .. 23.2 mV | trim | >= 12 mV |
-| Offset before trim, 48 mismatch samples at tt, 27/-40/85 C | 0.058..4.51 mV | tah | reported |
-| Residual offset after trim, the same 48 samples | 0.005..0.49 mV | tah | <= 1.5 mV |
-| Trim comparator's threshold against the unity-gain balance | 0.288..0.331 mV | cmp | 0.3 mV (open, ss_hot and ss_cold) |
+| Offset before trim, 48 mismatch samples at tt, 27/-40/85 C | 0.099..5.79 mV | tah | reported |
+| Residual offset after trim, the same 48 samples | 0.015..0.557 mV | tah | <= 1.5 mV |
+| Trim comparator's threshold against the unity-gain balance, where rh_cal decides (186.5 ns) | 0.095..0.140 mV | cmp | <= 0.3 mV |
+| The same threshold at 186.5 ns against at 61.5 ns | 0.13..0.22 mV | cmp | reported |
 | Power while converting, both supplies | 2.50 mW (tt) | tah | <= 3.5 mW |
-| Bias within 5 % after a 1 us and a 100 us ramp | 0..0.10 us | startup | <= 2 us |
-| avdd at which bias_ok rises, 100 us ramp, vref 1.9 V | 2.726..2.728 V | ok_trip | 2.5..3.0 V |
-| Main gate open after the hold edge at the port | 1.45..2.11 ns | tah | <= 3 ns |
-| Pedestal at 1.4 and 2.4 V relative to 1.9 V, rh_ota on the hold node | 0.33..0.47 mV (worst ss_cold; signoff sim, 8.5 um PMOS) | pedestal | 0.5 mV |
-| Hold-phase output noise with kT/C, an estimate from .noise | 145..193 uVrms (worst ss_hot) | noise | stretch 200 uVrms |
-| Model against transistors, time to settle within 0.5 mV | 1.56..2.97 ns (worst ss_cold) | model (model, transistors, Icarus) | <= 5 ns |
+| Bias within 5 % after a 1 us and a 100 us ramp | 0..0.11 us | startup | <= 2 us |
+| avdd at which bias_ok rises, 100 us ramp, vref 1.9 V | 2.729..2.732 V | ok_trip | 2.5..3.0 V |
+| Main gate open after the hold edge at the port; its shifter and drive alone | 1.45..2.12 ns; 0.27..0.85 ns | tah | <= 3 ns |
+| Pedestal at 1.4 and 2.4 V relative to 1.9 V, rh_top's own hold-node load | 0.33..0.47 mV (worst ss_cold) | pedestal | <= 0.5 mV |
+| SINAD, full-scale sine at 0.375 MHz | 70.6 dB (tt) | sine | >= 59 dB |
+| Supply rejection avdd to out, DC / 1 MHz / 10 MHz | 92.4 / 33.3 / 13.3 dB (tt) | psrr | reported |
+| Hold-phase output noise with kT/C, an estimate from .noise | 145..191 uVrms (worst ss_hot) | noise | stretch 200 uVrms |
+| Model against transistors, time to settle within 0.5 mV, on conversions no parameter was fitted to | 1.54..2.96 ns (worst tt) | model (model, transistors, Icarus) | <= 5 ns |
+| The model's second pole against its GB | 1.86..2.11 | model_loop | >= 1.5 |
 | rh_cal's logic bench and reset test | 0 failures, 0 unknown outputs | logic (model and RTL, Icarus) | 0 |
-| rh_cal routed, slow and fast corners, 5 % derate | setup 4.63 ns, hold 0.121 ns, 0 routing violations; clk to trk 0.29 ns | flow (OpenROAD) | >= 0 ns, 0; 0.88 ns |
+| rh_cal routed, slow and fast corners, 5 % derate | setup 4.63 ns, hold 0.121 ns, 0 routing violations; clk to trk 0.29 ns | flow (OpenROAD) | >= 0 ns, 0; clk_to_gate 1.14 ns <= 3 ns |
 
 The curves are drawn by doc/plots.py from the same run's decks (generated files):
 
@@ -105,8 +109,8 @@ The curves are drawn by doc/plots.py from the same run's decks (generated files)
 
 A full-scale sine (1.4..2.4 V from 1 kOhm) sampled coherently at 8 MS/s after the trim, 64 held
 samples read 55 ns after each hold edge and fitted with a sine of the known frequency
-(benches/sine.sp, model/sinefit.py; `make sine_sweep` at this commit's circuits, rh_ota and
-rh_trimdac extracted). The figures hold distortion and settling only, since the simulator's devices
+(benches/sine.sp, model/sinefit.py; `make sine_sweep` at commit 264717f's circuits, before Rz was
+re-sized to l=1.05u and the compensation path redrawn, rh_ota and rh_trimdac extracted). The figures hold distortion and settling only, since the simulator's devices
 are silent in transient. The row sine_sinad (at least 59 dB at 0.375 MHz, tt) runs in CI.
 
 | Input | tt SINAD / SFDR | ss_hot SINAD / SFDR | ss_cold SINAD / SFDR |
@@ -162,13 +166,14 @@ doc/design-notes.md has their details.
 | make orders, rst_n low mid-trim (commit 4fbf866) | trims again from mid-code: code 31, 0.071 mV, ready 4.45 us after rst_n returns |
 | make orders, avdd dipping to 2.3 V for 2 us mid-trim (commit 4fbf866) | bias_ok falls, trims again: code 31, 0.071 mV, ready 4.13 us after avdd returns |
 | make crossings, seven crossings of process, passives, temperature and the two supplies (commit 51147c5) | tah trims to code 30 or 31 with at most 0.33 mV after trim, err_max at most 0.66 mV and gate_open at most 1.94 ns; the blocks' rows are met where they ran but the comparator's centring at sf (0.307 mV); loop and cmp at ss_bcs_cold and cmp at a30_d132 stopped the simulator (open) |
+| tah_slow at ff_cold, 100 us ramp to 3.6 V, KLU (commit 41e0601, before rh_tgate's PMOS was widened) | ok_h's trip runs through; code 32, 0.350 mV before trim and 1.143 mV after, err_max 0.677 mV, ready 20.0 us before the ramp's end |
+| make sine_sweep, tt, ss_hot, ss_cold, 0.125..3.875 MHz (commit 264717f) | the table in "Dynamic performance" |
 
 ## Open items
 
-Three rows of the project's own are not met; signoff/pending gives their figures and the attempts
-made. The OTA's zero sits at 9.4 GB at ss_hot against the 10 GB that the compensation placement
-asks (phase margin and settling are met). The trim comparator's threshold is 0.33 mV from the
-unity-gain balance at ss_hot and ss_cold against 0.3 mV (the residual offset after trim is met over
-all 48 samples). The pedestal spread over the signal range, 0.575 mV at ff_cold in that run, is
-0.33..0.47 mV with rh_ota on the hold node and the 8.5 um PMOS (signoff sim at this commit's
-circuits), within its 0.5 mV.
+Every row of the specification and of the project is met in the CI run above. The trim comparator's
+threshold at the first clock edge after the replica's release lies 0.27..0.32 mV from the unity-gain
+balance, against 0.09..0.14 mV where rh_cal decides, so rh_cal's two-flop synchroniser must not be
+shortened; signoff/pending lists it. Above about 0.6 MHz (tt) the sampling gate's signal-dependent
+on-resistance limits SINAD; a sampler whose on-resistance does not follow the signal belongs to the
+12-bit variant.
