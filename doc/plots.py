@@ -187,7 +187,7 @@ def psrr_plot(tag):
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7)
     floor = curves["dvdd"][1].min()
-    ax.set_title(f"Supply rejection, unity gain: psrr bench, tt, {NETLIST},\n{tag} (dvdd to out above {floor:.0f} dB)", fontsize=8)
+    ax.set_title(f"Supply rejection in unity gain: psrr bench, tt, {tag},\n{NETLIST}; dvdd to out above {floor:.0f} dB", fontsize=7)
     save(fig, "psrr_tt.png")
 
 
