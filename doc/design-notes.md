@@ -526,11 +526,16 @@ transistors; a36_d108 is avdd 3.6 V with dvdd 1.08 V (sf, -40 C) and a30_d132 av
 - Every row that ran is met (lsup within 2 ns, skew within 0.1 ns, PM above 55 deg, settling error
   within 0.5 mV, tah's error within 2 mV and its offset within 1.5 mV, gate_open within 3 ns), except
   cmp_err at sf, 0.307 mV against the 0.3 mV of the project's row, as at ss_hot in CI.
-- **Open:** three operating points did not converge and the simulator stopped ("transient op failed,
-  timestep too small"): loop and cmp at ss_bcs_cold, and cmp at a30_d132. At the locked corners the
-  same decks converge. The two cmp runs converge since the cmp bench enters trim mode from the
-  unity-gain operating point (see "The trim comparator at rh_cal's own instant"); loop at
-  ss_bcs_cold is not mended yet.
+- **Then:** three operating points did not converge and the simulator stopped ("transient op failed,
+  timestep too small"): loop and cmp at ss_bcs_cold, and cmp at a30_d132.
+- **Rerun** (make crossings with CROSS_BENCHES="cmp loop settle tah", commit 1678b3e's circuits and
+  decks, rh_ota and rh_trimdac extracted; lsup and lsdn from the run above, their blocks and decks
+  unchanged): loop gives a value at every crossing (PM 57.3..61.0 deg, 57.9 deg at ss_bcs_cold, with
+  noopiter) and settle's error is 0.012..0.114 mV. cmp reads 0.106..0.132 mV at six crossings,
+  a30_d132 among them. At ss_bcs_cold it gives no value: with KLU in the cmp deck its first
+  unity-gain reading fails to converge (gmin and source stepping and the transient fallback), while
+  the deck of commit 03ca12a, on the default solver, converged there (0.076 mV). Listed in
+  signoff/pending (crossings).
 
 ## ok_h's trip on the 100 us ramp with KLU
 - **Seen:** the startup bench at ff_cold with a 100 us ramp stopped at ok_h's trip with KLU
