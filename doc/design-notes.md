@@ -532,7 +532,8 @@ transistors; a36_d108 is avdd 3.6 V with dvdd 1.08 V (sf, -40 C) and a30_d132 av
   decks, rh_ota and rh_trimdac extracted; lsup and lsdn from the run above, their blocks and decks
   unchanged): loop gives a value at every crossing (PM 57.3..61.0 deg, 57.9 deg at ss_bcs_cold, with
   noopiter) and settle's error is 0.012..0.114 mV. cmp reads 0.106..0.132 mV at six crossings,
-  a30_d132 among them. At ss_bcs_cold it gives no value: with KLU in the cmp deck its first
+  a30_d132 among them. tah trims to code 30..32 with 0.078..0.269 mV left after trim, err_max at most
+  0.818 mV (ff_hot) and gate_open at most 1.94 ns, all within their rows. At ss_bcs_cold cmp gives no value: with KLU in the cmp deck its first
   unity-gain reading fails to converge (gmin and source stepping and the transient fallback), while
   the deck of commit 03ca12a, on the default solver, converged there (0.076 mV). Listed in
   signoff/pending (crossings).
