@@ -54,7 +54,8 @@ cmp, bias_ok (out); the trim logic rh_cal (rtl/rh_cal.sv) sits beside it and dri
 
 - The CDAC may connect to out no earlier than t_nov = 4 ns after clk's falling edge at the port.
 - The ADC samples only once ready = 1: while trimming, out is an open-loop comparator output.
-- The hold edge at the port opens the main gate within 1.45..2.12 ns over the corners in tah, where a
+- In the CI run of commit 1678b3e, the hold edge at the port opens the main gate within 1.45..2.12 ns
+  over the corners in tah, where a
   kit buffer and the co-simulation's bridges stand in for rh_cal's clk-to-trk path (row gate_open,
   limit 3 ns). Of that, the shifter and the gate drive take 0.27..0.85 ns from rh_top's trk pin
   (row gate_path, worst ss_hot). With rh_cal's routed path in place of the stand-in (0.29 ns at the
@@ -138,8 +139,8 @@ The drawn cells, from the GDS that `make layout` builds (layout/plot.py):
 
 ## Supply rejection
 
-Rejection from each supply to out in unity gain, vin at 1.9 V, the CDAC on out (psrr bench, tt,
-rh_ota and rh_trimdac extracted). The Miller OTA's PMOS second stage ties out to avdd above its
+Rejection from each supply to out in unity gain, vin at 1.9 V, the CDAC on out (psrr bench, tt, the
+CI run of commit 1678b3e, rh_ota and rh_trimdac extracted). The Miller OTA's PMOS second stage ties out to avdd above its
 dominant pole, so the rejection from avdd falls 20 dB a decade from about 1 kHz. dvdd reaches out
 only through the shifters' latched inputs, and the linearised circuit gives more than 190 dB there.
 
