@@ -39,7 +39,7 @@ Xbt3 t3 t3_src dvdd 0 sg13g2_buf_1
 Xbt4 t4 t4_src dvdd 0 sg13g2_buf_1
 Xbt5 t5 t5_src dvdd 0 sg13g2_buf_1
 
-Xdut avdd dvdd 0 vin vref out out trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok rh_top
+Xdut avdd dvdd 0 vin vref out out trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok 0 rh_top
 
 * Latches at the states that normal mode and the code set, and the bias running with bias_ok high,
 * so that the operating point converges directly at every corner and crossing.

@@ -24,7 +24,7 @@ Xbt2 t2 lo dvdd 0 sg13g2_buf_1
 Xbt1 t1 lo dvdd 0 sg13g2_buf_1
 Xbt0 t0 lo dvdd 0 sg13g2_buf_1
 
-Xdut avdd dvdd 0 vin vref out fb trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok rh_top
+Xdut avdd dvdd 0 vin vref out fb trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok 0 rh_top
 * Shifter latches at the states their inputs set (trk and t5 high, the rest low), so the operating
 * point converges directly.
 .nodeset v(xdut.xlstrk.y)=0 v(xdut.xlstrk.z)={vdd} v(xdut.xcore.xls5.y)=0 v(xdut.xcore.xls5.z)={vdd}

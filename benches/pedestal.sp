@@ -18,7 +18,7 @@ Xbt3 t3 lo dvdd vss sg13g2_buf_1
 Xbt2 t2 lo dvdd vss sg13g2_buf_1
 Xbt1 t1 lo dvdd vss sg13g2_buf_1
 Xbt0 t0 lo dvdd vss sg13g2_buf_1
-Xdut avdd dvdd vss vin vref out out trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok rh_top
+Xdut avdd dvdd vss vin vref out out trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok vss rh_top
 XCcmp cmp vss cparasitic C=5f
 XCok bias_ok vss cparasitic C=5f
 XMcn out con cdac vss sg13_hv_nmos w=40u l=0.45u ng=8 as=3.4p ad=3.4p ps=50u pd=50u

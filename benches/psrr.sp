@@ -24,7 +24,7 @@ Xbt2 t2 lo dvdd 0 sg13g2_buf_1
 Xbt1 t1 lo dvdd 0 sg13g2_buf_1
 Xbt0 t0 lo dvdd 0 sg13g2_buf_1
 
-Xdut avdd dvdd 0 vin vref out out trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok rh_top
+Xdut avdd dvdd 0 vin vref out out trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok 0 rh_top
 XCcmp cmp 0 cparasitic C=5f
 XCok bias_ok 0 cparasitic C=5f
 

@@ -30,7 +30,11 @@ Vref vref_src 0 PWL(0 0 {ta} 0 {tr19} 1.9)
 Rref vref_src vref 100
 
 * ---- The IP. fb is tied to out at the CDAC.
-Xdut avdd dvdd 0 vin vref out out trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok rh_top
+Xdut avdd dvdd 0 vin vref out out trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok pd rh_top
+
+* ---- Mode inputs: normal operation throughout
+Vpd pd 0 0
+Vcreq cal_req 0 0
 
 * ---- The trim logic: bridges with stated thresholds into rh_cal, and its outputs out through kit buffers.
 * clk: one threshold at 0.55 V (a band would give Icarus two rising edges, 0 -> x -> 1).
@@ -38,9 +42,9 @@ Xdut avdd dvdd 0 vin vref out out trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok rh
 * mid-level decision reaches rh_cal as x.
 abclk [clk] [clk_d] bclk
 .model bclk adc_bridge in_low=0.55 in_high=0.55 rise_delay=10p fall_delay=10p
-abin [rst_n cmp bias_ok] [rst_d cmp_d ok_d] bin
+abin [rst_n cmp bias_ok pd cal_req] [rst_d cmp_d ok_d pd_d creq_d] bin
 .model bin adc_bridge in_low=0.45 in_high=0.65 rise_delay=10p fall_delay=10p
-acal [clk_d rst_d cmp_d ok_d] [trk_d trkr_d cal_d t5_d t4_d t3_d t2_d t1_d t0_d rdy_d] rhcal
+acal [clk_d rst_d cmp_d ok_d pd_d creq_d] [trk_d trkr_d cal_d t5_d t4_d t3_d t2_d t1_d t0_d rdy_d] rhcal
 .model rhcal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rh_cal"]
 about [trk_d trkr_d cal_d t5_d t4_d t3_d t2_d t1_d t0_d rdy_d] [trk_a trkr_a cal_a t5_a t4_a t3_a t2_a t1_a t0_a rdy_a] bout
 .model bout dac_bridge out_low=0 out_high=1.0 out_undef=0.5 t_rise=0.2n t_fall=0.2n

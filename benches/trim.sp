@@ -20,21 +20,21 @@ Xbl zero lo dvdd 0 sg13g2_buf_1
 * Code 0
 Rs0 vin_src vin0 1k
 Rr0 vref_src vref0 100
-X0 avdd dvdd 0 vin0 vref0 out0 out0 trk trk_r cal zero zero zero zero zero zero cmp0 ok0 rh_top
+X0 avdd dvdd 0 vin0 vref0 out0 out0 trk trk_r cal zero zero zero zero zero zero cmp0 ok0 zero rh_top
 XCa0 cmp0 0 cparasitic C=5f
 XCb0 ok0 0 cparasitic C=5f
 XCd0 out0 0 cap_cmim w=36.5u l=36.5u
 * Code 32
 Rs1 vin_src vin1 1k
 Rr1 vref_src vref1 100
-X1 avdd dvdd 0 vin1 vref1 out1 out1 trk trk_r cal zero zero zero zero zero one cmp1 ok1 rh_top
+X1 avdd dvdd 0 vin1 vref1 out1 out1 trk trk_r cal zero zero zero zero zero one cmp1 ok1 zero rh_top
 XCa1 cmp1 0 cparasitic C=5f
 XCb1 ok1 0 cparasitic C=5f
 XCd1 out1 0 cap_cmim w=36.5u l=36.5u
 * Code 63
 Rs2 vin_src vin2 1k
 Rr2 vref_src vref2 100
-X2 avdd dvdd 0 vin2 vref2 out2 out2 trk trk_r cal one one one one one one cmp2 ok2 rh_top
+X2 avdd dvdd 0 vin2 vref2 out2 out2 trk trk_r cal one one one one one one cmp2 ok2 zero rh_top
 XCa2 cmp2 0 cparasitic C=5f
 XCb2 ok2 0 cparasitic C=5f
 XCd2 out2 0 cap_cmim w=36.5u l=36.5u

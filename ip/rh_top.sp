@@ -6,7 +6,7 @@
 .include rh_lsdn.sp
 .include rh_lscmp.sp
 
-.subckt rh_top avdd dvdd vss vin vref out fb trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok
+.subckt rh_top avdd dvdd vss vin vref out fb trk trk_r cal t0 t1 t2 t3 t4 t5 cmp bias_ok pd
 Xbias avdd vss vref nb ok_h rh_bias
 * Mode and gate-drive shifters (1.2 V -> 3.3 V).
 Xlstrk dvdd avdd vss trk trk_h trk_hb rh_lsup

@@ -11,6 +11,8 @@ module rh_cal #(
     input  logic       rst_n,    // asynchronous, active low
     input  logic       cmp,      // 1 = OTA output high
     input  logic       bias_ok,
+    input  logic       pd,       // power-down while 1, the trim code kept
+    input  logic       cal_req,  // fresh trim, held for two clk periods
     output logic       trk,      // main sampling gate
     output logic       trk_r,    // replica gate and second-stage equaliser
     output logic       cal,      // trim mode
