@@ -1,7 +1,7 @@
 cmp: Robin-Hold's trim comparator, its threshold in trim mode against the unity-gain offset
 
 .include ../ip/rh_top.sp
-.param vdd=3.3 dvdd=1.2 first=1 span=2m resolution=4u
+.param vdd=3.3 dvdd=1.2 first=1 span=2m resolution=16u
 .param calon=0 s=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
 * rh_cal decides on cmp as its synchroniser takes it at the second rising clk edge after the replica
 * gate's release (187.5 ns at 8 MHz); the first flop sees it at the first edge (62.5 ns). Both reads
@@ -141,7 +141,8 @@ set lo1 = "$&edge"
 let edge = centre + spanv
 set hi = "$&edge"
 set hi1 = "$&edge"
-* The search ends when both brackets are narrower than the resolution (4 mV / 2^10 by default).
+* The search ends when both brackets are narrower than the resolution (4 mV / 2^8 by default, 16 uV,
+* about 5 % of cmp_centred's limit).
 set width = "$&resolutionv"
 set good = 1
 set d_one = 0
@@ -169,7 +170,8 @@ while $open eq 1
   end
   alterparam s = $sv
   reset
-  tran 0.1n $tread 0 0.5n
+  * A 2 ns step limit gives the thresholds of the 0.5 ns one to 1 uV at tt in four fifths of the time.
+  tran 0.1n $tread 0 2n
   let dv = v(xdut.hold) - v(vref)
   meas tran dd find dv at=$tstep
   meas tran vc find v(cmp) at=$tread
