@@ -66,13 +66,14 @@ XCrdy ready 0 cparasitic C=10f
 
 * ---- The CDAC as in tah: 2 pF behind a 3.3 V transmission gate, reset in the track phase to the
 * opposite of the value held next (1.9 V around vref), connected from 4 ns after the hold edge.
-* It keeps switching through power-down, as an ADC left running would.
+* The ADC idles from pd's rise (or cal_req's) until two periods before tconv2, its CDAC held in reset.
 Vcon conp 0 PULSE(0 1 {tconv-250n+66.5n} 0.3n 0.3n 57.7n 125n)
 Vrs rsp 0 PULSE(1 0 {tconv-250n+64.3n} 0.3n 0.3n 61.7n 125n)
-Bcon con 0 V = v(avdd)*v(conp)
-Bconb conb 0 V = v(avdd)*(1 - v(conp))
-Brs rs 0 V = v(avdd)*v(rsp)
-Brsb rsb 0 V = v(avdd)*(1 - v(rsp))
+Vrun run 0 PWL(0 1 {tpd} 1 {tpd+0.2n} 0 {tconv2-250n} 0 {tconv2-250n+0.2n} 1)
+Bcon con 0 V = v(avdd)*v(conp)*v(run)
+Bconb conb 0 V = v(avdd)*(1 - v(conp)*v(run))
+Brs rs 0 V = v(avdd)*(1 - (1 - v(rsp))*v(run))
+Brsb rsb 0 V = v(avdd)*(1 - v(rsp))*v(run)
 Vrl vrst_src 0 PWL(0 0 {ta} 0 {tr19} 1.9 {tconv+0.5n} 1.9 {tconv+1.5n} 1.4 {tconv+125.5n} 1.4
 + {tconv+126.5n} 2.4 {tconv+250.5n} 2.4 {tconv+251.5n} 1.9 {tconv2+0.5n} 1.9 {tconv2+1.5n} 1.4
 + {tconv2+125.5n} 1.4 {tconv2+126.5n} 2.4 {tconv2+250.5n} 2.4 {tconv2+251.5n} 1.9)
