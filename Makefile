@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout_png sim test deps signoff tables sizing slow_ramp orders crossings plots sine_sweep sine_plot clean
+.PHONY: all rtl layout layout_png sim test deps signoff tables sizing slow_ramp orders crossings plots sine_sweep sine_plot retrim drift clean
 
 all: rtl
 
@@ -85,6 +85,15 @@ crossings: rtl layout
 	  echo "== $$b $$c"; \
 	  $(SIGNOFF) sim signoff/crossings.toml $$b --corner $$c -j 2 --out build/runs/crossings/$${b}_$$c || status=1; \
 	done; done; exit $$status
+
+# A fresh trim on request (cal_req) on the whole IP at tt, a recorded run outside CI.
+retrim: rtl layout
+	$(SIGNOFF) sim signoff/robin_hold.toml pd --corner tt --at retrim=1 -j 1 --out build/runs/retrim
+
+# The trim step against temperature and avdd at tt (the kept code's drift in the datasheet).
+drift: rtl layout
+	$(SIGNOFF) sim signoff/robin_hold.toml trim --corner tt --at temp=-40,27,85 -j 1 --out build/runs/drift/temp
+	$(SIGNOFF) sim signoff/robin_hold.toml trim --corner tt --at vdd=2.7,3.0,3.3,3.6 -j 1 --out build/runs/drift/vdd
 
 clean:
 	rm -rf build
