@@ -7,15 +7,16 @@ set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n cmp bias_ok}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n cmp bias_ok pd cal_req}]
 # The outputs drive rh_lsup inputs (19 fF at ss_hot, 20 fF at tt, hand runs on its schematic).
 # ready gets the same.
 set_load 0.02 [all_outputs]
 
 # ASYNCHRONOUS INPUTS
-# rst_n, cmp and bias_ok each enter through a two-flop synchroniser, so they get a bound to the
-# first flop, far inside the half period, and no hold check.
-set asynchronous [get_ports {rst_n cmp bias_ok}]
+# cmp, bias_ok and cal_req each enter through a two-flop synchroniser, and rst_n and pd reach only
+# the reset pins of theirs, so they get a bound to the first flop, far inside the half period, and no
+# hold check.
+set asynchronous [get_ports {rst_n cmp bias_ok pd cal_req}]
 set_max_delay 5 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
 

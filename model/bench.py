@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 VCM = 1.9
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
 KIT_CELLS = ["sg13g2_buf_1", "sg13g2_buf_2"]
+T_WAKE = 1e-6  # s, placeholder until benches/wake.sp's figure
 
 
 class BenchError(Exception):
@@ -215,8 +216,8 @@ def block_params(cmp_figures, trim_figures, gate_figures):
     return values
 
 
-def fit_corner(folder, figures):
-    values = dict(fit.DESIGN)
+def fit_corner(folder, figures, t_wake):
+    values = dict(fit.DESIGN, t_wake=t_wake)
     values.update(block_params(figures["cmp"], figures["trim"], figures["gate"]))
     loop = fit.fit_loop(*fit.poles.read_sweep(folder / "loop_t.txt"))
     values.update({name: loop[name] for name in ("a0", "gb", "p2", "z1")})
@@ -314,7 +315,7 @@ def main():
         if not vdd:
             raise BenchError("$SIGNOFF_VDD is not set")
         figures, deck_cpu = run_transistors(folder)
-        values, loop, edges = fit_corner(folder, figures)
+        values, loop, edges = fit_corner(folder, figures, T_WAKE)
         transistors = figure(figures["settle"], "t_settle_ns", FITTED + SCORED)
         time_s, out = settle.read_waveform(folder / "settle_out.txt")
         peak = settle.overshoot(time_s, out, edges[0], +1)

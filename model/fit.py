@@ -33,6 +33,7 @@ NAMES = {
     "chold": ("F", "hold capacitor with the gates (gate deck)"),
     "cout": ("F", "out's own capacitance against the CDAC's charge"),
     "ron": ("Ohm", "sampling gate, mean of 1.4, 1.9 and 2.4 V (gate deck)"),
+    "t_wake": ("s", "bias_ok's rise after a power-down ends, avdd and vref present"),
 }
 
 # Design figures, not rerun at each corner. The model bench takes every other parameter from its own

@@ -3,12 +3,14 @@
 
 module rh_tah #(parameter string PARAM_FILE = "model/params/tt.txt") (
   input  real        avdd,
+  input  real        dvdd = 1.2,         // absent (below DVDD_PRESENT) means power-down
   input  real        vin,
   input  real        vref,
   input  real        cdac,
   input  logic       cdac_on,
   input  logic       trk, trk_r, cal,
   input  logic [5:0] trim,
+  input  logic       pd = 1'b0,
   output real        out,
   output logic       cmp,
   output logic       bias_ok
@@ -18,14 +20,15 @@ module rh_tah #(parameter string PARAM_FILE = "model/params/tt.txt") (
   localparam real DT_NS = DT * 1e9;
   localparam real RSRC = 1000.0;           // Ohm, vin's source and the replica's matched path
   localparam real VREF_PRESENT = 1.3;      // V, vref level that rh_bias takes as present
+  localparam real DVDD_PRESENT = 0.54;     // V, half the lowest dvdd
   localparam real PI = 3.141592653589793;
 
   // PARAMETERS
   real vos, lsb, a0, gb, p2, z1, sr_up, sr_dn, t_bit, vth_cmp, ped, ok_rise, ok_hyst, cload, chold;
-  real sr_int, cout, ron;
+  real sr_int, cout, ron, t_wake;
 
-  localparam int COUNT = 18;
-  localparam string NAMES = "vos lsb a0 gb p2 z1 sr_up sr_dn sr_int t_bit vth_cmp ped ok_rise ok_hyst cload chold cout ron";
+  localparam int COUNT = 19;
+  localparam string NAMES = "vos lsb a0 gb p2 z1 sr_up sr_dn sr_int t_bit vth_cmp ped ok_rise ok_hyst cload chold cout ron t_wake";
 
   // Position of a name in NAMES, -1 when it is not there
   function automatic int name_index(input string name);
@@ -47,6 +50,7 @@ module rh_tah #(parameter string PARAM_FILE = "model/params/tt.txt") (
     if (name == "chold")   return 15;
     if (name == "cout")    return 16;
     if (name == "ron")     return 17;
+    if (name == "t_wake")  return 18;
     return -1;
   endfunction
 
@@ -99,8 +103,10 @@ module rh_tah #(parameter string PARAM_FILE = "model/params/tt.txt") (
     chold = values[15];
     cout = values[16];
     ron = values[17];
+    t_wake = values[18];
     if (a0 <= 1 || gb <= 0 || p2 <= 0 || z1 == 0 || sr_up <= 0 || sr_dn <= 0 || sr_int <= 0 ||
-        chold <= 0 || cload <= 0 || cout <= 0 || ron < 0 || t_bit < 0 || ok_rise <= 0)
+        chold <= 0 || cload <= 0 || cout <= 0 || ron < 0 || t_bit < 0 || ok_rise <= 0 ||
+        t_wake < 0 || t_wake > 1e-3)
       $fatal(1, "%s: a value is out of its range", PARAM_FILE);
   endtask
 
@@ -111,6 +117,7 @@ module rh_tah #(parameter string PARAM_FILE = "model/params/tt.txt") (
   logic decision;
   real t_read;      // ns, when the pending decision reaches cmp
   real w_p1, w_gb, w_p2, w_z1;
+  real t_up;        // ns, last step spent in power-down
 
   function automatic real clamp(input real x, input real low, input real high);
     return x < low ? low : (x > high ? high : x);
@@ -140,8 +147,16 @@ module rh_tah #(parameter string PARAM_FILE = "model/params/tt.txt") (
     cmp = 1'b0;
     decision = 1'b0;
     t_read = -1;
+    t_up = -1.0e30;
     bias_ok = 1'b0;
   end
+
+  // POWER-DOWN
+  // pd (unknown counts as set) or dvdd absent turns every analog current off: bias_ok and cmp are
+  // 0, the gates and the OTA are off and out floats, so it keeps its charge. bias_ok returns t_wake
+  // after the power-down ends.
+  logic down;
+  assign down = pd !== 1'b0 || dvdd < DVDD_PRESENT;
 
   // TRIM CODE TO OFFSET
   always @(trim) if (!$isunknown(trim)) vos_trim = vos + lsb * ($itor(trim) - 32.0);
@@ -170,37 +185,43 @@ module rh_tah #(parameter string PARAM_FILE = "model/params/tt.txt") (
   always #(DT_NS) begin
     real tau, vplus, k1_integ, k1_out, k2_integ, k2_out, x1, x2, target, rate;
 
-    if (trk === 1'b1 || trk_r === 1'b1) begin
-      tau = (RSRC + ron) * chold / ((trk === 1'b1) + (trk_r === 1'b1));
-      target = (trk === 1'b1 && trk_r === 1'b1) ? (vin + vref) / 2 : (trk === 1'b1 ? vin : vref);
-      hold = target + (hold - target) * $exp(-DT / tau);
-    end
-
-    if (cal === 1'b1) begin
-      target = trk_r === 1'b1 ? vref : (decision ? avdd : 0.0);
-      rate = clamp((target - out) * w_gb, -sr_dn, sr_up);
-      out = out + rate * DT;
-      integ = out;
-      if (t_read >= 0 && $realtime >= t_read) begin
-        cmp = decision;
-        t_read = -1;
-      end
+    if (down) begin
+      t_up = $realtime;
+      cmp = 1'b0;
+      t_read = -1;
     end else begin
-      vplus = hold + vos_trim;
-      k1_integ = d_integ(vplus, integ, out);
-      k1_out = d_out(integ, out, k1_integ);
-      x1 = integ + DT * k1_integ;
-      x2 = out + DT * k1_out;
-      k2_integ = d_integ(vplus, x1, x2);
-      k2_out = d_out(x1, x2, k2_integ);
-      integ = integ + DT / 2 * (k1_integ + k2_integ);
-      out = out + DT / 2 * (k1_out + k2_out);
+      if (trk === 1'b1 || trk_r === 1'b1) begin
+        tau = (RSRC + ron) * chold / ((trk === 1'b1) + (trk_r === 1'b1));
+        target = (trk === 1'b1 && trk_r === 1'b1) ? (vin + vref) / 2 : (trk === 1'b1 ? vin : vref);
+        hold = target + (hold - target) * $exp(-DT / tau);
+      end
+
+      if (cal === 1'b1) begin
+        target = trk_r === 1'b1 ? vref : (decision ? avdd : 0.0);
+        rate = clamp((target - out) * w_gb, -sr_dn, sr_up);
+        out = out + rate * DT;
+        integ = out;
+        if (t_read >= 0 && $realtime >= t_read) begin
+          cmp = decision;
+          t_read = -1;
+        end
+      end else begin
+        vplus = hold + vos_trim;
+        k1_integ = d_integ(vplus, integ, out);
+        k1_out = d_out(integ, out, k1_integ);
+        x1 = integ + DT * k1_integ;
+        x2 = out + DT * k1_out;
+        k2_integ = d_integ(vplus, x1, x2);
+        k2_out = d_out(x1, x2, k2_integ);
+        integ = integ + DT / 2 * (k1_integ + k2_integ);
+        out = out + DT / 2 * (k1_out + k2_out);
+      end
+
+      out = clamp(out, 0.0, avdd > 0 ? avdd : 0.0);
     end
 
-    out = clamp(out, 0.0, avdd > 0 ? avdd : 0.0);
-
-    if (vref < VREF_PRESENT) bias_ok = 1'b0;
-    else if (!bias_ok && ok_rise * avdd > vref) bias_ok = 1'b1;
+    if (down || vref < VREF_PRESENT) bias_ok = 1'b0;
+    else if (!bias_ok && ok_rise * avdd > vref && $realtime - t_up >= t_wake * 1e9) bias_ok = 1'b1;
     else if (bias_ok && avdd < vref / ok_rise - ok_hyst) bias_ok = 1'b0;
   end
 

@@ -1,6 +1,7 @@
 """Known-answer tests of the real-number model (model/rh_tah.sv in Icarus) and its parameter file."""
 
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -84,6 +85,31 @@ def test_comparator_decides_on_offset_half_lsb_and_threshold_and_reads_t_bit_lat
     # code 32: 0 - 0.5 mV + 0.2 mV < 0, so cmp stays 0 (it would be 1 without the half-LSB unit)
     _, _, cmp, _ = simulate(tmp_path, CASES / "model_linear.txt", 1.9, 1.9, code=32, stop=200.0, trim_mode=1)
     assert np.all(cmp == 0)
+
+
+# POWER-DOWN
+@pytest.mark.parametrize("mode", [3, 4])
+def test_power_down_drops_bias_ok_leaves_out_and_wakes_t_wake_later(tmp_path, mode):
+    # pd (3) or dvdd absent (4) from 100 to 300 ns, vin stepping from 1.9 to 2.4 V at 101 ns; t_wake
+    # is 1 us, so bias_ok returns at 1300 ns (800 ns at half of it, 2300 ns at twice)
+    time, out, _, bias_ok = simulate(tmp_path, CASES / "model_linear.txt", 1.9, 2.4, stop=1600.0,
+                                     trim_mode=mode)
+    assert np.all(bias_ok[(time > 50) & (time < 99.5)] == 1)
+    assert np.all(bias_ok[(time > 100.5) & (time < 1299.5)] == 0)
+    assert np.all(bias_ok[time > 1300.5] == 1)
+    held = out[(time > 100.5) & (time < 299.5)]
+    assert np.ptp(held) < 1e-9
+    assert held[0] == pytest.approx(1.9, abs=1e-6)
+    assert out[-1] == pytest.approx(2.4, abs=1e-6)
+
+
+def test_wake_time_given_in_ns_stops_the_model(tmp_path):
+    text = re.sub(r"(?m)^t_wake\s+\S+", "t_wake 1000", (CASES / "model_linear.txt").read_text())
+    assert "t_wake 1000" in text
+    params = tmp_path / "wake_ns.txt"
+    params.write_text(text)
+    with pytest.raises(RuntimeError, match="out of its range"):
+        simulate(tmp_path, params, 1.9, 1.9, stop=10.0)
 
 
 # PARAMETER FILE

@@ -28,7 +28,27 @@ RESET_PHASES = (
     "running_mid_trim",
     "stopped_low_mid_trim",
     "stopped_high_mid_trim",
+    "stopped_in_pd",
+    "running_pd_mid_trim",
 )
+MODE_CASES = (
+    "pd_run",
+    "pd_wait_ok_lost",
+    "pd_wait_cal_req",
+    "pd_close",
+    "pd_mid_trim",
+    "pd_close_retrim",
+    "pd_mid_retrim",
+    "pd_rst",
+    "pd_ok_stuck",
+    "pd_ok_pulse",
+    "pd_clk_stopped",
+    "dvdd_absent",
+    "cal_req_run",
+    "cal_req_pd",
+    "cal_req_mid_trim",
+)
+
 RESET_PORTS = {"trk": 1, "trk_r": 1, "cal": 1, "trim": 6, "ready": 1}
 
 # Hung simulations only: every case stops itself well before this in simulated time.
@@ -46,6 +66,7 @@ class Case:
     test: str
     vos: float | None = None
     plusargs: list[str] = field(default_factory=list)
+    mode: bool = False  # a power-down or re-trim case, also counted in mode_failures
 
 
 # PARAMETER FILES
@@ -98,6 +119,7 @@ def all_cases():
         Case("ramp_100us_3v0", typical, "trim", plusargs=["+vdd=3.0", "+tramp_ns=100000"]),
         Case("ramp_100us_3v6", typical, "trim", plusargs=["+vdd=3.6", "+tramp_ns=100000"]),
     ]
+    cases += [Case(name, typical, name, mode=True) for name in MODE_CASES]
     return cases
 
 
@@ -198,13 +220,19 @@ def run_case(case, program, work):
 def summary(text):
     found = re.search(r"^code (\d+)(?: offset_at_code_mv \S+ residual_mv (\S+))?", text, re.M)
     ready = re.findall(r"^t_ready_us (\S+)", text, re.M)
+    after = re.findall(r"^t_after_us (.+) (\S+)$", text, re.M)
+    held = re.findall(r"^held_error_mv (\S+)", text, re.M)
     words = []
-    if ready:
+    if after:
+        words.append(f"ready {after[-1][1]} us after {after[-1][0]}")
+    elif ready:
         words.append(f"ready {ready[-1]} us after the ramp's end")
     if found:
         words.append(f"code {found.group(1)}")
         if found.group(2):
             words.append(f"held error {found.group(2)} mV")
+    if held:
+        words.append(f"conversions {held[-1]} mV")
     return "; ".join(words)
 
 
@@ -232,6 +260,7 @@ def main(argv=None):
                 return 2
             cases = [c for c in cases if c.name in args.case]
         failures = 0
+        mode_failures = 0
         try:
             for source in (args.rtl, args.model):
                 if not Path(source).is_file():
@@ -247,16 +276,19 @@ def main(argv=None):
             except (LogError, OSError, ValueError) as error:
                 print(f"case {case.name} error: {error}")
                 failures += 1
+                mode_failures += case.mode
                 errors += 1
                 continue
             if failed:
                 failures += 1
+                mode_failures += case.mode
                 print(f"case {case.name} fail ({summary(text)})")
                 for line in failed:
                     print(f"    {line}")
             else:
                 print(f"case {case.name} pass ({summary(text)})")
         print(f"failures = {failures}")
+        print(f"mode_failures = {mode_failures}")
 
     # Reset test
     if not args.no_reset:

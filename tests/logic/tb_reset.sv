@@ -7,13 +7,13 @@ module tb_reset;
   localparam real CLK_NS = 125.0;
 
   logic clk = 1'b0, clk_run = 1'b0;
-  logic rst_n, cmp, bias_ok;        // unknown until driven, as before the supplies are up
+  logic rst_n, cmp, bias_ok, pd, cal_req;   // unknown until driven, as before the supplies are up
   wire  trk, trk_r, cal, ready;
   wire  [5:0] trim;
   wire  [9:0] outputs = {trk, trk_r, cal, trim, ready};
 
   rh_cal dut (
-      .clk(clk), .rst_n(rst_n), .cmp(cmp), .bias_ok(bias_ok),
+      .clk(clk), .rst_n(rst_n), .cmp(cmp), .bias_ok(bias_ok), .pd(pd), .cal_req(cal_req),
       .trk(trk), .trk_r(trk_r), .cal(cal), .trim(trim), .ready(ready)
   );
 
@@ -56,6 +56,8 @@ module tb_reset;
     clk_run = 1'b1;
     #1;
     bias_ok = 1'b1;
+    pd = 1'b0;
+    cal_req = 1'b0;
     rst_n = 1'b1;
     repeat (12) @(posedge clk) cmp = !cmp;
     #1 $display("before reset: cal %b trim %b trk_r %b", cal, trim, trk_r);
@@ -82,6 +84,8 @@ module tb_reset;
       @(negedge clk) #10;
       cmp = 1'bx;
       bias_ok = 1'bx;
+      pd = 1'bx;
+      cal_req = 1'bx;
       hold_reset(phase, 1500.0);
     end else if (phase == "stopped_low_mid_trim") begin
       #50 rst_n = 1'b0;
@@ -95,6 +99,22 @@ module tb_reset;
       #50 run_to_trim();
       @(posedge clk) clk_run = 1'b0;
       #10 hold_reset(phase, 500.0);
+
+    // pd high from power-up with the clock stopped; pd high over a trim under way, falling while
+    // rst_n is low
+    end else if (phase == "stopped_in_pd") begin
+      #50 pd = 1'b1;
+      hold_reset(phase, 500.0);
+    end else if (phase == "running_pd_mid_trim") begin
+      #50 rst_n = 1'b0;
+      cmp = 1'b0;
+      #50 run_to_trim();
+      @(negedge clk) #10 pd = 1'b1;
+      #300;
+      fork
+        hold_reset(phase, 1500.0);
+        #700 pd = 1'b0;
+      join
     end else $fatal(1, "tb_reset: unknown phase %s", phase);
 
     $display("RESET END unknowns=%0d", unknowns);
