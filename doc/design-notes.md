@@ -975,3 +975,123 @@ ss_cold, so tt and ff_cold print no z_load_gb.
   reads, so that the half-Cc fault reruns only that. The model bench also read any "failed" in its
   logs as a failed run, including a gmin step that failed before source stepping completed; it now
   fails on errors, a stopped time step or the transient fallback.
+
+## Power-down and re-trim in rh_cal
+rh_cal has two mode inputs beside the trim. pd powers the analog part down and keeps the trim code,
+and cal_req asks for a fresh trim (K1, K2). The power-up sequence is unchanged (rst_n, WAIT, six
+bits and CLOSE, then RUN with ready high).
+
+| Port | Dir | Meaning |
+|---|---|---|
+| pd | in | power-down while 1. trk, trk_r, cal and ready fall at once, clock running or not, and the code is kept |
+| cal_req | in | a fresh trim. A rising edge counts once and must be held for two clk periods while clk runs |
+
+| State | Entered from | Left to |
+|---|---|---|
+| S_WAIT | rst_n, a restart, S_RUN or CLOSE's end with a request pending, S_OFF once bias_ok is back | S_TRIM after WAIT_CYCLES when `trimmed` is clear or a request is pending, else S_CLOSE on the kept code |
+| S_TRIM | S_WAIT | S_CLOSE after six bits |
+| S_CLOSE | S_TRIM, or S_WAIT on the kept code | S_RUN after CLOSE_CYCLES, or S_WAIT when a request is pending |
+| S_RUN | S_CLOSE | S_WAIT on a request, a restart on a bias_ok loss |
+| S_OFF | any state, once the sequencer has seen pd | S_WAIT when bias_ok has been seen low after pd and is high again |
+
+| Register | Set | Cleared |
+|---|---|---|
+| trimmed | where CLOSE ends | by every restart (rst_n, a bias_ok loss outside the wake) and where a trim starts |
+| wake | in S_OFF while bias_ok is low | on entering S_OFF, by a restart, at WAIT's end |
+| request | on cal_req's synchronised rising edge, in any state | where a trim starts after it |
+
+We split the reset in two. The sequencer and the code keep the synchroniser of rst_n alone
+(rst_seq_n). The flops behind trk, trk_r, cal and ready are reset by rst_sync_n, a three-flop
+synchroniser whose reset is rst_n & !pd, so pd clears the outputs at once and releases them on a
+rising edge. The sequencer learns of pd through off_s, two flops that sample the first flop of that
+chain. That flop stays low from pd's rise to the first clock edge after its fall, so a power-down
+that came and went while the clock was stopped still reaches the sequencer. The outputs are released
+on the third edge after pd falls, the sequencer is in S_OFF by then, and the output flops run on the
+falling edge, so the first state they sample is S_OFF. ready moved from the sequencer to these
+falling-edge flops (ready is S_RUN sampled at clk's fall), so it now rises half a period later than
+before. Every flop is a sg13g2_dfrbpq_1 (reset only), and no set flop is needed.
+
+In S_OFF the main gate stays off. rh_cal leaves S_OFF only after it has seen bias_ok low and then
+high (K1), and then runs WAIT's cycles. A bias_ok loss in that WAIT returns to S_OFF with the code
+kept, so a short bias_ok pulse while the bias comes back does not throw the code away. WAIT then
+closes the loop on the kept code when `trimmed` is set and no request is pending, and trims in full
+otherwise (K2). A bias_ok loss at any other time restarts from mid-code as before. A request is kept
+through pd and through a trim under way. At CLOSE's end a pending request sends rh_cal back to
+S_WAIT, so ready does not rise between the two trims.
+
+The model (model/rh_tah.sv) has a pd input and a dvdd input, and dvdd below 0.54 V (half the lowest
+dvdd) counts as power-down as well. Both inputs default to normal operation, so benches that leave them
+open are unchanged. In power-down bias_ok and cmp are 0, the gates and the OTA are off and out keeps its
+charge (the CDAC still shares it). bias_ok returns t_wake after the power-down ends, with avdd and vref
+present as before. t_wake is a new parameter in seconds, like t_bit. Every parameter file holds it at
+1e-6 as a placeholder until benches/wake.sp gives the figure, and the model stops on a value outside
+0..1 ms (1000 typed as nanoseconds, for example). The model bench writes the same placeholder (T_WAKE in
+model/bench.py) until it runs the wake deck.
+
+Logic bench (tests/logic/run_logic.py, this commit's rh_cal and model, parameters
+tests/cases/rh_tah_tt_27c.txt with t_wake at its placeholder). All 54 cases pass and the reset test
+reads no unknown output in its seven phases. The 15 mode cases, counted again in mode_failures:
+
+| Case | What happens | Expected | ready after the event (us) |
+|---|---|---|---|
+| pd_run | pd for 2 us from RUN | kept code | 2.418 after pd's fall |
+| pd_wait_ok_lost | avdd dips, restart, pd before bias_ok returns | whole trim | 5.418 after pd's fall |
+| pd_wait_cal_req | cal_req from RUN, pd in the WAIT it starts | whole trim | 5.418 after pd's fall |
+| pd_close, pd_close_retrim | pd in CLOSE of the first trim, of a re-trim | whole trim | 5.365 after pd's fall |
+| pd_mid_trim, pd_mid_retrim | pd in the third bit of the first trim, of a re-trim | whole trim | 5.428 after pd's fall |
+| pd_rst | rst_n low for three periods during pd | whole trim | 5.418 after pd's fall |
+| pd_ok_stuck | rh_cal's bias_ok held high through pd and 0.8 t_wake after | kept code | 2.418 after pd's fall |
+| pd_ok_pulse | bias_ok high for 200 ns at 0.4 t_wake after pd's fall | kept code | 2.418 after pd's fall |
+| pd_clk_stopped | clk stopped high before pd, back 200 ns after pd's fall | kept code | 2.328 after pd's fall |
+| dvdd_absent | dvdd off for 2 us with avdd up, rst_n low, the model sees rh_cal's outputs unknown | whole trim | 5.293 after dvdd's return |
+| cal_req_run | cal_req from RUN | whole trim | 4.355 after the request |
+| cal_req_pd | cal_req during pd | whole trim | 5.418 after pd's fall |
+| cal_req_mid_trim | cal_req in the third bit of the first trim | two trims, one ready | 6.355 after the request |
+
+The cases check that trk, trk_r, cal and ready are low 2 ns after pd rises and stay low, that the
+code is unchanged from three periods after pd rises to its fall, that the model's bias_ok and cmp are
+0 and out is still in power-down, ready within 3 us of pd's fall on the kept code with no trim in
+between or after a whole trim begun after the event, one rise of ready, and the held output within
+2 mV (row function) 55 ns after the hold edge in four 1 V conversions (0.398 mV in every case). A
+re-trim must also give ready within 15 us of the request and an offset within 1.5 mV (row
+offset_trimmed), 0.330 mV here. With t_wake at 1 us, ready on the kept code follows bias_ok by about
+1.42 us (two synchroniser flops, four WAIT and four CLOSE periods, half a period), so the 3 us holds
+for a t_wake up to about 1.58 us. The bench took 589 s of CPU in Icarus against 405 s before these
+cases (both on this machine beside other runs), about 3 CPU-minutes more for CI.
+
+tah at tt (`signoff sim ... tah --corner tt --samples 0`, rh_ota and rh_trimdac extracted, the other
+blocks schematic, pd and cal_req tied low), this commit's rh_cal against the parent commit's with the
+same circuits:
+
+| rh_cal | trim_code | t_ready_us | offset_mv | err_max_mv |
+|---|---|---|---|---|
+| parent commit | 31 | 4.1264 | 0.206 | 0.088 |
+| this commit | 31 | 4.1889 | 0.201 | 0.088 |
+
+ready is 62.5 ns later, half a period, since it now leaves a falling-edge flop. We did not trace the
+5 uV change in offset_mv, which is read at a fixed time in both runs. flow/rh_cal.sdc now lists pd and
+cal_req with the asynchronous inputs. The flow bench (python3 -m flow.run, both library corners,
+this commit against the parent) reads setup slack 4.212 ns (4.620 before), hold slack 0.113 ns
+(0.116), no route violations (none before) and clk_trk 0.295 ns (0.291). The worst setup path is
+now the 5 ns bound on rst_n, which passes the gate that joins it with pd before the new
+synchroniser's reset pins. The recovery check from rst_sync_n to the falling-edge flops has 61.8 ns
+of slack. rh_cal synthesises to 205 cells with 40 flops (132 and 27 before), over the plan's
+first-cut 150 cells.
+
+We met the following on the way:
+
+- **The planted fault passed the first trim's power-down cases.** Seen: with
+  tests/faults/trimmed_kept.patch applied (`trimmed` cleared only while rst_n is low), pd_close and
+  pd_mid_trim passed and only pd_wait_ok_lost failed. Cause: in the first trim `trimmed` is still 0
+  from rst_n, so these cases cannot tell whether the start of a trim clears it. Fix: pd_close_retrim
+  and pd_mid_retrim, the same power-downs in a re-trim of a trimmed part. With the fault both fail,
+  and the cut re-trim wakes on code 24, 4.6 mV from null.
+
+Known limits:
+
+- A request while clk is stopped is lost, since cal_req is sampled by clk.
+- The sequencer reaches S_OFF up to three clock edges after pd rises. A bit decided in that time reads
+  a cmp that pd has already cleared, but the trim is then incomplete, `trimmed` is 0 and the wake trims
+  in full.
+- A bias_ok that never falls after pd keeps rh_cal in S_OFF until rst_n, which restarts it as at
+  power-up.
