@@ -1,4 +1,4 @@
-// Real-number model of Robin-Hold's analog IP, stepped in fixed time steps (not for synthesis).
+// Real-number model of Robin-Hold's analog IP, stepped in time (not for synthesis).
 `timescale 1ns / 1ps
 
 module rh_tah #(parameter string PARAM_FILE = "model/params/tt.txt") (
@@ -17,7 +17,7 @@ module rh_tah #(parameter string PARAM_FILE = "model/params/tt.txt") (
 );
 
   localparam real DT = 10e-12;             // s, integration step
-  localparam real DT_NS = DT * 1e9;
+  localparam real DT_IDLE = 500e-12;       // s, step while bias_ok is low
   localparam real RSRC = 1000.0;           // Ohm, vin's source and the replica's matched path
   localparam real VREF_PRESENT = 1.3;      // V, vref level that rh_bias takes as present
   localparam real DVDD_PRESENT = 0.54;     // V, half the lowest dvdd
@@ -182,8 +182,14 @@ module rh_tah #(parameter string PARAM_FILE = "model/params/tt.txt") (
   always @(posedge cdac_on) out = (cout * out + cload * cdac) / (cout + cload);
 
   // TIME STEP
-  always #(DT_NS) begin
+  // While bias_ok is low nothing downstream decides on the output, so the step widens to 0.5 ns
+  // (the ramp cases spend 90 us there). It narrows again on the step where bias_ok rises.
+  real step = DT;
+
+  always begin
     real tau, vplus, k1_integ, k1_out, k2_integ, k2_out, x1, x2, target, rate;
+
+    #(step * 1e9);
 
     if (down) begin
       t_up = $realtime;
@@ -193,13 +199,13 @@ module rh_tah #(parameter string PARAM_FILE = "model/params/tt.txt") (
       if (trk === 1'b1 || trk_r === 1'b1) begin
         tau = (RSRC + ron) * chold / ((trk === 1'b1) + (trk_r === 1'b1));
         target = (trk === 1'b1 && trk_r === 1'b1) ? (vin + vref) / 2 : (trk === 1'b1 ? vin : vref);
-        hold = target + (hold - target) * $exp(-DT / tau);
+        hold = target + (hold - target) * $exp(-step / tau);
       end
 
       if (cal === 1'b1) begin
         target = trk_r === 1'b1 ? vref : (decision ? avdd : 0.0);
         rate = clamp((target - out) * w_gb, -sr_dn, sr_up);
-        out = out + rate * DT;
+        out = out + rate * step;
         integ = out;
         if (t_read >= 0 && $realtime >= t_read) begin
           cmp = decision;
@@ -209,12 +215,12 @@ module rh_tah #(parameter string PARAM_FILE = "model/params/tt.txt") (
         vplus = hold + vos_trim;
         k1_integ = d_integ(vplus, integ, out);
         k1_out = d_out(integ, out, k1_integ);
-        x1 = integ + DT * k1_integ;
-        x2 = out + DT * k1_out;
+        x1 = integ + step * k1_integ;
+        x2 = out + step * k1_out;
         k2_integ = d_integ(vplus, x1, x2);
         k2_out = d_out(x1, x2, k2_integ);
-        integ = integ + DT / 2 * (k1_integ + k2_integ);
-        out = out + DT / 2 * (k1_out + k2_out);
+        integ = integ + step / 2 * (k1_integ + k2_integ);
+        out = out + step / 2 * (k1_out + k2_out);
       end
 
       out = clamp(out, 0.0, avdd > 0 ? avdd : 0.0);
@@ -223,6 +229,7 @@ module rh_tah #(parameter string PARAM_FILE = "model/params/tt.txt") (
     if (down || vref < VREF_PRESENT) bias_ok = 1'b0;
     else if (!bias_ok && ok_rise * avdd > vref && $realtime - t_up >= t_wake * 1e9) bias_ok = 1'b1;
     else if (bias_ok && avdd < vref / ok_rise - ok_hyst) bias_ok = 1'b0;
+    step = bias_ok ? DT : DT_IDLE;
   end
 
 endmodule

@@ -244,7 +244,14 @@ def main(argv=None):
     parser.add_argument("--case", action="append", help="run only these cases (repeatable)")
     parser.add_argument("--no-reset", action="store_true", help="leave out the reset test")
     parser.add_argument("--no-cases", action="store_true", help="run the reset test alone")
+    group = parser.add_mutually_exclusive_group()
+    group.add_argument("--modes", action="store_true",
+                       help="the power-down and re-trim cases alone, no reset test (mode_failures)")
+    group.add_argument("--no-modes", action="store_true",
+                       help="leave out the power-down and re-trim cases (failures, reset_unknowns)")
     args = parser.parse_args(argv)
+    if args.modes:
+        args.no_reset = True
 
     work = Path(args.out).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -259,6 +266,10 @@ def main(argv=None):
                 print(f"no such case: {', '.join(sorted(unknown))}")
                 return 2
             cases = [c for c in cases if c.name in args.case]
+        if args.modes:
+            cases = [c for c in cases if c.mode]
+        elif args.no_modes:
+            cases = [c for c in cases if not c.mode]
         failures = 0
         mode_failures = 0
         try:
@@ -287,8 +298,10 @@ def main(argv=None):
                     print(f"    {line}")
             else:
                 print(f"case {case.name} pass ({summary(text)})")
-        print(f"failures = {failures}")
-        print(f"mode_failures = {mode_failures}")
+        if not args.modes:
+            print(f"failures = {failures}")
+        if not args.no_modes:
+            print(f"mode_failures = {mode_failures}")
 
     # Reset test
     if not args.no_reset:

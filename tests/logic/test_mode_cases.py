@@ -59,6 +59,46 @@ def test_mode_failures_count_only_the_mode_cases(tmp_path, capsys, monkeypatch):
     assert counts(capsys.readouterr().out) == {"failures": 2, "mode_failures": 1}
 
 
+def test_modes_runs_the_mode_cases_alone(tmp_path, capsys, monkeypatch):
+    logs = {"pd_close": log("pd_close", ["full_trim"]), "rst_mid_trim": log("rst_mid_trim", ["restart"])}
+    ran = []
+    monkeypatch.setattr(run_logic, "compile_bench", lambda sources, program, log: None)
+
+    def simulate(program, folder, plusargs):
+        test = plusargs[0].split("=", 1)[1]
+        ran.append(test)
+        return logs.get(test, log(test))
+
+    monkeypatch.setattr(run_logic, "simulate", simulate)
+    assert run_logic.main(["--out", str(tmp_path), "--modes"]) == 0
+    printed = capsys.readouterr().out
+    assert sorted(ran) == sorted(run_logic.MODE_CASES)
+    assert counts(printed) == {"mode_failures": 1}
+    assert "reset_unknowns" not in printed
+
+
+def test_no_modes_leaves_the_mode_cases_out(tmp_path, capsys, monkeypatch):
+    ran = []
+    monkeypatch.setattr(run_logic, "compile_bench", lambda sources, program, log: None)
+
+    def simulate(program, folder, plusargs):
+        test = plusargs[0].split("=", 1)[1]
+        ran.append(test)
+        return log(test, ["restart"] if test == "rst_mid_trim" else ())
+
+    monkeypatch.setattr(run_logic, "simulate", simulate)
+    assert run_logic.main(["--out", str(tmp_path), "--no-modes", "--no-reset"]) == 0
+    printed = capsys.readouterr().out
+    assert not set(ran) & set(run_logic.MODE_CASES)
+    assert "rst_mid_trim" in ran
+    assert counts(printed) == {"failures": 1}
+
+
+def test_modes_and_no_modes_exclude_each_other(capsys):
+    with pytest.raises(SystemExit):
+        run_logic.main(["--modes", "--no-modes"])
+
+
 def test_silent_mode_case_is_an_error_and_a_mode_failure(tmp_path, capsys, monkeypatch):
     status = run_with_logs(tmp_path, monkeypatch, {"cal_req_pd": ""}, ["cal_req_pd", "nominal_27c"])
     printed = capsys.readouterr().out
