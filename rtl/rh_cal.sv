@@ -89,14 +89,16 @@ module rh_cal #(
 
   // An unknown bias_ok restarts like a low one, since an `if` on x takes the else branch. In S_OFF
   // it counts as low, and in the WAIT that follows a power-down its loss returns to S_OFF with the
-  // code kept.
+  // code kept. A low bias_ok counts from the first edge of the power-down on: the bias can be back
+  // within a clk period of pd's fall, before off_s has fallen.
   always_ff @(posedge clk or negedge rst_seq_n)
     if (!rst_seq_n) restart();
     else if (off_s) begin
       state <= S_OFF;
       count <= '0;
       cal_p <= 1'b0;
-      wake  <= 1'b0;
+      if (state != S_OFF) wake <= !ok_s;
+      else if (!ok_s) wake <= 1'b1;
     end else if (state == S_OFF) begin
       if (ok_s) begin
         if (wake) state <= S_WAIT;

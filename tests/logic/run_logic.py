@@ -31,6 +31,9 @@ RESET_PHASES = (
     "stopped_in_pd",
     "running_pd_mid_trim",
 )
+# The same tests with bias_ok back within a clk period of pd's fall (s), before rh_cal has left pd.
+FAST_WAKE = 50e-9
+FAST_WAKE_CASES = ("pd_run", "pd_ok_pulse", "cal_req_pd")
 MODE_CASES = (
     "pd_run",
     "pd_wait_ok_lost",
@@ -67,6 +70,7 @@ class Case:
     vos: float | None = None
     plusargs: list[str] = field(default_factory=list)
     mode: bool = False  # a power-down or re-trim case, also counted in mode_failures
+    overrides: dict = field(default_factory=dict)  # parameter file values, SI units
 
 
 # PARAMETER FILES
@@ -85,16 +89,19 @@ def read_params(path):
     return values
 
 
-def write_params(source, target, vos=None):
+def write_params(source, target, vos=None, overrides=None):
     lines = Path(source).read_text().splitlines()
+    values = dict(overrides or {})
     if vos is not None:
+        values["vos"] = vos
+    for name, value in values.items():
         found = False
         for i, line in enumerate(lines):
-            if line.split("#", 1)[0].split()[:1] == ["vos"]:
-                lines[i] = f"vos {vos:.6e}"
+            if line.split("#", 1)[0].split()[:1] == [name]:
+                lines[i] = f"{name} {value:.6e}"
                 found = True
         if not found:
-            raise ValueError(f"{source} has no vos line")
+            raise ValueError(f"{source} has no {name} line")
     Path(target).write_text("\n".join(lines) + "\n")
 
 
@@ -120,6 +127,8 @@ def all_cases():
         Case("ramp_100us_3v6", typical, "trim", plusargs=["+vdd=3.6", "+tramp_ns=100000"]),
     ]
     cases += [Case(name, typical, name, mode=True) for name in MODE_CASES]
+    cases += [Case(f"{name}_fast_wake", typical, name, mode=True, overrides={"t_wake": FAST_WAKE})
+              for name in FAST_WAKE_CASES]
     return cases
 
 
@@ -212,7 +221,7 @@ def simulate(program, folder, plusargs):
 def run_case(case, program, work):
     folder = work / "cases" / case.name
     folder.mkdir(parents=True, exist_ok=True)
-    write_params(case.params, folder / "params.txt", case.vos)
+    write_params(case.params, folder / "params.txt", case.vos, case.overrides)
     text = simulate(program, folder, [f"+case={case.test}"] + case.plusargs)
     return parse_case_log(text, case.test), text
 

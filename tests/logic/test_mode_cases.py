@@ -45,9 +45,11 @@ def counts(printed):
 def test_mode_cases_are_listed_once_and_flagged():
     cases = run_logic.all_cases()
     modes = [case.name for case in cases if case.mode]
-    assert sorted(modes) == sorted(run_logic.MODE_CASES)
+    fast = [f"{name}_fast_wake" for name in run_logic.FAST_WAKE_CASES]
+    assert sorted(modes) == sorted(list(run_logic.MODE_CASES) + fast)
     assert len(set(modes)) == len(modes)
-    assert all(case.test == case.name for case in cases if case.mode)
+    assert all(case.test == case.name for case in cases if case.mode and case.name not in fast)
+    assert all(case.overrides == {"t_wake": run_logic.FAST_WAKE} for case in cases if case.name in fast)
     assert not any(case.mode for case in cases if case.name.startswith(("nominal_", "offset_")))
 
 
@@ -72,7 +74,7 @@ def test_modes_runs_the_mode_cases_alone(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(run_logic, "simulate", simulate)
     assert run_logic.main(["--out", str(tmp_path), "--modes"]) == 0
     printed = capsys.readouterr().out
-    assert sorted(ran) == sorted(run_logic.MODE_CASES)
+    assert sorted(set(ran)) == sorted(run_logic.MODE_CASES)
     assert counts(printed) == {"mode_failures": 1}
     assert "reset_unknowns" not in printed
 
@@ -92,6 +94,16 @@ def test_no_modes_leaves_the_mode_cases_out(tmp_path, capsys, monkeypatch):
     assert not set(ran) & set(run_logic.MODE_CASES)
     assert "rst_mid_trim" in ran
     assert counts(printed) == {"failures": 1}
+
+
+def test_overrides_replace_the_named_lines(tmp_path):
+    source = tmp_path / "in.txt"
+    source.write_text("vos 1e-3  # V\nt_wake 1e-6\nlsb 6e-4\n")
+    run_logic.write_params(source, tmp_path / "out.txt", 2e-3, {"t_wake": 5e-8})
+    assert (tmp_path / "out.txt").read_text().split() == ["vos", "2.000000e-03", "t_wake", "5.000000e-08",
+                                                          "lsb", "6e-4"]
+    with pytest.raises(ValueError):
+        run_logic.write_params(source, tmp_path / "bad.txt", None, {"chold": 1e-12})
 
 
 def test_modes_and_no_modes_exclude_each_other(capsys):

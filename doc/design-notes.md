@@ -1095,3 +1095,18 @@ Known limits:
   in full.
 - A bias_ok that never falls after pd keeps rh_cal in S_OFF until rst_n, which restarts it as at
   power-up.
+
+### A wake faster than rh_cal's view of pd
+The first whole-IP run of benches/pd.sp at tt (this branch's rh_cal before the fix, the power-down
+devices in rh_bias and the shifters) never raised ready after the wake: bias_ok was back 0.108 us
+after pd fell, within a clk period, while the sequencer still saw pd through off_s for three more
+edges. The sequencer cleared its `wake` flag on every edge of off_s and set it only in S_OFF with
+off_s low, so the low bias_ok of the power-down itself was never counted, and rh_cal stayed in S_OFF
+as it does for a bias_ok stuck high. The logic bench missed it, since its parameter files held a 1 us
+placeholder for t_wake.
+
+Fix: a low bias_ok counts from the first edge of off_s on (wake is loaded with !ok_s on that edge and
+set by any later low one). Three cases of the logic bench now run with t_wake at 50 ns
+(pd_run_fast_wake, pd_ok_pulse_fast_wake, cal_req_pd_fast_wake); with the old sequencer
+pd_run_fast_wake fails (no ready 4 us after pd's fall), with the fix all 18 mode cases pass (logic
+bench --modes, 142 CPU-s).
