@@ -88,7 +88,7 @@ crossings: rtl layout
 
 # A fresh trim on request (cal_req) on the whole IP at tt, a recorded run outside CI.
 retrim: rtl layout
-	$(SIGNOFF) sim signoff/robin_hold.toml pd --corner tt --at retrim=1 -j 1 --out build/runs/retrim
+	$(SIGNOFF) sim signoff/robin_hold.toml retrim --corner tt --at retrim=1 -j 1 --out build/runs/retrim
 
 # The trim step against temperature and avdd at tt (the kept code's drift in the datasheet).
 drift: rtl layout
