@@ -3,8 +3,8 @@ Design review table
 
 One line for each finding of the design reviews: the plan's review (R1..R12), the second review of
 the plan (C1..C3), the review of the first circuit (F1..F10) and the review of the plan for the drawn
-core (G1..G4), the review of the drawn, modelled IP (J1..J7) and the review of a bootstrapped
-sampling gate (L1..L5). Each line gives the case, what handles it, the test or run that shows it and its
+core (G1..G4), the review of the drawn, modelled IP (J1..J7), the review of the plan for the modes and the whole
+layout (K1..K5) and the review of a bootstrapped sampling gate (L1..L5). Each line gives the case, what handles it, the test or run that shows it and its
 status. Unless a line names another run, figures come from ``signoff run signoff/robin_hold.toml``
 in the CI run named in the README, with rh_ota and rh_trimdac simulated from their extracted layout
 (capacitance only) and every other block from its schematic; signoff labels such figures
@@ -232,6 +232,45 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
      - row sine_sinad (at least 59 dB at 0.375 MHz, tt); make sine_sweep at tt, ss_hot and ss_cold
        (recorded); tests/test_sinefit.py
      - done
+   * - K1
+     - bias_ok stays 1 through power-down (rh_lsdn's node a keeps its level once nb is 0), so rh_cal
+       closes the loop before the bias is back; the model's bias_ok ignored pd
+     - pd-gated pull-ups on node a in rh_lsdn and rh_lscmp; rh_cal leaves S_OFF only after it has seen
+       bias_ok low since pd rose and then high, then runs WAIT; the model's bias_ok falls with pd and
+       rises t_wake after it, t_wake read from the wake bench at the corner
+     - rows pd_bias_ok_low, pd_cmp_low, wake_bias_ok, wake_ready, wake_code_kept (pd); logic_modes
+       (pd_ok_stuck, pd_ok_pulse and the three fast-wake cases); wake bench's bias_ok_pd_v, cmp_pd_v
+     - done
+   * - K2
+     - a part that lost bias_ok or got cal_req before pd wakes on code 32 with ready high
+     - rh_cal's bit ``trimmed``, cleared by every restart and where a trim starts, set where CLOSE
+       ends; a pending request forces a whole trim
+     - row logic_modes (pd_wait_ok_lost, pd_wait_cal_req, pd_close, pd_mid_trim and their re-trim
+       variants); fault tests/faults/trimmed_kept.patch fails it
+     - done
+   * - K3
+     - static currents in power-down (MSP into a clamped x, MH round a top switch, x read as "current
+       up", floating zo and a nodes) and a running analog part with dvdd absent
+     - MSP's gate on pd_h, the divider opened at its foot, pd_h a fourth input of the ok_h NOR, zo,
+       za and both a nodes held by pd-gated devices; pd_h from an rh_lsup fed with !pd, so dvdd
+       absent means power-down
+     - rows pd_current_op and pd_current_100us (wake: operating point at pd = 1, 100 us transient,
+       ss_hot at 85 C among the corners), pd_current (pd); startup at both ramps (bias_startup)
+     - done
+   * - K4
+     - rh_top drawn: estimated wire loads fail LVS and the straps reach no bench
+     - the drawn rh_top (mirrored gates, equal straps, benches on its merged extraction) is the
+       fifth step, not built
+     - none yet
+     - open, the fifth step's
+   * - K5
+     - the modes and the whole layout over the CI budget
+     - the re-trim on transistors is a recorded run at tt (make retrim); pd runs 12 us at the four
+       corners with the ADC idle in power-down; the cmp bench's resolution and step limit, the
+       model's 0.5 ns step while bias_ok is low and the logic bench's mode cases as their own bench
+       paid for it
+     - the CI log's wall and CPU time (README)
+     - done for the fourth step; the fifth step's share open
    * - L1
      - a bootstrapped NMOS's body effect still moves Ron by about 20 %
      - none in the 10-bit part: the linear sampler (switched p-well) is the 12-bit variant's

@@ -122,3 +122,15 @@ def test_failure_reads_a_completed_homotopy_as_a_pass():
     assert bench.failure(text + "Note: Transient op started\n") == "Transient op started"
     assert bench.failure("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n") == "Timestep too small"
     assert bench.failure("Error: no such vector v(x)\n") == "Error"
+
+
+def test_wake_time_in_seconds_from_microseconds():
+    assert bench.wake_time({"t_wake_us": [0.108]}) == pytest.approx(0.108e-6)
+    assert bench.wake_time({"t_wake_us": [2.5]}) == pytest.approx(2.5e-6)
+
+
+@pytest.mark.parametrize("figures", [{}, {"t_wake_us": [float("nan")]}, {"t_wake_us": [0.1, 0.2]},
+                                     {"t_wake_us": [0.0]}, {"t_wake_us": [-0.1]}, {"t_wake_us": [1000.0]}])
+def test_wake_time_missing_or_out_of_range_fails(figures):
+    with pytest.raises(bench.BenchError):
+        bench.wake_time(figures)
