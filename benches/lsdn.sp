@@ -3,6 +3,7 @@
 * Prints trip_v (mean of the two switching points), hyst_v, out_hi_v, out_lo_v, out_noavdd_v.
 .include ../ip/rh_bias.sp
 .include ../ip/rh_lsdn.sp
+.include ../ip/rh_lsup.sp
 
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
@@ -10,17 +11,27 @@ Vdvdd dvdd 0 {dvdd}
 * bias with its ok_h shifter, as in the IP (vref from its 100 Ohm source)
 Vref vref_src 0 1.9
 Rref vref_src vref 100
-Xb   avdd 0 vref nb ok_h rh_bias
-Xok  avdd dvdd 0 nb ok_h bias_ok rh_lsdn
+Xb   avdd 0 vref nb ok_h pd_h pd_hb rh_bias
+Xok  avdd dvdd 0 nb ok_h bias_ok pd_hb rh_lsdn
+* the power-down shifter as rh_top has it, pd = 0
+Vpd pd 0 0
+XPDP pdn pd dvdd dvdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
+XPDN pdn pd 0    0    sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u
+Xlspd dvdd avdd 0 pdn pd_hb pd_h rh_lsup
+* its latch at the state that pd = 0 sets (without it the operating point at ss_cold fell back to a
+* transient one)
+.nodeset v(xlspd.y)=0 v(xlspd.z)={vdd}
+XCwp1 pd_h 0 cparasitic C=6f
+XCwp2 pd_hb 0 cparasitic C=10f
 * the shifter under test: OTA output source (PWL, set per run below) through 50 kOhm
 Vota ota 0 pwl(0 1.0 1u 1.0)
 Rota ota in 50k
-Xdut avdd dvdd 0 nb in out rh_lsdn
+Xdut avdd dvdd 0 nb in out pd_hb rh_lsdn
 * next stage: a flip-flop D input and its wire (about 5 fF)
 Cff out 0 5f
 * avdd absent, dvdd up: its avdd-side input sits at 0 (the OTA is unpowered)
 Vav0 avdd0 0 0
-Xoff avdd0 dvdd 0 nb0 in0 out0 rh_lsdn
+Xoff avdd0 dvdd 0 nb0 in0 out0 avdd0 rh_lsdn
 Rnb0 nb0 0 1meg
 Rin0 in0 0 50k
 Cff0 out0 0 5f

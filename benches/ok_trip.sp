@@ -2,6 +2,7 @@
 
 .include ../ip/rh_bias.sp
 .include ../ip/rh_lsdn.sp
+.include ../ip/rh_lsup.sp
 
 .param tramp=100u
 Vavdd avdd 0 pwl(0 0 {tramp} {vdd})
@@ -13,9 +14,18 @@ Rptr ptr 0 1meg
 Bref vref_src 0 V = min(v(avdd), 1.9)
 Rref vref_src vref 100
 
+* POWER-DOWN SHIFTER
+* as rh_top has it, pd = 0: pd_h falls and pd_hb rises with avdd
+Vpd pd 0 0
+XPDP pdn pd dvdd dvdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
+XPDN pdn pd 0    0    sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u
+Xlspd dvdd avdd 0 pdn pd_hb pd_h rh_lsup
+XCwp1 pd_h 0 cparasitic C=6f
+XCwp2 pd_hb 0 cparasitic C=10f
+
 * BIAS AND ITS SHIFTER
-Xb   avdd 0 vref nb ok_h rh_bias
-Xok  avdd dvdd 0 nb ok_h bias_ok rh_lsdn
+Xb   avdd 0 vref nb ok_h pd_h pd_hb rh_bias
+Xok  avdd dvdd 0 nb ok_h bias_ok pd_hb rh_lsdn
 Cff  bias_ok 0 5f
 * nb's consumers as gate area (OTA 142 um, trim DAC 256 um at l=1u) and wire
 XL1 avdd nb 0 0 sg13_hv_nmos w=142u l=1u ng=16 as=34.72p ad=33.6p ps=37.92u pd=9.6u
@@ -23,7 +33,7 @@ XL2 avdd nb 0 0 sg13_hv_nmos w=256u l=1u ng=32 as=62p ad=60p ps=70u pd=18u
 XCnb nb 0 cparasitic C=50f
 
 * VREF ABSENT
-Xbn  avdd 0 0 nbn okn rh_bias
+Xbn  avdd 0 0 nbn okn pd_h pd_hb rh_bias
 XCnn nbn 0 cparasitic C=50f
 XCon okn 0 cparasitic C=20f
 

@@ -14,8 +14,10 @@ Rref vref_src vref 100
 Vcal cal_h 0 0
 Vcalb cal_hb 0 {vdd}
 Veq eq_hb 0 {vdd}
+Vpdh pd_h 0 0
+Vpdhb pd_hb 0 {vdd}
 
-Xb avdd 0 vref nb ok_h rh_bias
+Xb avdd 0 vref nb ok_h pd_h pd_hb rh_bias
 XCok ok_h 0 cparasitic C=5f
 Vsup avdd avdd_ota 0
 Xdut avdd_ota 0 inp fb out vref nb cal_h cal_hb eq_hb ml mr rh_ota

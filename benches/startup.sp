@@ -2,6 +2,7 @@
 
 .include ../ip/rh_bias.sp
 .include ../ip/rh_lsdn.sp
+.include ../ip/rh_lsup.sp
 
 .param tramp=1u
 Vavdd avdd 0 pwl(0 0 {tramp} {vdd})
@@ -16,11 +17,19 @@ Rref vref_src vref 100
 * vref's wire load, as in rh_top: without it the trip of ok_h stopped the simulator at ff_cold
 XCwr vref 0 cparasitic C=12f
 
+* the power-down shifter as rh_top has it, pd = 0: pd_h falls and pd_hb rises with avdd
+Vpd pd 0 0
+XPDP pdn pd dvdd dvdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
+XPDN pdn pd 0    0    sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u
+Xlspd dvdd avdd 0 pdn pd_hb pd_h rh_lsup
+XCwp1 pd_h 0 cparasitic C=6f
+XCwp2 pd_hb 0 cparasitic C=10f
+
 * the bias, with its own supply sense
 Vbsup avdd avddb 0
-Xb   avddb 0 vref nb ok_h rh_bias
+Xb   avddb 0 vref nb ok_h pd_h pd_hb rh_bias
 * bias_ok shifter and its flip-flop load
-Xok  avdd dvdd 0 nb ok_h bias_ok rh_lsdn
+Xok  avdd dvdd 0 nb ok_h bias_ok pd_hb rh_lsdn
 Cff  bias_ok 0 5f
 * nb's consumers as rh_top wires them, in normal mode at mid-code: the OTA in unity gain at vref
 * with the CDAC on out, the trim DAC on its mirror, the comparator's shifter
@@ -30,7 +39,7 @@ Cff  bias_ok 0 5f
 Xota avdd 0 vref out out vref nb 0 avdd avdd ml mr rh_ota
 XCl  out 0 cap_cmim w=36.5u l=36.5u
 Xdac avdd 0 nb ml mr 0 avdd 0 avdd 0 avdd 0 avdd 0 avdd avdd 0 0 avdd rh_trimdac
-Xcmp avdd dvdd 0 nb out 0 avdd cmpo rh_lscmp
+Xcmp avdd dvdd 0 nb out 0 avdd cmpo pd_hb rh_lscmp
 Cffc cmpo 0 5f
 * nb wire run to the OTA, the trim DAC and the shifters
 XCnb nb 0 cparasitic C=50f

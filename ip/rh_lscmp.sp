@@ -1,6 +1,6 @@
 * rh_lscmp: trim comparator's down-shifter, auto-zeroed once a bit
 
-.subckt rh_lscmp avdd dvdd vss nb in az off out
+.subckt rh_lscmp avdd dvdd vss nb in az off out pd_hb
 * ---- input coupling and auto-zero
 * Cac: 50 fF from the OTA output. While az is high MNI is diode-connected, so g stores MNI's gate
 *      voltage at the pull-up current and the decision threshold lands on wherever out was
@@ -23,6 +23,8 @@ XMPB pg  pg  avdd avdd sg13_hv_pmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd
 XMPL a   pg  avdd avdd sg13_hv_pmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 * CA: a follows a fast avdd ramp, so b stays low (see rh_lsdn).
 XCA  avdd a  cap_cmim w=3.8u l=3.8u
+* MPD: holds a at avdd in power-down, so cmp is a defined 0 (see rh_lsdn).
+XMPD a   pd_hb avdd avdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 
 * ---- output stages
 XMBP b   a   avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u

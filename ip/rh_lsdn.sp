@@ -1,6 +1,6 @@
 * rh_lsdn: 3.3 V to 1.2 V regenerative level shifter, out = 1 when in is high; 0 while avdd is absent
 
-.subckt rh_lsdn avdd dvdd vss nb in out
+.subckt rh_lsdn avdd dvdd vss nb in out pd_hb
 * MNI: input NMOS w=2u l=1u, weak inversion at 0.5 uA for high gm/I (steep trip).
 XMNI a   in  s1   vss  sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 * MND: diode level shift under MNI, same size: doubles the trip voltage towards mid-scale.
@@ -18,6 +18,10 @@ XMPS a   b   h    avdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76
 * CA: cap_cmim 22 fF from a to avdd (about 3x the gate and junction load of a): a follows a fast
 *     avdd ramp (1 us) so that b stays low before the weak pull-up can charge a.
 XCA  avdd a  cap_cmim w=3.8u l=3.8u
+* MPD: holds a at avdd in power-down (pd_hb = 0), where nb = 0 leaves a with neither its pull-up
+*      nor, with the input low, its pull-down, and CA alone would keep the last level (out stuck at 1).
+*      Minimum size: only leakage to overcome.
+XMPD a   pd_hb avdd avdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 * Stage B: avdd inverter, minimum hv devices, a -> b; NMOS weak so b stays low until a is well down.
 XMBP b   a   avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 XMBN b   a   vss  vss  sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
