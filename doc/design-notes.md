@@ -975,3 +975,97 @@ ss_cold, so tt and ff_cold print no z_load_gb.
   reads, so that the half-Cc fault reruns only that. The model bench also read any "failed" in its
   logs as a failed run, including a gmin step that failed before source stepping completed; it now
   fails on errors, a stopped time step or the transient fallback.
+
+## Power-down in the analog part
+pd reaches rh_top through an lv inverter on dvdd and one more rh_lsup, so the shifter sees !pd. Its
+outb is pd_h (high in power-down) and its out is pd_hb. rh_lsup's out is low while dvdd is absent,
+so pd_h is then high as well, and a part powered up with avdd alone stays in power-down instead of
+running with its bias and OTA on. pd_h and pd_hb are ports of rh_bias, and pd_hb of rh_lsdn and
+rh_lscmp.
+
+| Block | Device | In power-down | Reason |
+|---|---|---|---|
+| rh_bias | PPB, PNB | pb at avdd, nb at vss | the OTA, trim DAC, cascode bias, detector tail and the down-shifters' pull-ups are all copies of nb |
+| rh_bias | MSP's gate on pd_h | MSP off | with its gate on vss it feeds x, which is held low (2.30 uA, wake bench at tt) |
+| rh_bias | PX | x at vss | a high x turns MSI on into the held nb |
+| rh_bias | MDF | divider open at its foot | MH shorts RT1 once ok_h is up, so a switch at the top can be bypassed |
+| rh_bias | NP4, NN4 | ok_h held low by the NOR | x held low reads as "current up" |
+| rh_bias | PZA, PZO | za at avdd, zo at vss | with the tail dead za floats, and a low za turns MCP on into the held zo |
+| rh_lsdn, rh_lscmp | MPD | node a at avdd, bias_ok and cmp at 0 | with nb at 0 node a has neither its pull-up nor its pull-down, and CA keeps bias_ok at 1 |
+
+MDF is 290..520 Ohm at the trip against the divider's 590 kOhm. ok_trip at the four corners gives
+2.7289..2.7316 V for bias_ok_level, against 2.7291..2.7315 V at commit 0696f98.
+
+When pd falls, x starts low, so the NOR's "current up" input reads good at once. bias_ok still
+cannot rise before the bias is up, because zn needs the detector's tail (an nb copy), nb needs the
+start-up, which needs x high, and a high x blocks the NOR until MSD pulls it low at about 20 % of
+IREF. za starts high ("not ok"), as at power-up. In the wake bench at tt x passes 1 V 21 ns after
+pd falls and drops below 0.5 V again at 80 ns, ok_h rises at 114 ns and bias_ok at 115 ns.
+
+Note that a dvdd lost after it was up leaves the pd shifter in its last state, as every rh_lsup,
+so pd_h stays low and the analog part keeps running. A hand run at tt (this branch's circuits, dvdd
+ramped down over 1 us with avdd up) reads 0.60 mA from avdd after the ramp, as before it. Only a
+dvdd that is absent while avdd comes up means power-down.
+
+### Runs
+The wake bench (benches/wake.sp) at the four corners, rh_ota and rh_trimdac extracted and the other blocks
+schematic, this branch's circuits. The currents are avdd's and dvdd's together. They include the
+1 TOhm shunts that the operating point needs (below), which draw about 2.4 nA of the 2.9 nA at ss_hot.
+
+| Corner | i_pd_op_ua | i_pd_tran_ua | t_wake_us | bias_ok_pd_v | cmp_pd_v | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 0.0030 | 0.0030 | 0.115 | 4.6e-10 | 4.6e-10 | 7.4 |
+| ss_hot | 0.0029 | 0.0029 | 0.165 | 1.8e-08 | 1.8e-08 | 7.6 |
+| ss_cold | 0.0023 | 0.0023 | 0.162 | 5.7e-12 | 5.7e-12 | 7.7 |
+| ff_cold | 0.0035 | 0.0035 | 0.083 | 5.6e-12 | 5.6e-12 | 7.4 |
+
+Hand runs at tt on copies of the wake bench's netlist (this branch's circuits):
+- Entry from normal operation, pd high from 2 to 6 us: bias_ok falls 2.2 ns after pd rises, bias_ok
+  and cmp stay below 1 nV in power-down, the supplies draw 53 nA averaged over 2..4 us after the
+  entry (nodes still discharging), and bias_ok rises 0.109 us after pd falls.
+- dvdd absent, avdd ramped to 3.3 V in 1 us: pd_h follows avdd, nb peaks at 0.11 V during the ramp,
+  bias_ok and cmp stay below 0.6 mV, and the supplies draw 12 nA over 10..20 us after the ramp.
+- MSP's gate back on vss: the wake bench reads 2.30 uA, so a static path of that size is seen.
+
+The block benches (startup at both ramps, ok_trip, lsdn, lsup, cmp, loop, settle, trim, pedestal, noise,
+ota_pz, gate at the four corners, psrr at tt, and ota_dc of rh_ota.toml) give the same figures as at
+commit 0696f98 to within 2 ns on t_bias_us and 0.3 mV on ok_rise_v, every row met. tah, sine, the
+supply orders, the model benches, the crossings and the mismatch samples were not run.
+
+### The operating point in power-down did not converge
+- **Seen:** wake bench at tt: gmin and source stepping failed and the transient fallback stopped
+  ("timestep too small"). Another attempt reached it only through the transient fallback and read
+  6 pA, where the transient that followed read 3.2 nA.
+- **Cause:** in power-down most nodes (out, the hold node, the OTA's and the trim DAC's inner nodes)
+  are held by leakage alone.
+- **Fix:** a 1 TOhm shunt from every node to ground in the wake deck (option rshunt). It converges by
+  gmin stepping at the four corners. 10 TOhm did not converge at tt. The shunts' own current is
+  the sum of the node voltages over 1 TOhm (2.4 nA at ss_hot, from the operating point), so the
+  current figures read high by that much.
+
+### The startup bench stopped at ok_h's trip again
+- **Seen:** with the power-down devices in (an earlier state of this branch), startup at ff_cold on
+  the 100 us ramp stopped with "timestep too small" (trouble with
+  node vref) at avdd 2.72 V, where za falls through MCP's threshold, as in "ok_h's trip on the 100 us
+  ramp with KLU" above.
+- **Cause:** the trip is a fragile point of the simulation rather than of the circuit. Each group of
+  the new devices added alone to the previous rh_bias stopped it in 5 of 14 runs (seven groups, both
+  solvers). The same 14 runs with the bench's reference (a B source, min(v(avdd), 1.9)) replaced
+  by a PWL source of the same shape stopped once, and a run that stopped ran through with a 20 ns
+  largest step.
+- **Fix:** CT, 14 fF from the tap to vss, a filter of about 1.8 ns on the divider. startup at the four corners and both ramps and ok_trip at the four corners, each with
+  the default solver and with KLU (24 runs, copies of the benches' run decks), ran without a stop.
+  With XCZ at 5.3 um in place of 5.2 um the ff_cold run stops again with both solvers, so any later
+  change in rh_bias must be run through the same 24 cases.
+
+### ota_pz's operating point failed at ff_cold, vcm 1.9 V
+- **Seen:** ota_pz at the four corners (an earlier state of this branch, PNB at l=0.45u): gmin and source
+  stepping failed, the transient fallback stopped and every node read NaN at ff_cold, vcm 1.9 V.
+- **Cause:** of the new devices, nb's pull-down alone added to the previous rh_bias reproduced it.
+  The position of the pd shifter in rh_top did not matter (five orders tried).
+- **Fix:** PNB at l=1u, the bias devices' own length. ota_pz's 12 operating points then converge
+  without the transient fallback (at commit 0696f98 the one at ss_hot, vcm 2.4 V fell back to it).
+- **Still open:** loop at ss_hot, vcm 1.4 V reaches its operating points only through the transient
+  fallback, with the same figures as at commit 0696f98. A node set for the pd shifter's latch, as the
+  decks give every other shifter, makes them converge by gmin stepping (hand run). lsdn has that
+  node set.
