@@ -30,6 +30,7 @@ XCok bias_ok 0 cparasitic C=5f
 * Shifter latches at the states their inputs set (trk and t5 high, the rest low), so the operating
 * point converges directly.
 .nodeset v(xdut.xlstrk.y)=0 v(xdut.xlstrk.z)={vdd} v(xdut.xcore.xls5.y)=0 v(xdut.xcore.xls5.z)={vdd}
+.nodeset v(xdut.xlspd.y)=0 v(xdut.xlspd.z)={vdd}
 .nodeset v(xdut.xlstrr.y)={vdd} v(xdut.xlstrr.z)=0 v(xdut.xlscal.y)={vdd} v(xdut.xlscal.z)=0
 .nodeset v(xdut.xcore.xls0.y)={vdd} v(xdut.xcore.xls0.z)=0 v(xdut.xcore.xls1.y)={vdd} v(xdut.xcore.xls1.z)=0
 .nodeset v(xdut.xcore.xls2.y)={vdd} v(xdut.xcore.xls2.z)=0 v(xdut.xcore.xls3.y)={vdd} v(xdut.xcore.xls3.z)=0

@@ -1023,13 +1023,15 @@ The model (model/rh_tah.sv) has a pd input and a dvdd input, and dvdd below 0.54
 dvdd) counts as power-down as well. Both inputs default to normal operation, so benches that leave them
 open are unchanged. In power-down bias_ok and cmp are 0, the gates and the OTA are off and out keeps its
 charge (the CDAC still shares it). bias_ok returns t_wake after the power-down ends, with avdd and vref
-present as before. t_wake is a new parameter in seconds, like t_bit. Every parameter file holds it at
-1e-6 as a placeholder until benches/wake.sp gives the figure, and the model stops on a value outside
-0..1 ms (1000 typed as nanoseconds, for example). The model bench writes the same placeholder (T_WAKE in
-model/bench.py) until it runs the wake deck.
+present as before. t_wake is a new parameter in seconds, like t_bit, and the model stops on a value
+outside 0..1 ms (1000 typed as nanoseconds, for example). The model bench reads it from the wake deck
+at the corner (t_wake_us); the logic bench's parameter files carry the wake bench's figures at tt,
+ss_cold and ss_hot (0.115, 0.162 and 0.165 us). When these cases were first written every file held
+1 us, which hid the fast wake of the next section.
 
-Logic bench (tests/logic/run_logic.py, this commit's rh_cal and model, parameters
-tests/cases/rh_tah_tt_27c.txt with t_wake at its placeholder). All 54 cases pass and the reset test
+Logic bench (tests/logic/run_logic.py, commit b0c7ba1's rh_cal and model, parameters
+tests/cases/rh_tah_tt_27c.txt with t_wake then at 1 us; the figures after the wake below are of that
+run). All 54 cases pass and the reset test
 reads no unknown output in its seven phases. The 15 mode cases, counted again in mode_failures:
 
 | Case | What happens | Expected | ready after the event (us) |
