@@ -77,6 +77,20 @@ module rh_cal #(
   assign full  = !trimmed || asked;
   assign trim_start = ok_s && !off_s && state == S_WAIT && count == 4'(WAIT_CYCLES - 1) && full;
 
+  // A low bias_ok during pd is captured without the clock, which may be stopped through the whole
+  // power-down while the bias falls and comes back. armed is cleared at once while pd is high and
+  // bias_ok low, holds until the sequencer has been through S_OFF, and is set again only when no
+  // power-down is on its way through the off chain; its D equals its Q whenever the clear can release.
+  logic clear_n, armed, seen_meta, seen_s;
+  assign clear_n = !(pd && !bias_ok);
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) armed <= 1'b0;
+    else if (state != S_OFF && on_meta[0] && !off_meta && !off_s) armed <= 1'b1;
+
+  always_ff @(posedge clk or negedge rst_seq_n)
+    if (!rst_seq_n) {seen_s, seen_meta} <= 2'b00;
+    else {seen_s, seen_meta} <= {seen_meta, !armed};
+
   task automatic restart();
     state   <= S_WAIT;
     count   <= '0;
@@ -101,7 +115,7 @@ module rh_cal #(
       else if (!ok_s) wake <= 1'b1;
     end else if (state == S_OFF) begin
       if (ok_s) begin
-        if (wake) state <= S_WAIT;
+        if (wake || seen_s) state <= S_WAIT;
       end else wake <= 1'b1;
     end else if (ok_s) begin
       case (state)

@@ -8,14 +8,15 @@ logic, -40 to 85 C, signal 1.4 to 2.4 V, mid-scale reference 1.9 V.
 
 ```
  avdd 3.0-3.6 V, dvdd 1.08-1.32 V, vss               .- rh_cal (rtl/rh_cal.sv, 1.2 V) ---------.
-                                                     | clk rst_n cmp bias_ok                     |
+                                                     | clk rst_n cmp bias_ok pd cal_req          |
  vin --[rh_tgate main]--+ hold                       |  -> trk trk_r cal trim[5:0] ready         |
  vref -[0.9k]-[rh_tgate replica]--+--(+)             '--^-------^-------|----|----|------|-------'
                         |      [rh_ota]--out--+--> CDAC 2 pF           |    |    |      |
                     [rh_hold]  (-)<--Sfb--fb--'    cmp, bias_ok via [rh_lsdn] x2   [rh_lsup] x9
  vref ------------ Scn ------'   Cc+Rz via Scc (its first-stage end held at avdd while trimming)
                      ^ trim currents: [rh_trimdac] 6 bits + a half-LSB unit while trimming
- [rh_bias] constant-gm, start-up, bias_ok (current and avdd good)
+ [rh_bias] constant-gm, start-up, bias_ok (current and avdd good), off while pd_h = 1
+ pd --> [rh_lsup] fed with !pd --> pd_h (high for pd = 1 or dvdd absent at power-up)
  rh_core = rh_ota + rh_trimdac + 6 rh_lsup;  rh_top = the analog IP (ip/rh_top.sp)
 ```
 
@@ -26,6 +27,12 @@ OTA compares a held vref sample, pedestal included, against vref through an auto
 (rh_lscmp); rh_cal's successive approximation sets the 6-bit trim code, MSB first, 4 cycles a bit.
 ready rises once the loop is closed again. bias_ok rises once the bias runs and avdd exceeds
 vref / 0.70 (about 2.72 V).
+
+Power-down (pd = 1): every analog current stops, out floats, bias_ok and cmp are 0 and rh_cal keeps
+the trim code. When pd falls, rh_cal waits for the bias (bias_ok low since pd rose, then high), closes
+the loop on the kept code and raises ready about 1.5 us later; a part that was not trimmed, lost
+bias_ok before pd or has a request pending trims in full. cal_req (held two clk periods) asks for a
+fresh trim, for instance after the die's temperature has moved (datasheet).
 
 ## Results
 
@@ -112,8 +119,9 @@ and crossings.toml (ok_h's trip over mismatch at the crossings). Recorded runs o
 562fd26, before KLU and reltol 1e-3 in tah),
 `make sine_sweep` (the sine bench at 0.125..3.875 MHz at tt, ss_hot and ss_cold; `make sine_plot` then
 draws doc/sine_sinad.png from it),
-`make crossings` (the blocks' short benches and tah at the crossings) and `make orders` (the other
-supply order, rst_n mid-trim, bias_ok lost mid-trim). `make layout_png` draws doc/rh_ota.png and
+`make crossings` (the blocks' short benches and tah at the crossings), `make orders` (the other
+supply order, rst_n mid-trim, bias_ok lost mid-trim), `make retrim` (a fresh trim on cal_req, whole IP
+at tt) and `make drift` (the trim step against temperature and avdd at tt, for the datasheet). `make layout_png` draws doc/rh_ota.png and
 doc/rh_trimdac.png from the built GDS, and `make plots` the datasheet's curves from the decks of the
 last `make signoff`. `make tables` sweeps the gm/ID tables in `sizing/tables/` again
 from the kit's models, and `make sizing` prints the OTA's first-cut sizing table that `ip/rh_ota.sp`
@@ -127,11 +135,11 @@ routing in build/flow (about a CPU-minute) and prints the flow bench's figures.
 | ip/ | one block a file, hand-written SPICE: rh_bias, rh_ota, rh_trimdac, rh_tgate, rh_hold, rh_lsup, rh_lsdn, rh_lscmp; parents rh_core, rh_top |
 | rtl/ | rh_cal.sv, the trim logic (synthesisable SystemVerilog) |
 | flow/ | the stock OpenROAD flow for rh_cal: config.mk, rh_cal.sdc, hooks for tracks, routing, the clock tree and the final reports; run.py runs it and reads its reports |
-| benches/ | plain ngspice decks: startup, loop, settle, trim, tah, sine, noise, psrr; block benches pedestal, lsdn, lsup, cmp, gate, ota_pz, ota_dc; supply orders order_* |
+| benches/ | plain ngspice decks: startup, loop, settle, trim, tah, sine, noise, psrr, pd (power-down, wake and re-trim on the whole IP); block benches pedestal, lsdn, lsup, cmp, gate, ota_pz, ota_dc, ok_trip, wake; supply orders order_* |
 | layout/ | rh_layout.py (gdstk: rh_ota and rh_trimdac), merge.py (the extracted netlists' parallel fingers merged for simulation), rules.py (LU.b and the wide-metal spacing), plot.py |
-| model/ | rh_tah.sv, the real-number SystemVerilog model; fit.py and bench.py, the model bench and its fit from the loop, settle, cmp, trim and gate decks at the corner; poles.py, the pole-zero fit of the OTA's response (vector fitting); sinefit.py, the sine bench's three-parameter fit (SINAD, SFDR, ENOB); params/tt.txt, a parameter file written by the model bench at tt |
+| model/ | rh_tah.sv, the real-number SystemVerilog model; fit.py and bench.py, the model bench and its fit from the loop, settle, cmp, trim, gate and wake decks at the corner; poles.py, the pole-zero fit of the OTA's response (vector fitting); sinefit.py, the sine bench's three-parameter fit (SINAD, SFDR, ENOB); params/tt.txt, a parameter file written by the model bench at tt |
 | sizing/ | square-law worked example, gm/ID tables swept from the kit, the OTA's first-cut sizing |
 | signoff/ | robin_hold.toml (kind models), the lock's copy robin_hold.limits.toml, rh_ota.toml and rh_trimdac.toml (kind analog), crossings.toml, pending |
 | tests/ | pytest; tests/logic/ holds rh_cal's logic bench and reset test around the model, tests/cases/ the test inputs written here, tests/faults/ the planted faults (patches) |
-| doc/ | datasheet.md, design-notes.md (each design failure, its cause and fix), design_review.rst (the review table: R1..R12, C1..C3, F1..F10, G1..G4) |
+| doc/ | datasheet.md, design-notes.md (each design failure, its cause and fix), design_review.rst (the review table: R1..R12, C1..C3, F1..F10, G1..G4, J1..J7, K1..K5, L1..L5) |
 

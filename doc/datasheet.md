@@ -22,11 +22,14 @@ blocks are schematics with estimated wire loads, so signoff labels the whole-IP 
 | fb | in | analog | feedback sense: tie to out at the CDAC |
 | clk | in | 1.2 V, 8 MHz, 50 % | track while 1, hold while 0; the hold edge is clk's falling edge at the port |
 | rst_n | in | 1.2 V | asynchronous reset, released through a two-flop synchroniser; may come before avdd |
-| ready | out | 1.2 V | 1 once trimmed and the loop is closed again |
+| pd | in | 1.2 V | power-down while 1: every analog current off, out floats, the trim code kept; asynchronous |
+| cal_req | in | 1.2 V | a fresh trim: a rising edge, held for at least two clk periods while clk runs |
+| ready | out | 1.2 V | 1 once trimmed and the loop is closed again; 0 in power-down and during a trim |
 | trim[5:0] | out | 1.2 V | the trim code, for test |
 
-The analog part, rh_top (ip/rh_top.sp), has the 1.2 V side ports trk, trk_r, cal, t0..t5 (in) and
-cmp, bias_ok (out); the trim logic rh_cal (rtl/rh_cal.sv) sits beside it and drives them.
+The analog part, rh_top (ip/rh_top.sp), has the 1.2 V side ports trk, trk_r, cal, t0..t5, pd (in)
+and cmp, bias_ok (out); the trim logic rh_cal (rtl/rh_cal.sv) sits beside it and drives them. pd goes
+to both.
 
 ## Operation
 

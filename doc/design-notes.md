@@ -1206,3 +1206,18 @@ supply orders, the model benches, the crossings and the mismatch samples were no
   fallback, with the same figures as at commit 0696f98. A node set for the pd shifter's latch, as the
   decks give every other shifter, makes them converge by gmin stepping (hand run). lsdn has that
   node set.
+
+### A power-down with the clock stopped, the bias back before the clock
+With t_wake typed in from the wake bench (0.115 us at tt), the logic bench's pd_clk_stopped case
+failed (no ready 4 us after pd's fall): the clock stops before pd and returns 200 ns after pd falls,
+by which time bias_ok is high again, so no clock edge ever sampled it low and rh_cal waited in S_OFF
+as for a bias_ok stuck high. With the 1 us placeholder bias_ok was still low when the clock returned.
+
+Fix: a flop `armed`, cleared asynchronously while pd is high and bias_ok low and synchronised into
+the sequencer (seen_s), records the low bias_ok without the clock; S_OFF is left once bias_ok is high
+and either a low was sampled or seen_s is set. armed is set again only when the sequencer is out of
+S_OFF and no power-down is on its way through the off chain; a first version set it on the first edge
+after the clock returned, before the sequencer had seen pd, and failed the same case. Its D equals
+its Q whenever the clear can release, so the release is not a timing hazard. pd_clk_stopped then
+passes (ready 1.70 us after pd's fall), and bias_ok stuck high through pd (pd_ok_stuck) still keeps
+rh_cal in S_OFF until the synchronised bias_ok is seen low.
