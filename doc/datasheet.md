@@ -53,6 +53,85 @@ to both.
   half-LSB current on one side centres each decision, so the residual is within half an LSB.
 - Normal mode: track while clk = 1, hold while clk = 0, the OTA in unity gain drives out.
 
+## Power-down and re-trim
+
+pd = 1 powers the analog part down and keeps the trim code. pd reaches rh_top through one more
+rh_lsup fed with pd inverted, so its output pd_h is high for pd = 1 and also when avdd comes up while
+dvdd is still absent. pd_h turns the bias mirror off (pb to avdd, nb to vss), holds the start-up node
+low, takes the start-up pull-up's gate high, opens the level detector's divider at its foot and holds
+ok_h low through a fourth input of its NOR. Every other analog current is a copy of nb and stops with
+it. The nodes that would float in front of an inverter (zo and za in rh_bias, node a in rh_lsdn and
+rh_lscmp) are held by pd-gated devices, so bias_ok and cmp are a defined 0. out floats, and the ADC
+should not sample while ready is low.
+
+rh_cal clears trk, trk_r, cal and ready as soon as pd rises, with or without a clock, and keeps the
+code. A low bias_ok during pd is caught even while the clock is stopped. When pd falls, rh_cal waits
+for bias_ok (low since pd rose, then high), runs its four WAIT periods, closes the loop on the kept
+code for four periods and raises ready. It trims in full instead when no whole trim has ended since
+reset, when bias_ok was lost before pd, or when a cal_req is pending.
+
+cal_req asks for a fresh trim: a rising edge, held for at least two clk periods while clk runs. From
+RUN, ready falls about three periods later and the trim runs as at power-up. A request during pd or
+during a trim is kept and served after it, with no ready pulse in between.
+
+Run: the CI run of commit af558f0, pd bench (whole IP with rh_cal in co-simulation: power-up, trim, two
+conversions, pd for 2 us, wake, two conversions) and wake bench (rh_top held in power-down for 100 us
+at a steady avdd) at the four corners; rh_ota and rh_trimdac extracted, the other blocks schematic.
+
+| Figure | Value | Bench, where | Limit |
+|---|---|---|---|
+| Supply current in power-down, avdd and dvdd of rh_top, last microsecond of 2 us | 0.026..0.042 uA (worst ss_hot) | pd | <= 1 uA |
+| The same, operating point at pd = 1 and average over 100 us | 0.0023..0.0035 uA | wake | <= 1 uA |
+| bias_ok and cmp in power-down | below 18 nV | pd | <= 0.108 V |
+| trk off after pd rises | 1.4 ns (tt) | pd | none |
+| bias_ok after pd falls | 0.076..0.157 us (worst ss_hot) | pd | <= 1.4 us |
+| ready after pd falls, kept code | 1.534 us | pd | <= 3 us |
+| Trim code after the wake against before | unchanged | pd | 0 |
+| Offset on the kept code after the wake | 0.194..0.371 mV | pd | <= 1.5 mV |
+| Held error of the first two conversions after the wake, 55 ns after the hold edge | 0.088..0.582 mV (worst ss_hot) | pd | <= 2 mV |
+
+About 2.4 nA of each wake-bench current comes from the 1 TOhm shunts that its operating point needs,
+so those figures read high. A part that must trim in full after pd (not trimmed, bias_ok lost before pd,
+or a request pending) gives ready about 4.5 us after pd's fall at 8 MHz (logic bench, model at tt).
+
+The re-trim on transistors is a recorded run (`make retrim`, tt, the same circuits as the CI run):
+cal_req at 6.78 us after power-up, ready falls 0.41 us later and rises again 4.41 us after the request
+on code 31, with an offset of 0.201 mV after it (offset_trimmed's limit is 1.5 mV, the calibration
+row's 15 us).
+
+### The kept code against temperature and supply
+
+The trim step scales roughly as 1/(mu R), so the correction that a kept code applies moves with the
+die's temperature (`make drift`, trim bench at tt, the same circuits as the CI run):
+
+| Temperature | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| Trim step, input-referred | 0.578 mV | 0.646 mV | 0.760 mV |
+| Offset at mid-code | 0.478 mV | 0.522 mV | 0.600 mV |
+
+The step moves by +0.16 %/K below 27 C and +0.30 %/K above it, so a code n steps from mid-code drifts
+by about n x 1.0 uV/K when the die cools and n x 1.9 uV/K when it warms after the trim. The trim leaves
+at most 0.557 mV (row offset_trimmed, 48 mismatch samples), which leaves about 0.94 mV to the 1.5 mV
+limit: a code 20 steps from mid-code uses it after about 24 K of warming, a code at the span's end
+(31 steps) after about 16 K.
+
+The step also moves with avdd: 0.630 mV at 2.7 V, 0.638 mV at 3.0 V, 0.646 mV at 3.3 V and 0.653 mV at
+3.6 V, with the mid-code offset moving from 0.510 to 0.529 mV (the same runs). A trim on a slow supply
+ramp runs soon after bias_ok rises, about 2.73 V, so on a code n steps from mid-code the offset moves
+by about n x 23 uV as avdd rises to 3.6 V: 0.47 mV for 20 steps, 0.72 mV at the span's end.
+
+When to ask for cal_req:
+- after the die's temperature has moved by more than about 15 K since the last trim (or 20 K where
+  the trim code is known to lie within 20 steps of mid-code);
+- once avdd has settled, when it ramps more slowly than the trim takes (ready rose 5 to 20 us before
+  the end of a 100 us ramp in make slow_ramp);
+- never while the ADC needs out: ready is low for about 4.4 us.
+
+A reference switched off in power-down adds its own settling to the wake: bias_ok waits for vref above
+about 1.3 V and avdd above vref / 0.70, and a full trim after the wake needs vref within 1.9 V +-50 mV
+and slewing less than 1 mV/us from bias_ok's rise, as at power-up. The wake on the kept code compares
+nothing against vref, but the ADC must still wait for its own reference.
+
 ## Timing for the ADC
 
 - The CDAC may connect to out no earlier than t_nov = 4 ns after clk's falling edge at the port.

@@ -1221,3 +1221,22 @@ after the clock returned, before the sequencer had seen pd, and failed the same 
 its Q whenever the clear can release, so the release is not a timing hazard. pd_clk_stopped then
 passes (ready 1.70 us after pd's fall), and bias_ok stuck high through pd (pd_ok_stuck) still keeps
 rh_cal in S_OFF until the synchronised bias_ok is seen low.
+
+## CPU for the modes in CI
+The CI run of commit 1678b3e took 178.4 of the 180 CPU-minutes, and the modes add the pd bench at four
+corners (one tt run took 142 s of CPU at commit 3ebf035's circuits with the ADC idle in power-down, 221 s
+before, when it kept switching), the wake bench (about 7 s a corner) and the logic bench's mode cases.
+We paid for them as follows, each measured on one core of this machine beside other runs:
+- cmp bench: resolution 16 uV instead of 4 uV and a 2 ns step limit instead of 0.5 ns. At tt the
+  2 ns limit alone gives the thresholds of the 0.5 ns one to 1 uV (245 -> 198 s); with 16 uV they move
+  by at most 6 uV (152 s). cmp_centred's limit is 0.3 mV.
+- model bench: its copy of the cmp deck searches 0.5 mV either side of the balance to 64 uV (six
+  transients instead of eight); vth_cmp goes into the generated parameter file and no scored figure
+  depends on it.
+- model: 0.5 ns steps while bias_ok is low instead of 10 ps. The logic bench went from 589 to 312 CPU-s
+  with the same result in every case (the 100 us ramps spend 90 us there); the settle step of the model
+  bench starts biased and keeps its 10 ps grid.
+- logic bench: the power-down and re-trim cases run as their own bench (logic_modes, 142..172 s), so
+  the fault aimed at them reruns them alone, and the cmp_sense fault reruns the other cases alone.
+- The re-trim on transistors is a recorded run (make retrim), as the plan allows.
+A 10 ns step limit in tah instead of 4 ns was tried and was slower (127 s against 83 s at tt).
