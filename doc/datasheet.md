@@ -251,6 +251,8 @@ doc/design-notes.md has their details.
 | make crossings, seven crossings of process, passives, temperature and the two supplies (lsup, lsdn at commit 51147c5's blocks, unchanged; cmp, loop, settle, tah at commit 1678b3e) | lsup within 2 ns and 0.1 ns of skew; comparator 0.106..0.132 mV from balance at six crossings, no value at ss_bcs_cold (open, signoff/pending); PM 57.3..61.0 deg; settling error 0.012..0.114 mV; tah (commit 1678b3e) code 30..32, at most 0.27 mV after trim, err_max at most 0.82 mV, gate_open at most 1.94 ns |
 | tah_slow at ff_cold, 100 us ramp to 3.6 V, KLU (commit 41e0601, before rh_tgate's PMOS was widened) | ok_h's trip runs through; code 32, 0.350 mV before trim and 1.143 mV after, err_max 0.677 mV, ready 20.0 us before the ramp's end |
 | make sine_sweep, tt, ss_hot, ss_cold, 0.125..3.875 MHz (commit 264717f) | the table in "Dynamic performance" |
+| make retrim, a fresh trim on cal_req at tt (commit af558f0) | ready falls 0.41 us after the request and rises 4.41 us after it, code 31, 0.201 mV after it |
+| make drift, the trim bench at tt over temperature and avdd (commit 1992eaa, the analog circuits of af558f0) | the tables in "The kept code against temperature and supply" |
 
 ## Open items
 
@@ -260,3 +262,9 @@ balance, against 0.09..0.14 mV where rh_cal decides, so rh_cal's two-flop synchr
 shortened; signoff/pending lists it. Above about 0.6 MHz (tt) the sampling gate's signal-dependent
 on-resistance limits SINAD; a sampler whose on-resistance does not follow the signal belongs to the
 12-bit variant.
+
+dvdd absent means power-down only while dvdd has not yet been up: a dvdd lost after power-up leaves
+the pd shifter latched like every rh_lsup, so the analog part keeps running (0.60 mA, a hand run at tt
+on commit 3ebf035's circuits)
+until dvdd returns. The logic supply must therefore stay up while avdd is, or pd be asserted before
+dvdd is switched off. signoff/pending lists it (pd_dvdd_lost).
