@@ -265,6 +265,5 @@ on-resistance limits SINAD; a sampler whose on-resistance does not follow the si
 
 dvdd absent means power-down only while dvdd has not yet been up: a dvdd lost after power-up leaves
 the pd shifter latched like every rh_lsup, so the analog part keeps running (0.60 mA, a hand run at tt
-on commit 3ebf035's circuits)
-until dvdd returns. The logic supply must therefore stay up while avdd is, or pd be asserted before
-dvdd is switched off. signoff/pending lists it (pd_dvdd_lost).
+on commit 3ebf035's circuits) until dvdd returns. The logic supply must therefore stay up while avdd
+is, or pd be asserted before dvdd is switched off. signoff/pending lists it (pd_dvdd_lost).
