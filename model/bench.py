@@ -169,9 +169,11 @@ def run_transistors(folder, only=None):
                              r"^save\b": ["save v(xdut.hold)"],
                              r"^tran\b": wrdata + ["wrdata settle_out.txt v(out) v(trk) v(cdac) v(xdut.hold)"]},
                             SETTLE_SCORING),
-        # rh_cal's instant alone, 0.5 mV either side of the balance to 64 uV: six transients, not
-        # fifteen. vth_cmp is written to the parameter file and no scored figure depends on it.
-        "cmp": deck_copy("cmp", header, netlist, folder, ["first=0", "span=0.5m", "resolution=64u"], {}),
+        # rh_cal's instant alone, 1 mV either side of the balance to 64 uV: seven transients, not
+        # fifteen. vth_cmp is written to the parameter file and no scored figure depends on it. The
+        # span must also hold the first edge's threshold, whose bracket the deck checks all the same
+        # (0.5 mV did not at ss_hot).
+        "cmp": deck_copy("cmp", header, netlist, folder, ["first=0", "span=1m", "resolution=64u"], {}),
         "trim": deck_copy("trim", header, netlist, folder, [], {r"^Vavdd avdd ": [KLU]}),
         "gate": deck_copy("gate", header, netlist, folder, [], {}),
         "wake": deck_copy("wake", header, netlist, folder, [], {}),
