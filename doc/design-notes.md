@@ -1230,9 +1230,11 @@ We paid for them as follows, each measured on one core of this machine beside ot
 - cmp bench: resolution 16 uV instead of 4 uV and a 2 ns step limit instead of 0.5 ns. At tt the
   2 ns limit alone gives the thresholds of the 0.5 ns one to 1 uV (245 -> 198 s); with 16 uV they move
   by at most 6 uV (152 s). cmp_centred's limit is 0.3 mV.
-- model bench: its copy of the cmp deck searches 0.5 mV either side of the balance to 64 uV (six
+- model bench: its copy of the cmp deck searches 1 mV either side of the balance to 64 uV (seven
   transients instead of eight); vth_cmp goes into the generated parameter file and no scored figure
-  depends on it.
+  depends on it. A first try at 0.5 mV failed in the CI run of commit af558f0 at ss_hot: the deck
+  checks the first edge's bracket even with first=0, and that threshold lies outside 0.5 mV there, so
+  the model bench gave no value.
 - model: 0.5 ns steps while bias_ok is low instead of 10 ps. The logic bench went from 589 to 312 CPU-s
   with the same result in every case (the 100 us ramps spend 90 us there); the settle step of the model
   bench starts biased and keeps its 10 ps grid.
