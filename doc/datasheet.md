@@ -74,7 +74,7 @@ cal_req asks for a fresh trim: a rising edge, held for at least two clk periods 
 RUN, ready falls about three periods later and the trim runs as at power-up. A request during pd or
 during a trim is kept and served after it, with no ready pulse in between.
 
-Run: the CI run of commit af558f0, pd bench (whole IP with rh_cal in co-simulation: power-up, trim, two
+Run: the CI run of commit 5fe0093, pd bench (whole IP with rh_cal in co-simulation: power-up, trim, two
 conversions, pd for 2 us, wake, two conversions) and wake bench (rh_top held in power-down for 100 us
 at a steady avdd) at the four corners; rh_ota and rh_trimdac extracted, the other blocks schematic.
 
@@ -111,8 +111,8 @@ die's temperature (`make drift`, trim bench at tt, the same circuits as the CI r
 
 The step moves by +0.16 %/K below 27 C and +0.30 %/K above it, so a code n steps from mid-code drifts
 by about n x 1.0 uV/K when the die cools and n x 1.9 uV/K when it warms after the trim. The trim leaves
-at most 0.557 mV (row offset_trimmed, 48 mismatch samples), which leaves about 0.94 mV to the 1.5 mV
-limit: a code 20 steps from mid-code uses it after about 24 K of warming, a code at the span's end
+at most 0.536 mV (row offset_trimmed, 48 mismatch samples), which leaves about 0.96 mV to the 1.5 mV
+limit: a code 20 steps from mid-code uses it after about 25 K of warming, a code at the span's end
 (31 steps) after about 16 K.
 
 The step also moves with avdd: 0.630 mV at 2.7 V, 0.638 mV at 3.0 V, 0.646 mV at 3.3 V and 0.653 mV at
@@ -136,7 +136,7 @@ nothing against vref, but the ADC must still wait for its own reference.
 
 - The CDAC may connect to out no earlier than t_nov = 4 ns after clk's falling edge at the port.
 - The ADC samples only once ready = 1: while trimming, out is an open-loop comparator output.
-- In the CI run of commit 1678b3e, the hold edge at the port opens the main gate within 1.45..2.12 ns
+- In the CI run of commit 5fe0093, the hold edge at the port opens the main gate within 1.45..2.12 ns
   over the corners in tah, where a
   kit buffer and the co-simulation's bridges stand in for rh_cal's clk-to-trk path (row gate_open,
   limit 3 ns). Of that, the shifter and the gate drive take 0.27..0.85 ns from rh_top's trk pin
@@ -145,7 +145,7 @@ nothing against vref, but the ADC must still wait for its own reference.
 
 ## Characteristics
 
-Run: the CI run of commit 1678b3e (`signoff run signoff/robin_hold.toml`, SIGNOFF PASS); rh_ota and
+Run: the CI run of commit 5fe0093 (`signoff run signoff/robin_hold.toml`, SIGNOFF PASS); rh_ota and
 rh_trimdac extracted (capacitance only), the other blocks schematic. Corners tt (3.3 V, 27 C), ss_hot
 (3.0 V, 85 C, wcs passives), ss_cold (3.0 V, -40 C, wcs), ff_cold (3.6 V, -40 C, bcs); dvdd 1.2 / 1.08
 / 1.08 / 1.32 V. Worst over the corners unless a corner is named. tah and sine run at reltol 1e-3,
@@ -153,18 +153,18 @@ every other bench at 1e-4.
 
 | Figure | Value | Bench, where | Limit |
 |---|---|---|---|
-| Track-and-hold error after self-trim, 55 ns after the hold edge | 0.088 mV tt; 0.585 mV worst (ss_hot) | tah | <= 2 mV |
+| Track-and-hold error after self-trim, 55 ns after the hold edge | 0.088 mV tt; 0.591 mV worst (ss_hot) | tah | <= 2 mV |
 | Hold settling error 55 ns after the hold edge, 1 V CDAC step into 2 pF | 0.120 mV (ss_hot) | settle | <= 0.5 mV |
 | Time to settle within 0.5 mV | 22.9..34.9 ns (worst ss_cold) | settle | stretch 40 ns |
 | Phase margin, unity gain, 2 pF CDAC, vcm 1.4..2.4 V | 57.0 deg (ff_cold, 2.4 V) .. 63.1 deg | loop | >= 55 deg |
 | DC loop gain, vcm 1.4..2.4 V | 79.3 dB (ss_hot, 2.4 V) .. 89.7 dB | loop | >= 66 dB |
 | OTA's second pole and compensation zero, against GB | p2 2.25..2.80 GB; z1 12.6..17.0 GB (the zero that follows Rz) | ota_pz | p2 >= 2.2 GB; z1 >= 10 GB |
-| Ready after the end of a 1 us supply ramp | 4.00..4.25 us | tah | <= 15 us |
+| Ready after the end of a 1 us supply ramp | 4.06..4.31 us | tah | <= 15 us |
 | Trim span, mid-code to each end, input-referred | 16.9 mV (ss_cold) .. 23.2 mV | trim | >= 12 mV |
-| Offset before trim, 48 mismatch samples at tt, 27/-40/85 C | 0.099..5.79 mV | tah | reported |
-| Residual offset after trim, the same 48 samples | 0.015..0.557 mV | tah | <= 1.5 mV |
-| Trim comparator's threshold against the unity-gain balance, where rh_cal decides (186.5 ns) | 0.095..0.140 mV | cmp | <= 0.3 mV |
-| The same threshold at 186.5 ns against at 61.5 ns | 0.13..0.22 mV | cmp | reported |
+| Offset before trim, 48 mismatch samples at tt, 27/-40/85 C | 0.007..5.67 mV | tah | reported |
+| Residual offset after trim, the same 48 samples | 0.005..0.536 mV | tah | <= 1.5 mV |
+| Trim comparator's threshold against the unity-gain balance, where rh_cal decides (186.5 ns), to 16 uV | 0.090..0.144 mV | cmp | <= 0.3 mV |
+| The same threshold at 186.5 ns against at 61.5 ns | 0.12..0.23 mV | cmp | reported |
 | Power while converting, both supplies | 2.50 mW (tt) | tah | <= 3.5 mW |
 | Bias within 5 % after a 1 us and a 100 us ramp | 0..0.11 us | startup | <= 2 us |
 | avdd at which bias_ok rises, 100 us ramp, vref 1.9 V | 2.729..2.732 V | ok_trip | 2.5..3.0 V |
@@ -173,10 +173,10 @@ every other bench at 1e-4.
 | SINAD, full-scale sine at 0.375 MHz | 70.6 dB (tt) | sine | >= 59 dB |
 | Supply rejection avdd to out, DC / 1 MHz / 10 MHz | 92.4 / 33.3 / 13.3 dB (tt) | psrr | reported |
 | Hold-phase output noise with kT/C, an estimate from .noise | 145..191 uVrms (worst ss_hot) | noise | stretch 200 uVrms |
-| Model against transistors, time to settle within 0.5 mV, on conversions no parameter was fitted to | 1.54..2.96 ns (worst tt) | model (model, transistors, Icarus) | <= 5 ns |
+| Model against transistors, time to settle within 0.5 mV, on conversions no parameter was fitted to | 1.55..2.96 ns (worst tt) | model (model, transistors, Icarus) | <= 5 ns |
 | The model's second pole against its GB | 1.86..2.11 | model_loop | >= 1.5 |
-| rh_cal's logic bench and reset test | 0 failures, 0 unknown outputs | logic (model and RTL, Icarus) | 0 |
-| rh_cal routed, slow and fast corners, 5 % derate | setup 4.63 ns, hold 0.121 ns, 0 routing violations; clk to trk 0.29 ns | flow (OpenROAD) | >= 0 ns, 0; clk_to_gate 1.14 ns <= 3 ns |
+| rh_cal's logic bench and reset test; its power-down and re-trim cases | 0 failures, 0 unknown outputs; 0 failures | logic, logic_modes (model and RTL, Icarus) | 0 |
+| rh_cal routed, slow and fast corners, 5 % derate | setup 4.20 ns, hold 0.114 ns, 0 routing violations; clk to trk 0.29 ns | flow (OpenROAD) | >= 0 ns, 0; clk_to_gate 1.14 ns <= 3 ns |
 
 The curves are drawn by doc/plots.py from the same run's decks (generated files):
 
@@ -222,7 +222,7 @@ The drawn cells, from the GDS that `make layout` builds (layout/plot.py):
 ## Supply rejection
 
 Rejection from each supply to out in unity gain, vin at 1.9 V, the CDAC on out (psrr bench, tt, the
-CI run of commit 1678b3e, rh_ota and rh_trimdac extracted). The Miller OTA's PMOS second stage ties out to avdd above its
+CI run of commit 5fe0093, rh_ota and rh_trimdac extracted). The Miller OTA's PMOS second stage ties out to avdd above its
 dominant pole, so the rejection from avdd falls 20 dB a decade from about 1 kHz. dvdd reaches out
 only through the shifters' latched inputs, and the linearised circuit gives more than 190 dB there.
 
@@ -252,7 +252,7 @@ doc/design-notes.md has their details.
 | tah_slow at ff_cold, 100 us ramp to 3.6 V, KLU (commit 41e0601, before rh_tgate's PMOS was widened) | ok_h's trip runs through; code 32, 0.350 mV before trim and 1.143 mV after, err_max 0.677 mV, ready 20.0 us before the ramp's end |
 | make sine_sweep, tt, ss_hot, ss_cold, 0.125..3.875 MHz (commit 264717f) | the table in "Dynamic performance" |
 | make retrim, a fresh trim on cal_req at tt (commit af558f0) | ready falls 0.41 us after the request and rises 4.41 us after it, code 31, 0.201 mV after it |
-| make drift, the trim bench at tt over temperature and avdd (commit 1992eaa, the analog circuits of af558f0) | the tables in "The kept code against temperature and supply" |
+| make drift, the trim bench at tt over temperature and avdd (commit 1992eaa, the analog circuits of 5fe0093) | the tables in "The kept code against temperature and supply" |
 
 ## Open items
 
