@@ -38,7 +38,7 @@ to both.
   and the mismatch samples (startup bench, 100 us ramp). It stays low while avdd or vref is absent,
   whatever dvdd does, and falls again about 0.1 V lower. rh_cal holds trk low until bias_ok is in,
   waits 4 cycles, trims 6 bits MSB first at 4 cycles a bit, closes the loop for 4 cycles and raises
-  ready, about 4.3 us at 8 MHz after bias_ok. If bias_ok falls, rh_cal returns to waiting at
+  ready, about 4.4 us at 8 MHz after bias_ok. If bias_ok falls, rh_cal returns to waiting at
   mid-code and trims again.
 - Reference while ready is low: before bias_ok rises vref may settle and slew freely (the benches'
   reference follows avdd up to 1.9 V and is flat from there). From bias_ok's rise until ready, vref
