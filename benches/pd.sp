@@ -103,9 +103,12 @@ let half = dvddv/2
 let code = (v(t0) gt half) + 2*(v(t1) gt half) + 4*(v(t2) gt half) + 8*(v(t3) gt half) + 16*(v(t4) gt half) + 32*(v(t5) gt half)
 
 * The trimmed part: ready 0.5 us before tconv, the code that the power-up trim found
+* A part not trimmed 0.5 us before tconv would meet pd mid-trim and wake into a whole trim, so every
+* figure of the wake or the re-trim is voided then.
 meas tran t_rdy when v(ready)=$&half rise=1
 let tlate = tconvv - 0.5u
-if t_rdy gt tlate
+let late = t_rdy gt tlate
+if late
   echo "ready rose less than 0.5 us before the first conversions: the part was not trimmed in time"
 end
 let tb = tpdv - 5n
@@ -152,18 +155,18 @@ if retrimv eq 0
   let t_ok_wake_us = (t_ok - twkv)*1e6
   print t_ok_wake_us
   meas tran t_rw when v(ready)=$&half rise=1 td=$&twkv
-  let t_ready_wake_us = (t_rw - twkv)*1e6
+  let t_ready_wake_us = (t_rw - twkv)*1e6 + 1000*late
   print t_ready_wake_us
   let tw = tconv2v - 5n
   meas tran code_wake find code at=$&tw
-  let code_change = abs(code_wake - code_trim)
+  let code_change = abs(code_wake - code_trim) + 1000*late
   print code_wake
   print code_change
   * the kept code's offset, at the end of the hold phase before tconv2 (vin at vref)
   let toff = tconv2v - 3n
   meas tran vo_off find v(out) at=$&toff
   meas tran vi_off find v(vin) at=$&toff
-  let offset_wake_mv = abs(vo_off - vi_off)*1e3
+  let offset_wake_mv = abs(vo_off - vi_off)*1e3 + 1000*late
   print offset_wake_mv
 
   * The first conversions after the wake
@@ -194,7 +197,7 @@ else
   let ready_drop_ns = (t_rf - tpdv)*1e9
   print ready_drop_ns
   meas tran t_rr when v(ready)=$&half rise=1 td=$&t_rf
-  let t_retrim_us = (t_rr - tpdv)*1e6
+  let t_retrim_us = (t_rr - tpdv)*1e6 + 1000*late
   print t_retrim_us
   let tw = tconv2v - 5n
   meas tran code_retrim find code at=$&tw
@@ -206,6 +209,9 @@ else
   let tlate = tconv2v - 500n
   if t_rr gt tlate
     echo "ready rose less than 0.5 us before the offset is read"
+    let offset_retrim_mv = 1000
+  end
+  if late
     let offset_retrim_mv = 1000
   end
   print offset_retrim_mv

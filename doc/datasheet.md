@@ -83,7 +83,7 @@ at a steady avdd) at the four corners; rh_ota and rh_trimdac extracted, the othe
 | Supply current in power-down, avdd and dvdd of rh_top, last microsecond of 2 us | 0.026..0.042 uA (worst ss_hot) | pd | <= 1 uA |
 | The same, operating point at pd = 1 and average over 100 us | 0.0023..0.0035 uA | wake | <= 1 uA |
 | bias_ok and cmp in power-down | below 18 nV | pd | <= 0.108 V |
-| trk off after pd rises | 1.4 ns (tt) | pd | none |
+| trk off after pd rises | 1.34..1.51 ns | pd | none |
 | bias_ok after pd falls | 0.076..0.157 us (worst ss_hot) | pd | <= 1.4 us |
 | ready after pd falls, kept code | 1.534 us | pd | <= 3 us |
 | Trim code after the wake against before | unchanged | pd | 0 |
@@ -257,7 +257,7 @@ doc/design-notes.md has their details.
 ## Open items
 
 Every row of the specification and of the project is met in the CI run above. The trim comparator's
-threshold at the first clock edge after the replica's release lies 0.27..0.32 mV from the unity-gain
+threshold at the first clock edge after the replica's release lies 0.26..0.32 mV from the unity-gain
 balance, against 0.09..0.14 mV where rh_cal decides, so rh_cal's two-flop synchroniser must not be
 shortened; signoff/pending lists it. Above about 0.6 MHz (tt) the sampling gate's signal-dependent
 on-resistance limits SINAD; a sampler whose on-resistance does not follow the signal belongs to the
