@@ -223,8 +223,9 @@ in the CI run named in the README, with rh_ota and rh_trimdac simulated from the
        routed path; 40 fF on za; the cmp bench enters trim mode from the unity-gain operating point
      - rows trim_settled and gate_path, goal clk_to_gate; tah_slow at ff_cold (recorded); make
        crossings (recorded)
-     - done but the cmp bench at the ss_bcs_cold crossing, which gives no value with KLU in its deck
-       (signoff/pending, crossings); loop converges at every crossing
+     - done; the cmp bench at the ss_bcs_cold crossing gave no value at commit 1678b3e and gives
+       0.095 mV at commit fb811da's circuits and deck; the other crossings are not rerun since the
+       power-down devices (signoff/pending, crossings)
    * - J7
      - no bench sampled a moving input
      - benches/sine.sp samples a full-scale sine coherently after the trim; model/sinefit.py is the

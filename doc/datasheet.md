@@ -248,7 +248,7 @@ doc/design-notes.md has their details.
 | make orders, avdd 1 us before dvdd (commit 4fbf866) | gates off while dvdd is absent; one trim, code 31, 0.071 mV, ready 4.70 us after the ramp |
 | make orders, rst_n low mid-trim (commit 4fbf866) | trims again from mid-code: code 31, 0.071 mV, ready 4.45 us after rst_n returns |
 | make orders, avdd dipping to 2.3 V for 2 us mid-trim (commit 4fbf866) | bias_ok falls, trims again: code 31, 0.071 mV, ready 4.13 us after avdd returns |
-| make crossings, seven crossings of process, passives, temperature and the two supplies (lsup, lsdn at commit 51147c5's blocks, unchanged; cmp, loop, settle, tah at commit 1678b3e) | lsup within 2 ns and 0.1 ns of skew; comparator 0.106..0.132 mV from balance at six crossings, no value at ss_bcs_cold (open, signoff/pending); PM 57.3..61.0 deg; settling error 0.012..0.114 mV; tah (commit 1678b3e) code 30..32, at most 0.27 mV after trim, err_max at most 0.82 mV, gate_open at most 1.94 ns |
+| make crossings, seven crossings of process, passives, temperature and the two supplies (lsup, lsdn at commit 51147c5's blocks; cmp, loop, settle, tah at commit 1678b3e; all before the power-down devices) | lsup within 2 ns and 0.1 ns of skew; comparator 0.106..0.132 mV from balance at six crossings, no value at ss_bcs_cold then (0.095 mV at commit fb811da's circuits and deck); PM 57.3..61.0 deg; settling error 0.012..0.114 mV; tah (commit 1678b3e) code 30..32, at most 0.27 mV after trim, err_max at most 0.82 mV, gate_open at most 1.94 ns |
 | tah_slow at ff_cold, 100 us ramp to 3.6 V, KLU (commit 41e0601, before rh_tgate's PMOS was widened) | ok_h's trip runs through; code 32, 0.350 mV before trim and 1.143 mV after, err_max 0.677 mV, ready 20.0 us before the ramp's end |
 | make sine_sweep, tt, ss_hot, ss_cold, 0.125..3.875 MHz (commit 264717f) | the table in "Dynamic performance" |
 | make retrim, a fresh trim on cal_req at tt (commit af558f0) | ready falls 0.41 us after the request and rises 4.41 us after it, code 31, 0.201 mV after it |
