@@ -116,9 +116,10 @@ limit: a code 20 steps from mid-code uses it after about 25 K of warming, a code
 (31 steps) after about 16 K.
 
 The step also moves with avdd: 0.630 mV at 2.7 V, 0.638 mV at 3.0 V, 0.646 mV at 3.3 V and 0.653 mV at
-3.6 V, with the mid-code offset moving from 0.510 to 0.529 mV (the same runs). A trim on a slow supply
-ramp runs soon after bias_ok rises, about 2.73 V, so on a code n steps from mid-code the offset moves
-by about n x 23 uV as avdd rises to 3.6 V: 0.47 mV for 20 steps, 0.72 mV at the span's end.
+3.6 V, with the mid-code offset moving from 0.510 to 0.529 mV (the same runs). These are unity-gain
+figures from the trim deck, without the pedestal. The held output's offset on a kept code also moves
+with the main gate's pedestal, which follows avdd and which the trim cancels only at the avdd at which
+it ran, so a trim taken on a slow ramp (at about 2.73 V) does not hold its residual at 3.0 to 3.6 V.
 
 When to ask for cal_req:
 - after the die's temperature has moved by more than about 15 K since the last trim (or 20 K where
