@@ -45,11 +45,8 @@ schematics with estimated wire loads, so signoff labels the figures "schematic";
 caught, and the goal clk_to_gate reads 1.135 ns (at most 3). signoff/pending lists one difference of the
 project's own (the comparator's threshold at the first clock edge), which no row fails, one behaviour
 not met (a dvdd lost after power-up does not power the analog part down) and one set of records
-outside CI. The rows after the locked ones are the project's own. A later check on commit fb811da (fresh clone,
-no ../shared beside it, so the lock is not compared) ended green with the same rows but took 190.3
-CPU-minutes and 29 min 55 s, over the 180-minute budget, and one on commit 01e60bf (fresh clone beside
-../shared, lock compared) ended green but took 254.8 CPU-minutes and 39 min 5 s; signoff/pending lists
-it (ci_cpu).
+outside CI. The rows after the locked ones are the project's own. Later checks of the same circuits
+ended green but over the 180 CPU-minute budget; signoff/pending lists their times (ci_cpu).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -119,7 +119,8 @@ The step also moves with avdd: 0.630 mV at 2.7 V, 0.638 mV at 3.0 V, 0.646 mV at
 3.6 V, with the mid-code offset moving from 0.510 to 0.529 mV (the same runs). These are unity-gain
 figures from the trim deck, without the pedestal. The held output's offset on a kept code also moves
 with the main gate's pedestal, which follows avdd and which the trim cancels only at the avdd at which
-it ran, so a trim taken on a slow ramp (at about 2.73 V) does not hold its residual at 3.0 to 3.6 V.
+it ran, so a trim taken on a slow ramp (soon after bias_ok rises at about 2.73 V, row ok_trip) does
+not hold its residual at 3.0 to 3.6 V.
 
 When to ask for cal_req:
 - after the die's temperature has moved by more than about 15 K since the last trim (or 20 K where
